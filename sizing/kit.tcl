@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# kit.tcl   least device sizes and layout grid of the kit
+# ------------------------------------------------------------------
+
+namespace eval kit {
+    variable models {nfet_01v8 nshort_model pfet_01v8 pshort_model}
+}
+
+proc kit::root {{name sky130A}} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $name]
+    if {![file isdirectory $path]} {
+        error "kit: $name is not installed under PDK_ROOT"
+    }
+    return $path
+}
+
+proc kit::read_file {path} {
+    if {![file readable $path]} {
+        error "kit: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Least W and L of one device, in um, over every model bin
+proc kit::least_size {device {name sky130A}} {
+    variable models
+    if {![dict exists $models $device]} {
+        error "kit: no model bins known for $device"
+    }
+    set model [dict get $models $device]
+    set path [file join [root $name] libs.tech combined continuous models_fet.spice]
+    set text [string map {"\n+" " "} [read_file $path]]
+    set least_w ""
+    set least_l ""
+    foreach line [split $text \n] {
+        if {![regexp -nocase "^\\.model\\s+${model}\\.\\d+\\s" $line]} continue
+        if {![regexp -nocase {\mlmin\s*=\s*(\S+)} $line -> lmin]
+            || ![regexp -nocase {\mwmin\s*=\s*(\S+)} $line -> wmin]} {
+            error "kit: a bin of $model has no lmin or wmin"
+        }
+        set lmin [expr {$lmin * 1e6}]
+        set wmin [expr {$wmin * 1e6}]
+        if {$least_l eq "" || $lmin < $least_l} { set least_l $lmin }
+        if {$least_w eq "" || $wmin < $least_w} { set least_w $wmin }
+    }
+    if {$least_w eq ""} {
+        error "kit: no model bins of $model in $path"
+    }
+    return [list w [format %.3f $least_w] l [format %.3f $least_l]]
+}
+
+# Layout grid in um, from the Magic technology file
+proc kit::grid {{name sky130A}} {
+    set path [file join [root $name] libs.tech magic $name.tech]
+    set text [read_file $path]
+    # gridlimit is given in the output units, which the style sets to nanometers
+    if {![regexp {(?n)^\s*scalefactor\s+\d+\s+nanometers} $text]
+        || ![regexp {(?n)^\s*gridlimit\s+(\d+)} $text -> limit]} {
+        error "kit: no scalefactor in nanometers or gridlimit in $path"
+    }
+    return [format %.3f [expr {$limit / 1000.0}]]
+}

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------
+# spice.tcl   ngspice runs of the engine, one thread each
+# ------------------------------------------------------------------
+
+namespace eval spice {
+    variable corners {tt ss ff sf fs}
+}
+
+# Model lines of one corner, mismatch section when a seed is given
+proc spice::models {corner {seed 0}} {
+    variable corners
+    if {$corner ni $corners} {
+        error "spice: unknown corner $corner"
+    }
+    set library [file join [kit::root] libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "spice: cannot read $library"
+    }
+    set section [expr {$seed > 0 ? "${corner}_mm" : $corner}]
+    return [list ".lib $library $section" ".option seed=[expr {$seed > 0 ? $seed : 1}]"]
+}
+
+# One run folder per run, with its own start-up file
+proc spice::folder {path} {
+    file mkdir $path
+    set channel [open [file join $path .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set norefvalue"
+    close $channel
+    return $path
+}
+
+# Write the deck of one run into its own folder
+proc spice::prepare {folder body corner args} {
+    set options [dict merge {seed 0 temp 27 vdd 0.4 params {} includes {}} $args]
+    folder $folder
+    set lines [list "* [file tail $folder] at $corner"]
+    lappend lines {*}[models $corner [dict get $options seed]]
+    lappend lines ".temp [dict get $options temp]"
+    foreach path [dict get $options includes] {
+        lappend lines ".include [file normalize $path]"
+    }
+    lappend lines $body
+    lappend lines ".param vdd=[dict get $options vdd]"
+    dict for {name value} [dict get $options params] {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".end"
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+# Run prepared folders, at most 'jobs' at once, each ngspice on one thread
+proc spice::run_all {folders {jobs 1}} {
+    variable running 0
+    variable failures {}
+    set queue $folders
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $jobs} {
+            set queue [lassign $queue folder]
+            set command [list env SPICE_USERINIT_DIR=[file normalize $folder] sh -c "cd '[file normalize $folder]' && exec ngspice -b run.sp > run.log 2>&1"]
+            set channel [open "|$command" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list spice::finished $channel $folder]
+            incr running
+        }
+        vwait spice::running
+    }
+    if {[llength $failures]} {
+        error "spice: ngspice failed in [join $failures {, }]"
+    }
+}
+
+proc spice::finished {channel folder} {
+    variable running
+    variable failures
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        lappend failures $folder
+    }
+    incr running -1
+}
+
+# Figures of a finished run
+proc spice::collect {folder} {
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        error "spice: no log in $folder"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [figures $text $log]
+}
+
+# Run one deck body at a corner and return its figures as a dict
+proc spice::run {folder body corner args} {
+    prepare $folder $body $corner {*}$args
+    run_all [list $folder] 1
+    return [collect $folder]
+}
+
+# Figures printed as 'name = number'; an error line voids the run
+proc spice::figures {text {source log}} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+            error "spice: $source: [string trim $line]"
+        }
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "spice: $source: $name is not a number: $value"
+            }
+            dict set result [string tolower $name] $value
+        }
+    }
+    if {![dict size $result]} {
+        error "spice: $source printed no figures"
+    }
+    return $result
+}
+
+# The deck less its title line and .end, for running inside another header
+proc spice::body {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [lrange [split $text \n] 1 end]
+    set kept {}
+    foreach line $lines {
+        if {[string tolower [string trim $line]] eq ".end"} continue
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
