@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# Makefile   build and test of euclase
+# ------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+MAGIC_RC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/cim_column.toml
+
+export PDK_ROOT
+
+.PHONY: all sizes netlist layout test pytest signoff pending clean
+
+all: sizes netlist layout
+
+# ------------------------------ cell ------------------------------
+
+sizes:
+	tclsh sizing/initial.tcl cells/bitcell9t.sizes.tcl
+
+netlist:
+	tclsh sizing/netlist.tcl cells/bitcell9t.sizes.tcl cells/bitcell9t.spice
+
+layout:
+	mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bitcell9t.tcl > build/layout/bitcell9t.out 2>&1 \
+		|| { cat build/layout/bitcell9t.out; exit 1; }
+	test -s build/gds/bitcell9t.gds
+
+# ------------------------------ test ------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+		echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+# euclase
+
+euclase is a 16-row compute-in-memory column for SKY130 (sky130A) that runs at 0.4 V. It is built from a half-select-free 9T subthreshold bitcell. Each row stores a one-bit weight, each read wordline carries a one-bit input, and the discharge of the read bitline over a replica-timed window encodes the number of rows whose input and weight are both one. A single-slope converter inside the block turns the held bitline voltage into a code.
+
+Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own Magic layout. The sizing scripts and flow scripts are Tcl, the benches are ngspice decks, and Python is used only for the pytest harnesses.
+
+## 1 State
+
+The bitcell (bitcell9t) is built from its sizes to a DRC- and LVS-clean layout and is characterised after extraction by the cell_static testbench. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+
+## 2 Commands
+
+The two commands are given in the following table.
+
+| Command | Action |
+|---|---|
+| `make` | writes the sizes file, the bitcell netlist and the bitcell GDS (build/gds) |
+| `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
+
+`bash .ci/run` installs what CI uses and calls `make test` with an empty HOME.
+
+## 3 Tools
+
+The build needs the tools below, with the PDK in $PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 | sizing and netlist generators |
+| ngspice 45 | benches and sizing sweeps, one thread per run |
+| Magic 8.3 | layout, DRC and extraction |
+| netgen | LVS |
+| KLayout | DRC deck of the PDK |
+| python3 with pytest | test harnesses |
+| `signoff` | the project's sign-off |
+
+## 4 Sign-off
+
+The design is signed off by `signoff run signoff/cim_column.toml`, the sign-off command of this machine. Its limits and corners come from signoff/cim_column.limits.toml, which is a locked copy and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
