@@ -36,16 +36,31 @@ bqbsb qbsb 0 v = max(0, min(v(vdd_s), v(qsb) - {sqrt(2)} * v(u)))
 
 * ---------------------------- write -------------------------------
 * Writing one pulls Q low through M6 and M7, writing zero pulls QB low
-* through M5 and M7. WWL ramps slowly from the held state to 2 VDD. A
-* DC sweep of WWL is not used, because the solver can land on the
-* metastable point of a bistable cell and report a false trip.
+* through M5 and M7. WWL ramps from the held state to 2 VDD over 40 ms,
+* slow enough that the crossing lags the static trip by about 1 mV at
+* tt. A DC sweep of WWL is not used, because the solver can land on
+* the metastable point of a bistable cell and report a false trip.
 
-.param ramp=400u
+.param ramp=40m
 vwwl wwl 0 pwl(0 0 10u 0 {10u + ramp} {2 * vdd})
 vdd_w vdd_w 0 {vdd}
 xw1 wwl 0 vdd_w 0 vdd_w 0 0 vdd_w 0 qw1 qbw1 bitcell9t
 xw0 wwl vdd_w 0 0 vdd_w 0 0 vdd_w 0 qw0 qbw0 bitcell9t
 .ic v(qw1)={vdd} v(qbw1)=0 v(qw0)=0 v(qbw0)={vdd}
+
+* ---------------------- weight-zero charge share ------------------
+* A row with input one and weight zero must leave RBL alone. Y starts
+* at VSS, as a stored one leaves it, and RBL floats on its share of a
+* 25 fF column bitline. The move is given in counts of 250 mV / 16.
+
+.param share_cap=1.5625f
+vdd_c vdd_c 0 {vdd}
+vrwl_c rwl_c 0 pwl(0 0 1u 0 1.01u {vdd} 3.01u {vdd} 3.02u 0)
+vq_c qc 0 {vdd}
+vqb_c qbc 0 0
+crbl_c rbl_c 0 {share_cap}
+xc 0 0 0 rwl_c rbl_c 0 0 vdd_c 0 qc qbc bitcell9t
+.ic v(rbl_c)={vdd} v(xc.y)=0
 
 * -------------------------- read current --------------------------
 
@@ -153,7 +168,11 @@ print hsnm_mv hsnm_hold_mv hsnm_standby_mv
 * are counted to find it. A cell that has not flipped by 2 VDD reports
 * a trip of 2 VDD, so the margin reads -VDD and write_flipped flags it.
 
-tran 2u 410u
+tran 100u 40.02m
+meas tran share_before find v(rbl_c) at=0.9u
+meas tran share_after find v(rbl_c) at=5u
+let rbl_share_counts = abs(share_after - share_before) * 1000 / 15.625
+print rbl_share_counts
 let wwl_level = v(wwl)
 let count = length(wwl_level)
 let diff_w1 = v(qw1) - v(qbw1)
@@ -198,7 +217,7 @@ while width > 0.004
   alter vrbl_h dc = $drv_mid
   let uend = $drv_mid / sqrt(2)
   let ustart = -uend
-  let ustep = $drv_mid / 30
+  let ustep = $drv_mid / 20
   dc vu $&ustart $&uend $&ustep
   let inside = (v(qha) gt 1e-6) * (v(qha) lt v(vdd_h) - 1e-6) * (v(qbhb) gt 1e-6) * (v(qbhb) lt v(vdd_h) - 1e-6)
   let gap = inside * (v(qha) + v(qbha) - v(qhb) - v(qbhb)) / 2

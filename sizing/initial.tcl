@@ -11,10 +11,10 @@ namespace eval initial {
     # Knobs chosen from the sweep in the initial sizing report
     variable knobs {
         pullup_w   0.42
-        pullup_l   0.30
+        pullup_l   0.35
         pulldown_l 1.00
         pulldown_w 0.42
-        write_w    0.84
+        write_w    1.26
         write_l    0.30
         read_w     1.26
         read_l     1.00

@@ -110,7 +110,7 @@ proc spice::run {folder body corner args} {
 proc spice::figures {text {source log}} {
     set result {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
             error "spice: $source: [string trim $line]"
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {

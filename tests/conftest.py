@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------
+# conftest.py   shared ngspice runs of the cell tests
+# ------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "tests"
+JOBS = 4
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+# ------------------------------ runs ------------------------------
+# Every run is prepared by sizing/spice.tcl in a folder of its own under
+# build/tests, and all of them go through one spice::run_all.
+
+HARNESS = r"""
+set root [lindex $argv 0]
+set build [lindex $argv 1]
+set jobs [lindex $argv 2]
+source [file join $root benches write_trip.tcl]
+source [file join $root benches leak_devices.tcl]
+
+set cell [file join $root cells bitcell9t.spice]
+set sizes_path [file join $root cells bitcell9t.sizes.tcl]
+set cases [file join $root tests cases]
+set static [spice::body [file join $root benches cell_static.sp]]
+set vtc [spice::body [file join $root benches cell_vtc.sp]]
+
+# sizes of the real cell as parameters of the test cell
+set sizes {}
+dict for {device size} [netlist::read_sizes $sizes_path] {
+    set name [string tolower $device]
+    dict set sizes w_$name [dict get $size w]
+    dict set sizes l_$name [dict get $size l]
+}
+set nowrite [file join $cases bitcell9t_nowrite.spice]
+
+set folders [dict create]
+dict set folders static_tt [spice::prepare [file join $build static_tt] $static tt includes [list $cell]]
+dict set folders vtc_tt [spice::prepare [file join $build vtc_tt] $vtc tt includes [list $cell]]
+dict set folders write_trip_tt [write_trip::prepare [file join $build write_trip_tt] $cell]
+dict set folders leak_devices_tt [leak_devices::prepare [file join $build leak_devices_tt] $sizes_path]
+dict set folders static_nowrite [spice::prepare [file join $build static_nowrite] $static tt includes [list $nowrite] params $sizes]
+dict set folders write_trip_nowrite [write_trip::prepare [file join $build write_trip_nowrite] $nowrite params $sizes]
+foreach order {first last} {
+    set resistor [file join $cases resistor_worst_$order.spice]
+    dict set folders static_resistor_$order [spice::prepare [file join $build static_resistor_$order] $static tt includes [list $resistor]]
+}
+
+if {[catch {spice::run_all [dict values $folders] $jobs} message]} {
+    puts "note $message"
+}
+
+# An error line voids a run even where ngspice carried on
+dict for {run folder} $folders {
+    if {$folder in $spice::failures} {
+        puts "failed $run ngspice exited with an error, see [file join $folder run.log]"
+        continue
+    }
+    if {[catch {
+        set log [file join $folder run.log]
+        foreach line [split [kit::read_file $log] \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+                error "$log: [string trim $line]"
+            }
+        }
+        spice::collect $folder
+    } figures]} {
+        puts "failed $run [string map {\n { }} $figures]"
+        continue
+    }
+    puts "folder $run $folder"
+    dict for {name value} $figures {
+        puts "figure $run $name $value"
+    }
+}
+"""
+
+
+class Run:
+    """Figures of one ngspice run, or the reason it gave none."""
+
+    def __init__(self, name):
+        self.name = name
+        self.folder = None
+        self.figures = {}
+        self.failure = None
+
+    def __getitem__(self, key):
+        if self.failure:
+            pytest.fail(f"run {self.name} failed: {self.failure}")
+        if key not in self.figures:
+            pytest.fail(f"run {self.name} printed no {key}")
+        return self.figures[key]
+
+
+class Runs(dict):
+    def __missing__(self, name):
+        pytest.fail(f"the harness reported nothing of run {name}")
+
+
+def tclsh(*arguments):
+    command = ["tclsh", *map(str, arguments)]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.fixture(scope="session")
+def runs():
+    if BUILD.exists():
+        shutil.rmtree(BUILD)
+    BUILD.mkdir(parents=True)
+    harness = BUILD / "harness.tcl"
+    harness.write_text(HARNESS)
+    result = tclsh(harness, ROOT, BUILD, JOBS)
+    if result.returncode != 0:
+        pytest.fail(f"harness failed:\n{result.stdout}\n{result.stderr}")
+
+    table = Runs()
+    for line in result.stdout.splitlines():
+        kind, _, rest = line.partition(" ")
+        if kind == "note":
+            continue
+        name, _, rest = rest.partition(" ")
+        run = table.setdefault(name, Run(name))
+        if kind == "failed":
+            run.failure = rest
+        elif kind == "folder":
+            run.folder = pathlib.Path(rest)
+        elif kind == "figure":
+            key, value = rest.split(" ", 1)
+            run.figures[key] = float(value)
+        else:
+            pytest.fail(f"harness printed an unknown line: {line}")
+    return table
+
+
+def figures_of(text):
+    """Lines 'name = number' as a dict; any other line is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"unparsed line: {line!r}")
+        figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise ValueError("no figures")
+    return figures
+
+
+@pytest.fixture
+def hsnm():
+    """Figures of benches/hsnm.tcl on one VTC file."""
+
+    def measure(path):
+        result = tclsh(ROOT / "benches" / "hsnm.tcl", path)
+        if result.returncode != 0:
+            pytest.fail(f"hsnm.tcl failed on {path}: {result.stderr.strip()}")
+        return figures_of(result.stdout)
+
+    return measure

@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------
+# test_cell_static.py   cell_static paths and second methods at tt
+# ------------------------------------------------------------------
+
+import pytest
+
+from conftest import BUILD
+
+VDD_MV = 400.0
+
+# ------------------------------ write -----------------------------
+
+
+@pytest.mark.parametrize("run", ["static_nowrite", "write_trip_nowrite"])
+def test_no_flip(runs, run):
+    assert runs[run]["write_margin_mv"] == pytest.approx(-VDD_MV, abs=1e-3)
+    assert runs[run]["write_flipped"] == 0
+
+
+# Bisection on a static WWL level stops within 1 mV, and the 40 ms ramp
+# of cell_static lands about 1.3 mV short of it at tt, so the two
+# methods must agree within 5 mV in either sense. A 400 us ramp read
+# 37 mV low and failed this case.
+def test_write_margin_against_bisection(runs):
+    static = runs["static_tt"]
+    bisection = runs["write_trip_tt"]
+    assert static["write_flipped"] == 1
+    assert bisection["write_flipped"] == 1
+    for name in ("write_margin_mv", "write_margin_w1_mv", "write_margin_w0_mv"):
+        assert static[name] == pytest.approx(bisection[name], abs=5.0), name
+
+
+# ----------------------------- leakage ----------------------------
+# At 0.4 V every resistor passes 0.4 V / R where its ends sit at
+# different levels (nA for R in GOhm).
+#   rsupply   4 G   VDD to VSS           0.1 in every state
+#   rcross    8 G   Q to QB              0.05 in every state
+#   rbitline  1 k   RBL to VDD           none, both at VDD
+#   rone      QB to VSS                  stored one only
+#   rzero     Q to VSS                   stored zero only
+#   rhold     RBL to FTRR                footers low only
+#   rstandby  FTRW to VSS                footers high only
+# worst_first: rone 1 G (0.4), rzero 2 G (0.2), rhold 0.8 G (0.5),
+# rstandby 4 G (0.1). worst_last: rone 2 G, rzero 1 G, rhold 4 G,
+# rstandby 0.8 G.
+
+RESISTOR_SUMS = {
+    "first": {
+        "leak_w1_hold_na": 0.15 + 0.4 + 0.5,
+        "leak_w0_hold_na": 0.15 + 0.2 + 0.5,
+        "leak_w1_standby_na": 0.15 + 0.4 + 0.1,
+        "leak_w0_standby_na": 0.15 + 0.2 + 0.1,
+    },
+    "last": {
+        "leak_w1_hold_na": 0.15 + 0.2 + 0.1,
+        "leak_w0_hold_na": 0.15 + 0.4 + 0.1,
+        "leak_w1_standby_na": 0.15 + 0.2 + 0.5,
+        "leak_w0_standby_na": 0.15 + 0.4 + 0.5,
+    },
+}
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_resistor_leakage(runs, order):
+    run = runs[f"static_resistor_{order}"]
+    sums = RESISTOR_SUMS[order]
+    worst = max(sums, key=sums.get)
+    assert worst == list(sums)[0 if order == "first" else -1]
+    for name, value in sums.items():
+        assert run[name] == pytest.approx(value, rel=1e-5), name
+    assert run["leakage_na"] == pytest.approx(sums[worst], rel=1e-5)
+
+
+# The device sum solves X and Y from the same devices and the same
+# model, so it may differ from the cell only by solver tolerances. 1 %
+# still separates stored one from stored zero, which differ by 22 % in
+# hold at tt.
+def test_leakage_against_device_sum(runs):
+    static = runs["static_tt"]
+    devices = runs["leak_devices_tt"]
+    names = ["leakage_na", "leak_w1_hold_na", "leak_w0_hold_na", "leak_w1_standby_na", "leak_w0_standby_na"]
+    for name in names:
+        assert static[name] > 0, name
+        assert static[name] == pytest.approx(devices[name], rel=0.01), name
+
+
+# ----------------------------- margins ----------------------------
+# cell_static finds the gap on a grid of VDD / 100 in rotated
+# coordinates, hsnm.tcl between curves sampled every 1 mV. Both grids
+# leave the flat top of the gap well under 1 mV, so 2 mV holds, while a
+# halved margin or the gap of the wrong sense (a few mV at most,
+# outside the stable points) would miss by far more.
+def test_hsnm_against_transfer_curves(runs, hsnm):
+    static = runs["static_tt"]
+    curves = runs["vtc_tt"]
+    assert curves["points"] >= 100
+    figures = hsnm(curves.folder / "vtc_hold.txt")
+    assert figures["hsnm_mv"] == pytest.approx(static["hsnm_hold_mv"], abs=2.0)
+    for lobe in ("hsnm_left_mv", "hsnm_right_mv"):
+        assert figures[lobe] >= static["hsnm_hold_mv"] - 2.0, lobe
+
+
+# ------------------------------ folders ---------------------------
+
+
+def test_run_folders_single_thread(runs):
+    folders = sorted(path.parent for path in BUILD.rglob("run.sp"))
+    assert len(folders) == len(runs)
+    for folder in folders:
+        init = folder / ".spiceinit"
+        assert init.is_file(), folder
+        lines = [line.strip() for line in init.read_text().splitlines()]
+        assert "set num_threads=1" in lines, folder
