@@ -27,7 +27,7 @@ With the RWL-gated device at RBL and the QB-gated device at the footer, node Y o
 
 A probe at tt on the schematic with the layout's diffusion areas on M8 and M9 placed one cell on a floating 1.5625 fF bitline (a 25 fF bitline shared by 16 rows), with Q high, QB low, Y starting at VSS and a 2 us RWL pulse. With the old order the bitline fell by 32.6 mV, about 2.1 counts of 15.6 mV, and Y reached 143 mV. With the QB-gated device M9 at RBL and the RWL-gated device M8 at FTRR, Y is tied to the footer whenever RWL is high, and the bitline moved by 2 mV.
 
-The cell now has M9 at RBL and M8 at FTRR. The cell_static testbench prints ``rbl_share_counts``, the move of the floating bitline 2 us after the pulse, and the project's row ``weight_zero_share`` holds it below one count at every corner and in every mismatch sample. On the schematic it reads 0.86 count. Most of that is charge injected into Y through the gate of M8 when RWL falls, which every row with input one draws from the bitline whatever its weight. The column must bound that edge, and its linearity bench must take a count of 0 with every input one just after zeros were written over ones.
+The cell now has M9 at RBL and M8 at FTRR. The cell_static testbench prints ``rbl_share_counts``, the move of the floating bitline 2 us after the pulse, and the project's row ``weight_zero_share`` holds it below one count at every corner and in every mismatch sample. On the schematic at tt it reads 0.86 count, and the old order reads 1.34 (tests/test_cell_static.py). After extraction the signoff run of this change read 0.04 to 0.50 count over tt, ss and ff. Most of that is charge injected into Y through the gate of M8 when RWL falls, which every row with input one draws from the bitline whatever its weight. The column must bound that edge, and its linearity bench must take a count of 0 with every input one just after zeros were written over ones.
 
 2 INL budget
 ============

@@ -114,7 +114,8 @@ proc spice::figures {text {source log}} {
             error "spice: $source: [string trim $line]"
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            # Tcl takes nan and inf as doubles, so the form is matched
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "spice: $source: $name is not a number: $value"
             }
             dict set result [string tolower $name] $value

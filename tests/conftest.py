@@ -42,6 +42,7 @@ dict for {device size} [netlist::read_sizes $sizes_path] {
     dict set sizes l_$name [dict get $size l]
 }
 set nowrite [file join $cases bitcell9t_nowrite.spice]
+set old_stack [file join $cases bitcell9t_rwl_at_rbl.spice]
 
 set folders [dict create]
 dict set folders static_tt [spice::prepare [file join $build static_tt] $static tt includes [list $cell]]
@@ -49,6 +50,7 @@ dict set folders vtc_tt [spice::prepare [file join $build vtc_tt] $vtc tt includ
 dict set folders write_trip_tt [write_trip::prepare [file join $build write_trip_tt] $cell]
 dict set folders leak_devices_tt [leak_devices::prepare [file join $build leak_devices_tt] $sizes_path]
 dict set folders static_nowrite [spice::prepare [file join $build static_nowrite] $static tt includes [list $nowrite] params $sizes]
+dict set folders static_rwl_at_rbl [spice::prepare [file join $build static_rwl_at_rbl] $static tt includes [list $old_stack] params $sizes]
 dict set folders write_trip_nowrite [write_trip::prepare [file join $build write_trip_nowrite] $nowrite params $sizes]
 foreach order {first last} {
     set resistor [file join $cases resistor_worst_$order.spice]

@@ -2,9 +2,11 @@
 # test_cell_static.py   cell_static paths and second methods at tt
 # ------------------------------------------------------------------
 
+import tomllib
+
 import pytest
 
-from conftest import BUILD
+from conftest import BUILD, ROOT
 
 VDD_MV = 400.0
 
@@ -98,6 +100,25 @@ def test_hsnm_against_transfer_curves(runs, hsnm):
     assert figures["hsnm_mv"] == pytest.approx(static["hsnm_hold_mv"], abs=2.0)
     for lobe in ("hsnm_left_mv", "hsnm_right_mv"):
         assert figures[lobe] >= static["hsnm_hold_mv"] - 2.0, lobe
+
+
+# ------------------------- read stack order -----------------------
+# The old order lets Y charge from RBL. On the schematic at tt it reads
+# 1.34 counts, against 0.86 for the cell as built, so the own row must
+# fail it and hold the cell.
+
+
+def share_bound():
+    specs = tomllib.loads((ROOT / "signoff" / "cim_column.toml").read_text())["spec"]
+    (spec,) = [spec for spec in specs if spec["name"] == "weight_zero_share"]
+    assert spec["figure"] == "cell_static.rbl_share_counts"
+    return spec["max"]
+
+
+def test_weight_zero_share(runs):
+    bound = share_bound()
+    assert runs["static_tt"]["rbl_share_counts"] < bound
+    assert runs["static_rwl_at_rbl"]["rbl_share_counts"] > bound
 
 
 # ------------------------------ folders ---------------------------

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------
+# test_spice.py   log parsing and sweep statistics
+# ------------------------------------------------------------------
+
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+
+def tcl(script):
+    # tclsh exits 0 after an error in a script read from stdin, so the
+    # error is caught and turned into an exit code
+    wrapped = f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
+    return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True, cwd=ROOT, timeout=60)
+
+
+def figures(log):
+    script = ("source sizing/spice.tcl\n"
+              f"set text {{{log}}}\n"
+              "dict for {name value} [spice::figures $text] { puts \"$name $value\" }\n")
+    return tcl(script)
+
+
+def statistics(values):
+    return tcl("source sizing/sweep.tcl\n"
+               f"puts [sweep::statistics {{{' '.join(map(str, values))}}}]\n")
+
+
+# ---------------------------- figures -----------------------------
+
+def test_figures_read():
+    result = figures("hsnm_mv = 1.5e+02\nshare_before        =  3.99e-01\nNote: done\n")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["hsnm_mv", "1.5e+02", "share_before", "3.99e-01"]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Error: no such variable\nhsnm_mv = 1\n", "Error: no such variable"),
+    ("hsnm_mv = 1\nerror on line 3\n", "error on line 3"),
+    ("hsnm_mv = 1\ndoAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+    ("hsnm_mv = nan\n", "not a number"),
+    ("leakage_na = inf\n", "not a number"),
+    ("write_margin_mv = 12mV\n", "not a number"),
+    ("Note: nothing printed\n", "printed no figures"),
+    ("", "printed no figures"),
+])
+def test_bad_log_fails(log, message):
+    result = figures(log)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+# --------------------------- statistics ---------------------------
+# Values 10, 20 and 60: mean 30, sample sigma sqrt((400 + 100 + 900) / 2)
+# = sqrt(700) = 26.458.
+
+@pytest.mark.parametrize("values", [[10, 20, 60], [60, 20, 10], [20, 60, 10]])
+def test_statistics(values):
+    result = statistics(values)
+    assert result.returncode == 0, result.stderr
+    words = result.stdout.split()
+    table = dict(zip(words[::2], map(float, words[1::2])))
+    assert table["mean"] == pytest.approx(30.0)
+    assert table["sigma"] == pytest.approx(700 ** 0.5)
+    assert table["least"] == 10
+    assert table["most"] == 60
+
+
+def test_statistics_needs_two_samples():
+    result = statistics([5])
+    assert result.returncode != 0
+    assert "two samples or more" in result.stderr

@@ -8,6 +8,18 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 The bitcell (bitcell9t) is built from its sizes to a DRC- and LVS-clean layout and is characterised after extraction by the cell_static testbench. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
+The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-23, at 0.4 V and 27 C. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt.
+
+| Figure | Value | Specification |
+|---|---|---|
+| HSNM, worst corner | 124.6 mV (ss) | at least 30 mV |
+| HSNM, mean less three sigma | 99.0 mV | at least 30 mV |
+| Write margin, worst corner | 115.7 mV (ss) | above 0 mV |
+| Write margin, mean less three sigma | 72.0 mV | above 0 mV |
+| Leakage, tt | 3.04 pA | at most 1 nA |
+| Leakage, largest sample | 3.09 pA | at most 1 nA |
+| Cell area | 45.8 um2 | measured |
+
 ## 2 Commands
 
 The two commands are given in the following table.
