@@ -139,19 +139,8 @@ proc leak_devices::prepare {folder sizes_path {corner tt}} {
 # because an ngspice error does not always stop the run.
 proc leak_devices::result {folder} {
     variable states
-    set log [file join $folder run.log]
-    set figures [spice::collect $folder]
-    foreach line [split [kit::read_file $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-            error "leak_devices: $log: [string trim $line]"
-        }
-    }
-    foreach name [list leakage_na {*}[lmap state [dict keys $states] {set state leak_${state}_na}]] {
-        if {![dict exists $figures $name]} {
-            error "leak_devices: $log gives no $name"
-        }
-    }
-    return $figures
+    set names [list leakage_na {*}[lmap state [dict keys $states] {set state leak_${state}_na}]]
+    return [spice::expect $folder $names]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -24,19 +24,7 @@ proc write_trip::prepare {folder cell args} {
 # because an ngspice error does not always stop the run.
 proc write_trip::result {folder} {
     variable figures
-    set log [file join $folder run.log]
-    set result [spice::collect $folder]
-    foreach line [split [kit::read_file $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-            error "write_trip: $log: [string trim $line]"
-        }
-    }
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            error "write_trip: $log gives no $name"
-        }
-    }
-    return $result
+    return [spice::expect $folder $figures]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -99,6 +99,17 @@ proc spice::collect {folder} {
     return [figures $text $log]
 }
 
+# Figures of a finished run that must print every one of 'names'
+proc spice::expect {folder names} {
+    set figures [collect $folder]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "spice: [file join $folder run.log] printed no $name"
+        }
+    }
+    return $figures
+}
+
 # Run one deck body at a corner and return its figures as a dict
 proc spice::run {folder body corner args} {
     prepare $folder $body $corner {*}$args

@@ -69,12 +69,15 @@ def test_unknown_device_fails():
 
 # ----------------------------- sizes ------------------------------
 
-def test_committed_sizes_match_generator(tmp_path):
-    output = tmp_path / "sizes.tcl"
-    result = subprocess.run(["tclsh", "sizing/initial.tcl", str(output)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=120)
+@pytest.mark.parametrize("command, committed", [
+    (["tclsh", "sizing/initial.tcl"], "cells/bitcell9t.sizes.tcl"),
+    (["tclsh", "sizing/netlist.tcl", "cells/bitcell9t.sizes.tcl"], "cells/bitcell9t.spice"),
+])
+def test_committed_file_matches_generator(tmp_path, command, committed):
+    output = tmp_path / "generated"
+    result = subprocess.run([*command, str(output)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    assert output.read_text() == (ROOT / "cells" / "bitcell9t.sizes.tcl").read_text()
+    assert output.read_text() == (ROOT / committed).read_text()
 
 
 def test_sizes_sit_on_grid_and_read_devices_wide_enough():
@@ -102,14 +105,6 @@ def test_narrow_read_device_refused():
 
 
 # ---------------------------- netlist -----------------------------
-
-def test_committed_netlist_matches_generator(tmp_path):
-    output = tmp_path / "bitcell9t.spice"
-    result = subprocess.run(["tclsh", "sizing/netlist.tcl", "cells/bitcell9t.sizes.tcl", str(output)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    assert output.read_text() == (ROOT / "cells" / "bitcell9t.spice").read_text()
-
 
 def test_netlist_port_order():
     text = (ROOT / "cells" / "bitcell9t.spice").read_text()
