@@ -2,7 +2,10 @@
 # Makefile   build and test of euclase
 # ------------------------------------------------------------------
 
-PDK_ROOT  ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set)
+endif
+
 MAGIC_RC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 SIGNOFF   ?= signoff

@@ -2,7 +2,6 @@
 # conftest.py   shared ngspice runs of the cell tests
 # ------------------------------------------------------------------
 
-import os
 import pathlib
 import re
 import shutil
@@ -15,7 +14,6 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests"
 JOBS = 4
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 # ------------------------------ runs ------------------------------
 # Every run is prepared by sizing/spice.tcl in a folder of its own under

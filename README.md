@@ -33,7 +33,7 @@ The two commands are given in the following table.
 
 ## 3 Tools
 
-The build needs the tools below, with the PDK in $PDK_ROOT (default /opt/pdk).
+The build needs the tools below, with sky130A installed under $PDK_ROOT.
 
 | Tool | Use |
 |---|---|
