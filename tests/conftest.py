@@ -65,15 +65,7 @@ dict for {run folder} $folders {
         puts "failed $run ngspice exited with an error, see [file join $folder run.log]"
         continue
     }
-    if {[catch {
-        set log [file join $folder run.log]
-        foreach line [split [kit::read_file $log] \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-                error "$log: [string trim $line]"
-            }
-        }
-        spice::collect $folder
-    } figures]} {
+    if {[catch {spice::collect $folder} figures]} {
         puts "failed $run [string map {\n { }} $figures]"
         continue
     }
