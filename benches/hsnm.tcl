@@ -3,16 +3,17 @@
 # hsnm.tcl   hold noise margin from written transfer curves
 # ------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. sizing spice.tcl]
+
 namespace eval hsnm {
     variable least_points 21
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ------------------------------ input -----------------------------
 
 # Rows of four numbers: vx, QB with Q forced, vx, Q with QB forced
 proc hsnm::read_curves {path} {
-    variable number
+    set number $spice::number
     if {![file exists $path]} {
         error "hsnm: no such file $path"
     }

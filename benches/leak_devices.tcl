@@ -135,8 +135,7 @@ proc leak_devices::prepare {folder sizes_path {corner tt}} {
     return [spice::prepare $folder [body $sizes] $corner]
 }
 
-# Figures of a finished run. Error lines are checked here as well,
-# because an ngspice error does not always stop the run.
+# Figures of a finished run, every one of them required
 proc leak_devices::result {folder} {
     variable states
     set names [list leakage_na {*}[lmap state [dict keys $states] {set state leak_${state}_na}]]

@@ -20,8 +20,7 @@ proc write_trip::prepare {folder cell args} {
     return [spice::prepare $folder [spice::body $deck] tt includes [list $cell] {*}$args]
 }
 
-# Figures of a finished run. Error lines are checked here as well,
-# because an ngspice error does not always stop the run.
+# Figures of a finished run, every one of them required
 proc write_trip::result {folder} {
     variable figures
     return [spice::expect $folder $figures]

@@ -4,6 +4,9 @@
 
 namespace eval spice {
     variable corners {tt ss ff sf fs}
+
+    # Tcl takes nan and inf as doubles, so numbers are matched by form
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Model lines of one corner, mismatch section when a seed is given
@@ -119,14 +122,14 @@ proc spice::run {folder body corner args} {
 
 # Figures printed as 'name = number'; an error line voids the run
 proc spice::figures {text {source log}} {
+    variable number
     set result {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
             error "spice: $source: [string trim $line]"
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            # Tcl takes nan and inf as doubles, so the form is matched
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![regexp $number $value]} {
                 error "spice: $source: $name is not a number: $value"
             }
             dict set result [string tolower $name] $value
