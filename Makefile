@@ -13,7 +13,10 @@ CONFIG    := signoff/cim_column.toml
 
 export PDK_ROOT
 
-.PHONY: all sizes netlist layout test pytest signoff pending clean
+ENGINE    := tclsh sizing/euclase.tcl
+JOBS      ?= 2
+
+.PHONY: all sizes netlist layout test pytest signoff pending characterisation clean
 
 all: sizes netlist layout
 
@@ -30,6 +33,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bitcell9t.tcl > build/layout/bitcell9t.out 2>&1 \
 		|| { cat build/layout/bitcell9t.out; exit 1; }
 	test -s build/gds/bitcell9t.gds
+
+# ----------------------------- engine -----------------------------
+
+# Outside CI: every corner, the fitted tables, the benchmark and the report
+characterisation:
+	$(ENGINE) characterise -jobs $(JOBS)
+	$(ENGINE) fit
+	$(ENGINE) benchmark -jobs 1
+	$(ENGINE) report -run "make characterisation JOBS=$(JOBS)"
 
 # ------------------------------ test ------------------------------
 

@@ -27,30 +27,60 @@ proc kit::read_file {path} {
     return $text
 }
 
-# Least W and L of one device, in um, over every model bin
+# Files that one section of the kit's model library includes
+proc kit::library_files {{name sky130A} {section tt}} {
+    set library [file join [root $name] libs.tech combined sky130.lib.spice]
+    set inside 0
+    set found 0
+    set files {}
+    foreach line [split [read_file $library] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $section} {
+            set inside 1
+            set found 1
+        } elseif {$inside && [lindex $words 0] eq ".endl"} {
+            break
+        } elseif {$inside && [lindex $words 0] eq ".include"} {
+            lappend files [file join [file dirname $library] [string trim [lindex [regexp -all -inline {\S+} $line] 1] {"'}]]
+        }
+    }
+    if {!$found} {
+        error "kit: $library has no section $section"
+    }
+    if {![llength $files]} {
+        error "kit: section $section of $library includes no files"
+    }
+    return $files
+}
+
+# Least W and L of one device, in um, over every model bin that the
+# typical section of the library reaches
 proc kit::least_size {device {name sky130A}} {
     variable models
     if {![dict exists $models $device]} {
         error "kit: no model bins known for $device"
     }
     set model [dict get $models $device]
-    set path [file join [root $name] libs.tech combined continuous models_fet.spice]
-    set text [string map {"\n+" " "} [read_file $path]]
     set least_w ""
     set least_l ""
-    foreach line [split $text \n] {
-        if {![regexp -nocase "^\\.model\\s+${model}\\.\\d+\\s" $line]} continue
-        if {![regexp -nocase {\mlmin\s*=\s*(\S+)} $line -> lmin]
-            || ![regexp -nocase {\mwmin\s*=\s*(\S+)} $line -> wmin]} {
-            error "kit: a bin of $model has no lmin or wmin"
+    foreach path [library_files $name] {
+        set text [read_file $path]
+        if {[string first ".model $model." $text] < 0} continue
+        set text [string map {"\n+" " "} $text]
+        foreach line [split $text \n] {
+            if {![regexp -nocase "^\\.model\\s+${model}\\.\\d+\\s" $line]} continue
+            if {![regexp -nocase {\mlmin\s*=\s*(\S+)} $line -> lmin]
+                || ![regexp -nocase {\mwmin\s*=\s*(\S+)} $line -> wmin]} {
+                error "kit: a bin of $model has no lmin or wmin"
+            }
+            set lmin [expr {$lmin * 1e6}]
+            set wmin [expr {$wmin * 1e6}]
+            if {$least_l eq "" || $lmin < $least_l} { set least_l $lmin }
+            if {$least_w eq "" || $wmin < $least_w} { set least_w $wmin }
         }
-        set lmin [expr {$lmin * 1e6}]
-        set wmin [expr {$wmin * 1e6}]
-        if {$least_l eq "" || $lmin < $least_l} { set least_l $lmin }
-        if {$least_w eq "" || $wmin < $least_w} { set least_w $wmin }
     }
     if {$least_w eq ""} {
-        error "kit: no model bins of $model in $path"
+        error "kit: no model bins of $model in the library of $name"
     }
     return [list w [format %.3f $least_w] l [format %.3f $least_l]]
 }

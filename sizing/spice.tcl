@@ -35,12 +35,19 @@ proc spice::folder {path} {
     return $path
 }
 
-# Write the deck of one run into its own folder
+# Write the deck of one run into its own folder. The default gmin of
+# 1e-12 S would pass 0.4 pA at 0.4 V through every junction and swamp
+# the off currents, so a run never goes above 1e-15 S.
 proc spice::prepare {folder body corner args} {
-    set options [dict merge {seed 0 temp 27 vdd 0.4 params {} includes {}} $args]
+    set options [dict merge {seed 0 temp 27 vdd 0.4 gmin 1e-15 params {} includes {}} $args]
+    set gmin [dict get $options gmin]
+    if {![string is double -strict $gmin] || $gmin <= 0 || $gmin > 1e-15} {
+        error "spice: gmin $gmin is not in (0, 1e-15] S"
+    }
     folder $folder
     set lines [list "* [file tail $folder] at $corner"]
     lappend lines {*}[models $corner [dict get $options seed]]
+    lappend lines ".option gmin=$gmin"
     lappend lines ".temp [dict get $options temp]"
     foreach path [dict get $options includes] {
         lappend lines ".include [file normalize $path]"

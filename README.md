@@ -6,7 +6,7 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is built from its sizes to a DRC- and LVS-clean layout and is characterised after extraction by the cell_static testbench. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is built from its sizes to a DRC- and LVS-clean layout and is characterised after extraction by the cell_static testbench. The sizing engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks at every corner with one model load per corner, and fits subthreshold tables (results/fits, with the report results/characterisation.md). Its mismatch, sizing and prediction stages, the column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
 The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-23, at 0.4 V and 27 C. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt.
 
@@ -28,6 +28,7 @@ The two commands are given in the following table.
 |---|---|
 | `make` | writes the sizes file, the bitcell netlist and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
+| `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
 
 `bash .ci/run` installs what CI uses and calls `make test` with an empty HOME.
 
@@ -37,7 +38,7 @@ The build needs the tools below, with sky130A installed under $PDK_ROOT.
 
 | Tool | Use |
 |---|---|
-| tclsh 8.6 | sizing and netlist generators |
+| tclsh 8.6 | sizing engine and netlist generators |
 | ngspice 45 | benches and sizing sweeps, one thread per run |
 | Magic 8.3 | layout, DRC and extraction |
 | netgen | LVS |
