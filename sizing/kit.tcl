@@ -65,7 +65,7 @@ proc kit::least_size {device {name sky130A}} {
     set least_l ""
     foreach path [library_files $name] {
         set text [read_file $path]
-        if {[string first ".model $model." $text] < 0} continue
+        if {[string first ".model [string tolower $model]." [string tolower $text]] < 0} continue
         set text [string map {"\n+" " "} $text]
         foreach line [split $text \n] {
             if {![regexp -nocase "^\\.model\\s+${model}\\.\\d+\\s" $line]} continue

@@ -41,7 +41,7 @@ proc spice::folder {path} {
 proc spice::prepare {folder body corner args} {
     set options [dict merge {seed 0 temp 27 vdd 0.4 gmin 1e-15 params {} includes {}} $args]
     set gmin [dict get $options gmin]
-    if {![string is double -strict $gmin] || $gmin <= 0 || $gmin > 1e-15} {
+    if {![regexp $spice::number $gmin] || $gmin <= 0 || $gmin > 1e-15} {
         error "spice: gmin $gmin is not in (0, 1e-15] S"
     }
     folder $folder

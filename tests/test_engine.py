@@ -143,7 +143,8 @@ def test_unknown_command_and_option():
 
 
 @pytest.mark.parametrize("gmin, accepted", [("1e-15", True), ("1e-18", True),
-                                            ("1.1e-15", False), ("1e-12", False), ("none", False)])
+                                            ("1.1e-15", False), ("1e-12", False), ("none", False),
+                                            ("nan", False)])
 def test_gmin_bound(tmp_path, gmin, accepted):
     result = tcl(f"spice::prepare {tmp_path / 'run'} {{}} tt gmin {gmin}")
     assert (result.returncode == 0) == accepted, result.stderr
@@ -252,7 +253,7 @@ def test_worst_bad_rows(rows, message):
 # x where 10^(-x/S) (1 - exp(-(0.4 - x)/kT)) = 1 - exp(-x/kT).
 
 
-def test_stack_model_by_hand():
+def test_stack_model_closed_form():
     slope = 0.080
     low, high = 1e-6, 0.4 - 1e-6
     for _ in range(200):
@@ -320,28 +321,28 @@ def test_engine_run_folders(tt):
         assert options == [".option gmin=1e-18"], folder
 
 
-# -------------------------- hand calculations ---------------------
+# ------------------------ raw-sweep cross-checks ------------------
 # Each fitted figure of nfet_01v8 1.26/1.00 (0.42/0.15 for DIBL, whose
 # shift is larger) is recomputed here from the raw sweep at one point.
 
 
-def test_slope_by_hand(tt):
+def test_slope_from_raw_points(tt):
     sweep = read_sweep(tt / "sweeps" / "tt" / "sweep.txt")
     table = read_table(tt / "fits" / "tt.txt")
     tag = "n_1260_1000_400"
-    hand = 50.0 / math.log10(current(sweep, "vs1", tag, 0.10) / current(sweep, "vs1", tag, 0.05))
-    assert row_of(table, "nfet_01v8", 1.26, 1.0)["slope_mv_dec"] == pytest.approx(hand, rel=0.02)
+    expected = 50.0 / math.log10(current(sweep, "vs1", tag, 0.10) / current(sweep, "vs1", tag, 0.05))
+    assert row_of(table, "nfet_01v8", 1.26, 1.0)["slope_mv_dec"] == pytest.approx(expected, rel=0.02)
 
 
-def test_reference_current_by_hand(tt):
+def test_reference_current_from_raw_points(tt):
     sweep = read_sweep(tt / "sweeps" / "tt" / "sweep.txt")
     row = row_of(read_table(tt / "fits" / "tt.txt"), "nfet_01v8", 1.26, 1.0)
-    hand = current(sweep, "vs1", "n_1260_1000_400", 0.20) / 1.26 * 1e12
-    assert row["i_ref_pa_um"] == pytest.approx(hand, rel=0.02)
+    expected = current(sweep, "vs1", "n_1260_1000_400", 0.20) / 1.26 * 1e12
+    assert row["i_ref_pa_um"] == pytest.approx(expected, rel=0.02)
     assert row["i_vdd_na_um"] == pytest.approx(current(sweep, "vs1", "n_1260_1000_400", 0.40) / 1.26 * 1e9, rel=1e-3)
 
 
-def test_dibl_by_hand(tt):
+def test_dibl_from_raw_points(tt):
     sweep = read_sweep(tt / "sweeps" / "tt" / "sweep.txt")
     row = row_of(read_table(tt / "fits" / "tt.txt"), "nfet_01v8", 0.42, 0.15)
 
@@ -352,11 +353,11 @@ def test_dibl_by_hand(tt):
     points = [current(sweep, "vs1", "n_420_150_100", 0.01 * k) / factor for k in range(51)]
     k = next(k for k in range(50) if points[k] <= target < points[k + 1])
     gate = 0.01 * (k + math.log10(target / points[k]) / math.log10(points[k + 1] / points[k]))
-    hand = (gate - 0.10) / 0.3 * 1000
-    assert row["dibl_mv_v"] == pytest.approx(hand, rel=0.05)
+    expected = (gate - 0.10) / 0.3 * 1000
+    assert row["dibl_mv_v"] == pytest.approx(expected, rel=0.05)
 
 
-def test_off_stack_and_junction_by_hand(tt):
+def test_off_stack_and_junction_from_raw_points(tt):
     sweep = read_sweep(tt / "sweeps" / "tt" / "sweep.txt")
     row = row_of(read_table(tt / "fits" / "tt.txt"), "nfet_01v8", 1.26, 1.0)
     tag = "n_1260_1000_400"
