@@ -9,16 +9,6 @@ namespace eval benchmark {
     variable step    0.05
 }
 
-proc benchmark::gates {} {
-    variable step
-    set points {}
-    set count [expr {round($characterise::gate_top / $step)}]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend points [format %.3f [expr {$i * $step}]]
-    }
-    return $points
-}
-
 # Device lines of the subset, single devices only
 proc benchmark::lines {} {
     variable devices
@@ -73,6 +63,7 @@ proc benchmark::elapsed {folders jobs} {
 proc benchmark::run {root jobs} {
     variable corners
     variable devices
+    variable step
     file delete -force $root
 
     set full {}
@@ -86,7 +77,7 @@ proc benchmark::run {root jobs} {
     set points {}
     foreach corner $corners {
         for {set index 0} {$index < [llength $devices]} {incr index} {
-            foreach gate [gates] {
+            foreach gate [characterise::gates $step] {
                 lappend points [list $corner $index $gate [point $root $corner $index $gate]]
             }
         }
@@ -97,18 +88,22 @@ proc benchmark::run {root jobs} {
     set point_s [elapsed [lmap entry $points {lindex $entry 3}] $jobs]
 
     # both methods must give the same currents
+    set gates [characterise::gates $step]
+    set swept {}
+    foreach corner $corners {
+        set folder [file join $root batch $corner]
+        spice::expect $folder points
+        dict set swept $corner [characterise::read_columns [file join $folder subset.txt] $gates]
+    }
     set worst 0.0
     foreach entry $points {
         lassign $entry corner index gate folder
         set single [dict get [spice::expect $folder current] current]
-        set folder [file join $root batch $corner]
-        spice::expect $folder points
-        set columns [characterise::read_columns [file join $folder subset.txt] [gates]]
         set name [lindex [names] $index]
-        if {![dict exists $columns $name]} {
+        if {![dict exists $swept $corner $name]} {
             error "benchmark: the batch run of $corner has no $name"
         }
-        set value [expr {abs([lindex [dict get $columns $name] [lsearch -exact [gates] $gate]])}]
+        set value [expr {abs([lindex [dict get $swept $corner $name] [lsearch -exact $gates $gate]])}]
         set difference [expr {abs($single - $value) / max(abs($value), 1e-30)}]
         set worst [expr {max($worst, $difference)}]
     }

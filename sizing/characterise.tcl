@@ -36,13 +36,17 @@ proc characterise::grid {} {
     return [list w $w l $l]
 }
 
-proc characterise::gates {} {
+# Gate points of a sweep from 0 to the top, at the sweep's step by default
+proc characterise::gates {{step ""}} {
     variable gate_step
     variable gate_top
+    if {$step eq ""} {
+        set step $gate_step
+    }
     set points {}
-    set count [expr {round($gate_top / $gate_step)}]
+    set count [expr {round($gate_top / $step)}]
     for {set i 0} {$i <= $count} {incr i} {
-        lappend points [format %.3f [expr {$i * $gate_step}]]
+        lappend points [format %.3f [expr {$i * $step}]]
     }
     return $points
 }

@@ -99,6 +99,15 @@ class Runs(dict):
         pytest.fail(f"the harness reported nothing of run {name}")
 
 
+def tcl(script, env=None, timeout=120):
+    """Run a Tcl script from stdin; its error becomes exit code 1."""
+    # tclsh exits 0 after an error in a script read from stdin, so the
+    # script is caught and its error turned into an exit code
+    wrapped = f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
+    return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True,
+                          cwd=ROOT, env=env, timeout=timeout)
+
+
 def tclsh(*arguments):
     command = ["tclsh", *map(str, arguments)]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)

@@ -9,6 +9,7 @@ import subprocess
 
 import pytest
 
+import conftest
 from conftest import CASES, ROOT
 
 ENGINE = ROOT / "build" / "tests-engine"
@@ -16,17 +17,9 @@ WINDOW = [round(0.01 * k, 3) for k in range(16)]
 THERMAL = 0.025852
 
 
-def tcl(script, env=None):
-    # tclsh exits 0 after an error in a script read from stdin, so the
-    # error is caught and turned into an exit code
-    wrapped = (f"set here {ROOT / 'sizing'}\n"
-               "foreach part {kit spice netlist characterise fit benchmark report} {\n"
-               "    source [file join $here $part.tcl]\n"
-               "}\n"
-               "namespace eval euclase { variable root " + str(ROOT) + " }\n"
-               f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n")
-    return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True,
-                          cwd=ROOT, env=env, timeout=120)
+# The engine's script runs no command when it is sourced
+def tcl(script):
+    return conftest.tcl(f"source sizing/euclase.tcl\n{script}")
 
 
 def engine(*arguments, env=None):

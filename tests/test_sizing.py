@@ -8,16 +8,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import tcl
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def tcl(script, env=None):
-    # tclsh exits 0 after an error in a script read from stdin, so the
-    # script is caught and its error turned into an exit code
-    wrapped = f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True,
-                          cwd=ROOT, env=env, timeout=120)
 
 
 def kit_call(call, env=None):

@@ -2,18 +2,9 @@
 # test_spice.py   log parsing and sweep statistics
 # ------------------------------------------------------------------
 
-import subprocess
-
 import pytest
 
-from conftest import ROOT
-
-
-def tcl(script):
-    # tclsh exits 0 after an error in a script read from stdin, so the
-    # error is caught and turned into an exit code
-    wrapped = f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True, cwd=ROOT, timeout=60)
+from conftest import tcl
 
 
 def figures(log):
