@@ -16,14 +16,14 @@ export PDK_ROOT
 ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
-.PHONY: all sizes netlist layout test pytest signoff pending characterisation clean
+.PHONY: all sizes netlist layout test pytest signoff pending characterisation predictions accuracy clean
 
 all: sizes netlist layout
 
 # ------------------------------ cell ------------------------------
 
 sizes:
-	tclsh sizing/initial.tcl cells/bitcell9t.sizes.tcl
+	$(ENGINE) size
 
 netlist:
 	tclsh sizing/netlist.tcl cells/bitcell9t.sizes.tcl cells/bitcell9t.spice
@@ -42,6 +42,16 @@ characterisation:
 	$(ENGINE) fit
 	$(ENGINE) benchmark -jobs 1
 	$(ENGINE) report -run "make characterisation JOBS=$(JOBS)"
+
+# Outside CI: the sizing steps and the predictions with their sources
+predictions:
+	$(ENGINE) size -report results/sizing.md
+	$(ENGINE) predict -output results/predictions.md
+
+# Outside CI and after 'make signoff', which extracts the cell: the
+# predictions against cell_static, with every miss put in signoff/pending
+accuracy:
+	$(ENGINE) accuracy -jobs $(JOBS) -output results/accuracy.md -pending signoff/pending
 
 # ------------------------------ test ------------------------------
 

@@ -36,12 +36,14 @@ bqbsb qbsb 0 v = max(0, min(v(vdd_s), v(qsb) - {sqrt(2)} * v(u)))
 
 * ---------------------------- write -------------------------------
 * Writing one pulls Q low through M6 and M7, writing zero pulls QB low
-* through M5 and M7. WWL ramps from the held state to 2 VDD over 40 ms,
-* slow enough that the crossing lags the static trip by about 1 mV at
-* tt. A DC sweep of WWL is not used, because the solver can land on
-* the metastable point of a bistable cell and report a false trip.
+* through M5 and M7. WWL ramps from the held state to 2 VDD over 400 ms.
+* Near the trip the cell leaves its saddle slowly, so a 40 ms ramp read
+* the trip 10 mV late at tt, and 400 ms reads it within 1 mV of the
+* bisection of write_trip.sp. A DC sweep of WWL is not used, because the
+* solver can land on the metastable point of a bistable cell and report
+* a false trip.
 
-.param ramp=40m
+.param ramp=400m
 vwwl wwl 0 pwl(0 0 10u 0 {10u + ramp} {2 * vdd})
 vdd_w vdd_w 0 {vdd}
 xw1 wwl 0 vdd_w 0 vdd_w 0 0 vdd_w 0 qw1 qbw1 bitcell9t
@@ -168,7 +170,7 @@ print hsnm_mv hsnm_hold_mv hsnm_standby_mv
 * are counted to find it. A cell that has not flipped by 2 VDD reports
 * a trip of 2 VDD, so the margin reads -VDD and write_flipped flags it.
 
-tran 100u 40.02m
+tran 1m 400.02m
 meas tran share_before find v(rbl_c) at=0.9u
 meas tran share_after find v(rbl_c) at=5u
 let rbl_share_counts = abs(share_after - share_before) * 1000 / 15.625

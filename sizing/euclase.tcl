@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {kit spice netlist characterise fit benchmark report} {
+foreach part {kit spice netlist characterise fit benchmark report paper mismatch predict size accuracy} {
     source [file join $here $part.tcl]
 }
+source [file join $here .. benches hsnm.tcl]
 
 namespace eval euclase {
     variable root [file normalize [file join $::here ..]]
@@ -19,7 +20,14 @@ namespace eval euclase {
                                         fitted tables from the sweeps
   benchmark ?-jobs N? ?-out DIR?        one deck per corner against one run per point
   report ?-tables DIR? ?-benchmark FILE? ?-output FILE? ?-run TEXT?
-                                        the characterisation report}
+                                        the characterisation report
+  mismatch ?-sizes FILE? ?-tables DIR?  threshold sigma of each device and the cell's sigmas
+  size ?-tables DIR? ?-output FILE? ?-report FILE?
+                                        cell sizes from the paper's ratios
+  predict ?-sizes FILE? ?-tables DIR? ?-output FILE?
+                                        margins at tt, ss and ff with their sources
+  accuracy ?-sizes FILE? ?-tables DIR? ?-extracted FILE? ?-jobs N? ?-out DIR?
+           ?-output FILE? ?-pending FILE? predictions against cell_static in ngspice}
 }
 
 # Options of one command over its defaults; an unknown one is an error
@@ -118,11 +126,113 @@ proc euclase::report {arguments} {
         [path [dict get $options -benchmark]] [dict get $options -run]
 }
 
+# Fitted tables of tt, ss and ff
+proc euclase::tables {folder} {
+    set tables {}
+    foreach corner {tt ss ff} {
+        dict set tables $corner [fit::read_table [file join [path $folder] $corner.txt]]
+    }
+    return $tables
+}
+
+proc euclase::mismatch {arguments} {
+    set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits} $arguments]
+    set sizes [netlist::read_sizes [path [dict get $options -sizes]]]
+    set sigmas [predict::sigmas $sizes]
+    foreach kind {nfet pfet} {
+        set source [::mismatch::expression ${kind}_01v8]
+        dict for {name value} [dict get $source coefficients] {
+            puts [format "%-22s = %s (%s in %s, delvto of %s)" ${kind}_01v8_coefficient $value $name \
+                [dict get $source parameters $name file] [dict get $source file]]
+        }
+    }
+    foreach device $predict::devices {
+        set size [dict get $sizes $device]
+        puts [format "%-22s = %.3f  (%s %.3f/%.3f)" sigma_vth_mv_$device [expr {1000.0 * [dict get $sigmas $device]}] \
+            [dict get $size kind] [dict get $size w] [dict get $size l]]
+    }
+    set figures [predict::corner $sizes [dict get [tables [dict get $options -tables]] tt] $sigmas]
+    foreach name {hsnm_sigma_mv write_margin_sigma_mv read_sigma_pct} {
+        puts [format "%-22s = %.3f" $name [dict get $figures $name]]
+    }
+}
+
+proc euclase::size {arguments} {
+    set options [options {-tables results/fits -output cells/bitcell9t.sizes.tcl -report ""} $arguments]
+    set result [size::search [tables [dict get $options -tables]]]
+    set command "tclsh sizing/euclase.tcl size $arguments"
+    size::write [path [dict get $options -output]] [dict get $result sizes]
+    if {[dict get $options -report] ne ""} {
+        size::write_report [path [dict get $options -report]] $result [string trim $command]
+    }
+    foreach group {pulldown pullup write read} {
+        puts [format "%-9s %.3f/%.3f" $group {*}[size::group_size [dict get $result sizes] $group]]
+    }
+    puts "[llength [dict get $result steps]] steps"
+}
+
+# Predictions of every corner, with the mismatch figures at each
+proc euclase::predictions {sizes tables} {
+    set sigmas [predict::sigmas $sizes]
+    set result {}
+    dict for {corner rows} $tables {
+        dict set result $corner [predict::corner $sizes $rows $sigmas]
+    }
+    return [list $sigmas $result]
+}
+
+proc euclase::predict {arguments} {
+    set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits -output ""} $arguments]
+    set sizes [netlist::read_sizes [path [dict get $options -sizes]]]
+    set tables [tables [dict get $options -tables]]
+    lassign [predictions $sizes $tables] sigmas result
+    dict for {corner figures} $result {
+        dict for {name value} $figures {
+            puts [format "%-4s %-22s = %.5g" $corner $name $value]
+        }
+    }
+    if {[dict get $options -output] ne ""} {
+        predict::write_report [path [dict get $options -output]] $sizes $tables $result $sigmas \
+            [string trim "tclsh sizing/euclase.tcl predict $arguments"]
+    }
+}
+
+proc euclase::accuracy {arguments} {
+    set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits
+        -schematic cells/bitcell9t.spice -extracted build/signoff/cim_column/netlists/bitcell9t.spice
+        -jobs 2 -out build/engine/accuracy -output "" -pending ""} $arguments]
+    set sizes [netlist::read_sizes [path [dict get $options -sizes]]]
+    set runs [::accuracy::prepare [path [dict get $options -out]] [path [dict get $options -schematic]] \
+        [path [dict get $options -extracted]]]
+    lassign [predictions $sizes [tables [dict get $options -tables]]] sigmas predicted
+    if {[catch {spice::run_all [dict values $runs] [dict get $options -jobs]} message]} {
+        error "accuracy: $message"
+    }
+    set rows [::accuracy::compare $predicted [::accuracy::measured $runs]]
+    foreach row $rows {
+        puts [format "%-22s %-3s %-10s predicted %10.4g ngspice %10.4g error %+6.1f%% %s" \
+            [dict get $row figure] [dict get $row corner] [dict get $row netlist] [dict get $row predicted] \
+            [dict get $row simulated] [expr {100.0 * [dict get $row error]}] \
+            [expr {[dict get $row accepted] ? "" : "MISS"}]]
+    }
+    set command [string trim "tclsh sizing/euclase.tcl accuracy $arguments"]
+    if {[dict get $options -output] ne ""} {
+        ::accuracy::write_report [path [dict get $options -output]] $rows $sizes $command
+    }
+    if {[dict get $options -pending] ne ""} {
+        set pending [path [dict get $options -pending]]
+        set text [::accuracy::pending [kit::read_file $pending] $rows]
+        set channel [open $pending w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
 # ------------------------------ main ------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set command [lindex $argv 0]
-    if {$command ni {kit characterise fit benchmark report}} {
+    if {$command ni {kit characterise fit benchmark report mismatch size predict accuracy}} {
         puts stderr $euclase::usage
         exit 2
     }

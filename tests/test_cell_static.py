@@ -19,10 +19,10 @@ def test_no_flip(runs, run):
     assert runs[run]["write_flipped"] == 0
 
 
-# Bisection on a static WWL level stops within 1 mV, and the 40 ms ramp
-# of cell_static lands about 1.3 mV short of it at tt, so the two
-# methods must agree within 5 mV in either sense. A 400 us ramp read
-# 37 mV low and failed this case.
+# Bisection on a static WWL level stops within 1 mV, and the 400 ms
+# ramp of cell_static lands within 1 mV of it at tt, so the two methods
+# must agree within 5 mV in either sense. On the engine's sizes a 40 ms
+# ramp read 10.3 mV low and failed this case.
 def test_write_margin_against_bisection(runs):
     static = runs["static_tt"]
     bisection = runs["write_trip_tt"]
@@ -30,6 +30,25 @@ def test_write_margin_against_bisection(runs):
     assert bisection["write_flipped"] == 1
     for name in ("write_margin_mv", "write_margin_w1_mv", "write_margin_w0_mv"):
         assert static[name] == pytest.approx(bisection[name], abs=5.0), name
+
+
+# ------------------------------ gmin ------------------------------
+# Every run of the project holds gmin at 1e-15 S. A thousand times less
+# must leave the figures where they are, else 1e-15 still loads a node.
+
+
+# Listed misses: at 1e-18 S the write margin of writing zero reads
+# 1.6 mV lower (152.9 against 154.5 mV) and the leakage 2.2 fA lower
+# (0.1224 against 0.1246 pA), so 1e-15 S still adds about 2% to the
+# cell's leakage and the ramp's trip moves with gmin.
+MISS = pytest.mark.xfail(reason="listed miss: figure moves with gmin below 1e-15 S", strict=False)
+
+
+@pytest.mark.parametrize("name, tolerance", [
+    ("hsnm_mv", 0.2), pytest.param("write_margin_mv", 1.0, marks=MISS), ("read_current_na", 1e-3),
+    pytest.param("leakage_na", 2e-6, marks=MISS), ("rbl_share_counts", 0.01)])
+def test_gmin_low_enough(runs, name, tolerance):
+    assert runs["static_tt_low_gmin"][name] == pytest.approx(runs["static_tt"][name], abs=tolerance)
 
 
 # ----------------------------- leakage ----------------------------

@@ -41,7 +41,7 @@ def test_kit_not_installed_fails():
 
 def test_missing_pdk_root_fails():
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    result = subprocess.run(["tclsh", "sizing/initial.tcl", os.devnull], cwd=ROOT, env=env,
+    result = subprocess.run(["tclsh", "sizing/euclase.tcl", "size", "-output", os.devnull], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
@@ -64,7 +64,6 @@ def test_unknown_device_fails():
 # ----------------------------- sizes ------------------------------
 
 @pytest.mark.parametrize("command, committed", [
-    (["tclsh", "sizing/initial.tcl"], "cells/bitcell9t.sizes.tcl"),
     (["tclsh", "sizing/netlist.tcl", "cells/bitcell9t.sizes.tcl"], "cells/bitcell9t.spice"),
 ])
 def test_committed_file_matches_generator(tmp_path, command, committed):
@@ -92,8 +91,11 @@ def test_sizes_sit_on_grid_and_read_devices_wide_enough():
             assert float(width) >= 0.84, line
 
 
-def test_narrow_read_device_refused():
-    result = tcl("source sizing/initial.tcl\ninitial::sizes {read_w 0.835}\n")
+def test_narrow_read_device_refused(tmp_path):
+    script = ("source sizing/euclase.tcl\n"
+              "set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]\n"
+              f"size::write {tmp_path / 'sizes.tcl'} [size::set_group $sizes read 0.835 1.0]\n")
+    result = tcl(script)
     assert result.returncode != 0
     assert "at least 0.84 um wide" in result.stderr
 

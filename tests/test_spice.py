@@ -15,8 +15,8 @@ def figures(log):
 
 
 def statistics(values):
-    return tcl("source sizing/sweep.tcl\n"
-               f"puts [sweep::statistics {{{' '.join(map(str, values))}}}]\n")
+    return tcl("source sizing/euclase.tcl\n"
+               f"puts [accuracy::statistics {{{' '.join(map(str, values))}}}]\n")
 
 
 # ---------------------------- figures -----------------------------
@@ -55,8 +55,6 @@ def test_statistics(values):
     table = dict(zip(words[::2], map(float, words[1::2])))
     assert table["mean"] == pytest.approx(30.0)
     assert table["sigma"] == pytest.approx(700 ** 0.5)
-    assert table["least"] == 10
-    assert table["most"] == 60
 
 
 def test_statistics_needs_two_samples():

@@ -1,0 +1,605 @@
+# ------------------------------------------------------------------
+# test_predict.py   engine predictions, sizing and accuracy
+# ------------------------------------------------------------------
+
+import json
+import math
+import random
+import shutil
+import subprocess
+
+import pytest
+
+import conftest
+from conftest import CASES, ROOT
+
+THERMAL = 0.025852
+VDD = 0.4
+WINDOW_TOP = 0.15
+REFERENCE = 0.2
+
+
+def tcl(script, timeout=120):
+    return conftest.tcl(f"source sizing/euclase.tcl\n{script}", timeout=timeout)
+
+
+def tcl_value(script, timeout=120):
+    result = tcl(script, timeout)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def engine(*arguments, timeout=300):
+    return subprocess.run(["tclsh", "sizing/euclase.tcl", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=timeout)
+
+
+def read_table(corner):
+    rows = []
+    names = None
+    for line in (ROOT / "results" / "fits" / f"{corner}.txt").read_text().splitlines():
+        if line.startswith("# device"):
+            names = line[1:].split()
+        elif line.strip() and not line.startswith("#"):
+            rows.append({name: (value if name == "device" else float(value))
+                         for name, value in zip(names, line.split())})
+    return rows
+
+
+def row_of(rows, device, w, l):
+    (row,) = [row for row in rows if row["device"] == device and row["w"] == w and row["l"] == l]
+    return row
+
+
+def read_sizes():
+    sizes = {}
+    for line in (ROOT / "cells" / "bitcell9t.sizes.tcl").read_text().splitlines():
+        fields = line.replace("{", " ").replace("}", " ").split()
+        if len(fields) == 7 and fields[0].startswith("M"):
+            sizes[fields[0]] = {"kind": fields[2], "w": float(fields[4]), "l": float(fields[6])}
+    assert len(sizes) == 9
+    return sizes
+
+
+# ------------------------------------------------------------------
+# The fitted equations, written out a second time
+# ------------------------------------------------------------------
+# Above the window the log current leaves its line along a quadratic
+# that meets the measured points at 0.2 V and at VDD.
+
+
+class Device:
+    def __init__(self, row):
+        self.width = row["w"]
+        self.b = 1000.0 / row["slope_mv_dec"]
+        self.dibl = row["dibl_mv_v"] / 1000.0
+        self.line = math.log10(row["i_ref_pa_um"] * row["w"] * 1e-12)
+        near, far = REFERENCE - WINDOW_TOP, VDD - WINDOW_TOP
+        first, second = row["i_ref_res_dec"], math.log10(row["vdd_ratio"])
+        # first = c1 near + c2 near^2, second = c1 far + c2 far^2
+        determinant = near * far * far - far * near * near
+        self.c1 = (first * far * far - second * near * near) / determinant
+        self.c2 = (near * second - far * first) / determinant
+
+    def forward(self, vgs, vds, shift=0.0):
+        gate = vgs - shift
+        decades = self.line + self.b * (gate - REFERENCE + self.dibl * (vds - VDD))
+        if gate > WINDOW_TOP:
+            above = gate - WINDOW_TOP
+            decades += self.c1 * above + self.c2 * above * above
+        drain = (1 - math.exp(-vds / THERMAL)) / (1 - math.exp(-VDD / THERMAL))
+        return 10 ** decades * drain
+
+    def nfet(self, vg, vd, vs, shift=0.0):
+        if vd >= vs:
+            return self.forward(vg - vs, vd - vs, shift)
+        return -self.forward(vg - vd, vs - vd, shift)
+
+    def pfet(self, vg, vd, vs, shift=0.0):
+        return self.nfet(-vg, -vd, -vs, shift)
+
+
+def bisect(function, low, high, steps=60):
+    # function rises from negative at low to positive at high
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def inverter(down, up, vin, shift_down=0.0, shift_up=0.0):
+    return bisect(lambda out: down.nfet(vin, out, 0.0, shift_down) - up.pfet(vin, out, VDD, shift_up), 0.0, VDD)
+
+
+def stack_current(top, bottom, drain, shift_top=0.0, shift_bottom=0.0):
+    middle = bisect(lambda x: bottom.nfet(VDD, x, 0.0, shift_bottom) - top.nfet(VDD, drain, x, shift_top),
+                    0.0, drain)
+    return bottom.nfet(VDD, middle, 0.0, shift_bottom)
+
+
+def cell_devices(corner):
+    rows = read_table(corner)
+    return {name: Device(row_of(rows, f"{size['kind']}_01v8", size["w"], size["l"]))
+            for name, size in read_sizes().items()}
+
+
+# ------------------------------------------------------------------
+# Device model against the table
+# ------------------------------------------------------------------
+
+
+def tcl_current(corner, device, w, l, vgs, vds):
+    return float(tcl_value(f"""
+        set rows [fit::read_table results/fits/{corner}.txt]
+        set device [predict::device [fit::lookup $rows {device} {w} {l}]]
+        puts [predict::forward $device {vgs} {vds} 0.0]"""))
+
+
+@pytest.mark.parametrize("device, w, l", [("nfet_01v8", 1.26, 1.0), ("pfet_01v8", 0.42, 0.5)])
+def test_model_meets_measured_points(device, w, l):
+    row = row_of(read_table("tt"), device, w, l)
+    at_reference = row["i_ref_pa_um"] * w * 1e-12 * 10 ** row["i_ref_res_dec"]
+    at_vdd = row["i_vdd_na_um"] * w * 1e-9
+    assert tcl_current("tt", device, w, l, 0.2, 0.4) == pytest.approx(at_reference, rel=1e-3)
+    assert tcl_current("tt", device, w, l, 0.4, 0.4) == pytest.approx(at_vdd, rel=2e-3)
+
+
+@pytest.mark.parametrize("vgs, vds", [(0.1, 0.1), (0.3, 0.4), (0.05, 0.05)])
+def test_model_by_hand(vgs, vds):
+    row = row_of(read_table("ss"), "nfet_01v8", 0.84, 0.22)
+    assert tcl_current("ss", "nfet_01v8", 0.84, 0.22, vgs, vds) == pytest.approx(
+        Device(row).forward(vgs, vds), rel=1e-9)
+
+
+def test_model_reverse_and_pfet_sense():
+    values = tcl_value("""
+        set rows [fit::read_table results/fits/tt.txt]
+        set n [predict::device [fit::lookup $rows nfet_01v8 0.84 0.22]]
+        set p [predict::device [fit::lookup $rows pfet_01v8 0.42 0.50]]
+        puts "[predict::nfet $n 0.4 0.3 0.0] [predict::nfet $n 0.4 0.0 0.3] [predict::pfet $p 0.0 0.1 0.4] [predict::pfet $p 0.4 0.1 0.4]"
+    """).split()
+    forward, reverse, pfet_on, pfet_off = map(float, values)
+    assert reverse == pytest.approx(-Device(row_of(read_table("tt"), "nfet_01v8", 0.84, 0.22)).forward(0.4, 0.3))
+    assert forward > 0 and reverse < 0
+    assert pfet_on > 1e3 * pfet_off > 0
+
+
+def test_bad_table_row_refused():
+    result = tcl("predict::device {device nfet_01v8 w 0.84 l 0.22 slope_mv_dec 80 i_ref_pa_um x "
+                 "i_ref_res_dec 0 dibl_mv_v 30 vdd_ratio 0.9}")
+    assert result.returncode != 0 and "not a number" in result.stderr
+    result = tcl("predict::device {device nfet_01v8 w 0.84 l 0.22 slope_mv_dec 80 i_ref_pa_um 5 "
+                 "i_ref_res_dec 0 dibl_mv_v 30 vdd_ratio 0}")
+    assert result.returncode != 0 and "not physical" in result.stderr
+    result = tcl("predict::device {device nfet_01v8 w 0.84 l 0.22 slope_mv_dec 80}")
+    assert result.returncode != 0 and "has no" in result.stderr
+
+
+def test_size_off_the_table_refused():
+    result = tcl("""
+        set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
+        dict set sizes M1 w 0.600
+        predict::cell $sizes [fit::read_table results/fits/tt.txt]""")
+    assert result.returncode != 0 and "no row of nfet_01v8 w=0.600" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Cell predictions against a second calculation
+# ------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def tt_figures():
+    text = tcl_value("""
+        set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
+        set rows [fit::read_table results/fits/tt.txt]
+        set figures [predict::corner $sizes $rows [predict::sigmas $sizes]]
+        dict set figures sigmas [predict::sigmas $sizes]
+        puts $figures""")
+    words = text.replace("{", " ").replace("}", " ").split()
+    figures = {}
+    index = 0
+    while index < len(words):
+        if words[index] == "sigmas":
+            figures["sigmas"] = {words[k]: float(words[k + 1]) for k in range(index + 1, index + 19, 2)}
+            index += 19
+        else:
+            figures[words[index]] = float(words[index + 1])
+            index += 2
+    return figures
+
+
+def test_read_current_by_hand(tt_figures):
+    devices = cell_devices("tt")
+    assert tt_figures["read_current_na"] == pytest.approx(
+        1e9 * stack_current(devices["M9"], devices["M8"], VDD), rel=1e-4)
+    assert tt_figures["read_current_end_na"] == pytest.approx(
+        1e9 * stack_current(devices["M9"], devices["M8"], 0.15), rel=1e-4)
+    # a stack of two equal devices carries less than one of them alone
+    single = devices["M8"].nfet(VDD, VDD, 0.0)
+    assert 0.5 * single < 1e-9 * tt_figures["read_current_na"] < single
+
+
+def test_read_sigma_by_hand(tt_figures):
+    devices = cell_devices("tt")
+    sigmas = tt_figures["sigmas"]
+    squares = 0.0
+    for name, shift in (("M9", "top"), ("M8", "bottom")):
+        sigma = sigmas[name]
+        changes = [math.log(stack_current(devices["M9"], devices["M8"], VDD,
+                                          **{f"shift_{shift}": sign * sigma})) for sign in (1, -1)]
+        squares += ((changes[0] - changes[1]) / 2) ** 2
+    assert tt_figures["read_sigma_pct"] == pytest.approx(100 * math.sqrt(squares), rel=1e-3)
+
+
+def largest_square(curve_a, curve_b, points=161):
+    # Square [q, q + s] x [qb, qb + s] in the lobe of Q low: its bottom
+    # left corner lies right of curve b and its top right corner below
+    # curve a. The corner conditions are searched directly, with no
+    # rotation of the curves.
+    best = 0.0
+    for index in range(points):
+        qb = VDD * index / (points - 1)
+        q = curve_b(qb)
+        if curve_a(q) <= qb:
+            continue
+        side = bisect(lambda s: qb + s - curve_a(q + s), 0.0, VDD - q, steps=30)
+        best = max(best, side)
+    return best
+
+
+def test_hsnm_by_hand(tt_figures):
+    devices = cell_devices("tt")
+    curve_a = lambda q: inverter(devices["M3"], devices["M4"], q)
+    curve_b = lambda qb: inverter(devices["M1"], devices["M2"], qb)
+    side = 1000 * largest_square(curve_a, curve_b)
+    assert tt_figures["hsnm_left_mv"] == pytest.approx(side, abs=0.5)
+    assert tt_figures["hsnm_left_mv"] == pytest.approx(tt_figures["hsnm_right_mv"], abs=0.1)
+
+
+def test_write_trip_by_hand(tt_figures):
+    devices = cell_devices("tt")
+    nodes = [0.002 * k for k in range(1, 200)]
+    others = [inverter(devices["M3"], devices["M4"], q) for q in nodes]
+
+    # the cell holds while some Q has more pull-up current than the
+    # pull-down and the write stack take together
+    def holds(wwl):
+        for q, qb in zip(nodes, others):
+            stack = devices["M7"]
+            middle = bisect(lambda x: stack.nfet(wwl, x, 0.0) - devices["M6"].nfet(VDD, q, x), 0.0, q, steps=40)
+            down = devices["M1"].nfet(qb, q, 0.0) + stack.nfet(wwl, middle, 0.0)
+            if devices["M2"].pfet(qb, q, VDD) > down:
+                return True
+        return False
+
+    low, high = 0.0, 2 * VDD
+    assert holds(low) and not holds(high)
+    for _ in range(24):
+        middle = (low + high) / 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    assert tt_figures["write_trip_mv"] == pytest.approx(1000 * (low + high) / 2, abs=1.5)
+    assert tt_figures["write_margin_mv"] == pytest.approx(1000 * VDD - tt_figures["write_trip_mv"])
+
+
+def test_mismatch_figures_consistent(tt_figures):
+    assert tt_figures["hsnm_mc_mv"] == pytest.approx(tt_figures["hsnm_mean_mv"] - 3 * tt_figures["hsnm_sigma_mv"])
+    assert tt_figures["write_margin_mc_mv"] == pytest.approx(
+        tt_figures["write_margin_mean_mv"] - 3 * tt_figures["write_margin_sigma_mv"])
+    assert tt_figures["hsnm_mean_mv"] < tt_figures["hsnm_mv"]
+    assert tt_figures["write_trip_mean_mv"] == pytest.approx(1000 * VDD - tt_figures["write_margin_mean_mv"])
+
+
+# ------------------------------------------------------------------
+# Least of two normals and the worst INL
+# ------------------------------------------------------------------
+
+
+def least_of_two(a, changes_a, b, changes_b):
+    return [float(value) for value in tcl_value(
+        f"puts [dict values [predict::least_of_two {a} {{{changes_a}}} {b} {{{changes_b}}}]]").split()]
+
+
+def test_least_of_two_mirrored_lobes():
+    # d = a - b has sigma 6, so the mean falls by 3 sqrt(2 / pi) and the
+    # variance is 36 (1 - 2 / pi) / 4
+    mean, sigma = least_of_two(10, "x 3", 10, "x -3")
+    assert mean == pytest.approx(10 - 3 * math.sqrt(2 / math.pi), rel=1e-6)
+    assert sigma == pytest.approx(math.sqrt(36 * (1 - 2 / math.pi) / 4), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["low first", "low last"])
+def test_least_of_two_both_orders(order):
+    low, high = (10, "x 1"), (20, "y 1")
+    first, second = (low, high) if order == "low first" else (high, low)
+    mean, sigma = least_of_two(*first, *second)
+    assert mean == pytest.approx(10, abs=1e-6)
+    assert sigma == pytest.approx(1, abs=1e-4)
+
+
+def test_least_of_two_common_draw():
+    # one draw moves both alike, so the least is that figure
+    mean, sigma = least_of_two(10, "x 2", 10, "x 2")
+    assert mean == pytest.approx(10) and sigma == pytest.approx(2)
+
+
+def worst_inl_by_hand(sigma, samples=40, rows=16, trials=400, seed=7):
+    draw = random.Random(seed)
+    total = 0.0
+    for _ in range(trials):
+        worst = 0.0
+        for _ in range(samples):
+            sums = [0.0]
+            for _ in range(rows):
+                sums.append(sums[-1] + sigma * draw.gauss(0.0, 1.0))
+            gain = 1 + sums[-1] / rows
+            worst = max(worst, max(abs(sums[k] - k * sums[-1] / rows) / gain for k in range(1, rows)))
+        total += worst
+    return total / trials
+
+
+def test_worst_inl_second_draw():
+    engine_value = float(tcl_value("puts [predict::worst_inl 0.075]"))
+    assert engine_value == pytest.approx(worst_inl_by_hand(0.075), rel=0.05)
+    assert float(tcl_value("puts [predict::worst_inl 0.0]")) == 0.0
+
+
+@pytest.mark.parametrize("sigma", ["-0.01", "abc"])
+def test_worst_inl_bad_sigma(sigma):
+    result = tcl(f"predict::worst_inl {sigma}")
+    assert result.returncode != 0 and "not a share" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+
+
+def failures(figures):
+    script = f"puts [dict keys [size::failures {{{figures}}}]]"
+    return set(tcl_value(script).split())
+
+
+def corner_figures(hsnm=100.0, trip=200.0, **more):
+    text = f"hsnm_mv {hsnm} write_trip_mv {trip}"
+    for name, value in more.items():
+        text += f" {name} {value}"
+    return text
+
+
+def mismatch_figures(mean=100.0, sigma=5.0, margin_mean=200.0, margin_sigma=10.0, read=5.0):
+    return corner_figures(hsnm_mean_mv=mean, hsnm_sigma_mv=sigma, write_margin_mean_mv=margin_mean,
+                          write_margin_sigma_mv=margin_sigma, read_sigma_pct=read)
+
+
+@pytest.mark.parametrize("hsnm, failing", [(40.0, False), (39.9, True)])
+def test_guarded_hsnm_limit(hsnm, failing):
+    assert ("hsnm_ss" in failures(f"ss {{{corner_figures(hsnm=hsnm)}}}")) == failing
+
+
+@pytest.mark.parametrize("trip, failing", [(319.9, False), (320.0, True)])
+def test_guarded_write_limit(trip, failing):
+    # 400 - 1.25 trip must stay above 0 mV
+    assert ("write_ff" in failures(f"ff {{{corner_figures(trip=trip)}}}")) == failing
+
+
+@pytest.mark.parametrize("mean, failing", [(55.0, False), (54.9, True)])
+def test_guarded_hsnm_mismatch_limit(mean, failing):
+    # 0.75 mean - 3 sigma with sigma 3.75 mV: the bound is a mean of 55 mV
+    assert ("hsnm_mc" in failures(f"tt {{{mismatch_figures(mean=mean, sigma=3.75)}}}")) == failing
+
+
+@pytest.mark.parametrize("read, failing", [(8.0, False), (8.01, True)])
+def test_read_sigma_limit(read, failing):
+    assert ("read_sigma" in failures(f"tt {{{mismatch_figures(read=read)}}}")) == failing
+
+
+def test_guarded_write_mismatch_limit():
+    # trip 200 mV, 1.25 of it is 250, so a sigma of 50 mV just fails
+    assert "write_mc" not in failures(f"tt {{{mismatch_figures(margin_mean=200, margin_sigma=49.9)}}}")
+    assert "write_mc" in failures(f"tt {{{mismatch_figures(margin_mean=200, margin_sigma=50)}}}")
+
+
+def test_missing_figure_fails():
+    result = tcl("size::failures {tt {hsnm_mv 100}}")
+    assert result.returncode != 0
+
+
+def test_scaled_paper_sizes():
+    text = tcl_value("set s [size::scaled]; puts [dict get $s factor]; puts [dict get $s sizes]")
+    factor, sizes = text.split("\n")
+    assert float(factor) == pytest.approx(1.5)
+    assert "M1 {kind nfet w 0.600 l 0.220}" in sizes
+    assert "M2 {kind pfet w 0.420 l 0.150}" in sizes
+    assert "M5 {kind nfet w 0.675 l 0.220}" in sizes
+    assert "M8 {kind nfet w 0.540 l 0.150}" in sizes
+
+
+def test_start_on_the_table():
+    text = tcl_value("""
+        set rows [fit::read_table results/fits/tt.txt]
+        puts [size::start [dict get [size::scaled] sizes] $rows]""")
+    assert "M1 {kind nfet w 0.840 l 0.220}" in text
+    assert "M8 {kind nfet w 0.840 l 0.150}" in text
+    assert "M2 {kind pfet w 0.420 l 0.150}" in text
+
+
+def test_start_wider_than_the_table_fails():
+    result = tcl("""
+        set rows [fit::read_table results/fits/tt.txt]
+        size::start {M1 {kind nfet w 2.5 l 0.22}} $rows""")
+    assert result.returncode != 0 and "wider than the table" in result.stderr
+
+
+def test_knob_steps():
+    text = tcl_value("""
+        set rows [fit::read_table results/fits/tt.txt]
+        set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
+        set sizes [size::set_group $sizes pulldown 0.84 1.00]
+        puts [size::group_size [size::step $sizes pulldown $rows] pulldown]
+        set sizes [size::set_group $sizes pullup 0.42 1.00]
+        puts "<[size::step $sizes pullup $rows]>"
+        set sizes [size::set_group $sizes write 2.00 0.22]
+        puts "<[size::step $sizes write $rows]>"
+        set sizes [size::set_group $sizes read 0.84 0.50]
+        puts [size::group_size [size::step $sizes read $rows] read]""")
+    assert text.split("\n") == ["1.260 1.000", "<>", "<>", "0.840 1.000"]
+
+
+def test_knobs_without_room_fail():
+    # every knob is taken as spent, so the first failing margin stops the search
+    result = tcl("""
+        set size::hsnm_least_mv 500
+        proc size::step {args} { return "" }
+        set tables {}
+        foreach corner {tt ss ff} { dict set tables $corner [fit::read_table results/fits/$corner.txt] }
+        size::search $tables""")
+    assert result.returncode != 0 and "no room left" in result.stderr and "hsnm_tt" in result.stderr
+
+
+def test_search_gives_up_after_its_steps():
+    result = tcl("""
+        set size::steps_most 1
+        set tables {}
+        foreach corner {tt ss ff} { dict set tables $corner [fit::read_table results/fits/$corner.txt] }
+        size::search $tables""")
+    assert result.returncode != 0 and "still fail after 1 steps" in result.stderr
+
+
+def test_committed_sizes_are_the_engines(tmp_path):
+    output = tmp_path / "sizes.tcl"
+    result = engine("size", "-output", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / "cells" / "bitcell9t.sizes.tcl").read_text()
+
+
+def test_size_without_tables_fails(tmp_path):
+    result = engine("size", "-tables", tmp_path, "-output", tmp_path / "sizes.tcl")
+    assert result.returncode == 1 and "cannot read" in result.stderr
+    assert not (tmp_path / "sizes.tcl").exists()
+
+
+# ------------------------------------------------------------------
+# Accuracy
+# ------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("predicted, accepted", [(124.9, True), (125.1, False), (75.1, True), (74.9, False)])
+def test_acceptance_band(predicted, accepted):
+    error = float(tcl_value(f"puts [accuracy::error_of {predicted} 100.0]"))
+    assert error == pytest.approx((predicted - 100) / 100)
+    assert tcl_value(f"puts [accuracy::accepted {error}]") == ("1" if accepted else "0")
+
+
+@pytest.mark.parametrize("predicted, simulated, message", [
+    ("nan", "100", "not a number"), ("100", "", "not a number"), ("100", "0", "zero")])
+def test_bad_error(predicted, simulated, message):
+    result = tcl(f"accuracy::error_of {{{predicted}}} {{{simulated}}}")
+    assert result.returncode != 0 and message in result.stderr
+
+
+@pytest.mark.parametrize("order", ["large first", "large last"])
+def test_worst_error_both_orders(order):
+    rows = ["{figure a error -0.30}", "{figure b error 0.10}", "{figure c error 0.29}"]
+    if order == "large last":
+        rows.reverse()
+    assert tcl_value(f"puts [dict get [accuracy::worst [list {' '.join(rows)}]] figure]") == "a"
+
+
+def test_worst_of_nothing_fails():
+    result = tcl("accuracy::worst {}")
+    assert result.returncode != 0
+
+
+def make_runs(folder, damaged=None, text=None):
+    good = (CASES / "accuracy_run_good.txt").read_text()
+    names = [f"{netlist}_{corner}" for netlist in ("schematic", "extracted") for corner in ("tt", "ss", "ff")]
+    names += [f"sample_{seed}" for seed in (1, 2, 3)]
+    runs = []
+    for index, name in enumerate(names):
+        path = folder / name
+        path.mkdir()
+        log = good.replace("131.0", f"{131 + index}") if name.startswith("sample") else good
+        if name == damaged:
+            log = text
+        (path / "run.log").write_text(log)
+        runs += [name, str(path)]
+    return "{" + " ".join(runs) + "}"
+
+
+def test_measured_from_logs(tmp_path):
+    text = tcl_value(f"""
+        set measured [accuracy::measured {make_runs(tmp_path)}]
+        puts [dict get $measured schematic tt hsnm_mv]
+        puts [dict get $measured extracted ss write_trip_mv]
+        foreach name {{hsnm_mean_mv hsnm_sigma_mv write_trip_mean_mv}} {{
+            puts [dict get $measured mismatch $name]
+        }}""")
+    values = [float(value) for value in text.split()]
+    # samples of 137, 138 and 139 mV: mean 138 mV, sigma 1 mV
+    assert values == pytest.approx([131.0, 400 - 120.5, 138.0, 1.0, 400 - 120.5])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("accuracy_run_missing.txt", "printed no read_current_na"),
+    ("accuracy_run_garbled.txt", "not a number"),
+    ("accuracy_run_error.txt", "error"),
+])
+def test_bad_ngspice_figure_fails(tmp_path, case, message):
+    runs = make_runs(tmp_path, "extracted_ss", (CASES / case).read_text())
+    result = tcl(f"accuracy::measured {runs}")
+    assert result.returncode != 0 and message in result.stderr.lower()
+
+
+def test_missing_run_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    runs = runs.replace(f"extracted_ff {tmp_path / 'extracted_ff'} ", "")
+    result = tcl(f"accuracy::measured {runs}")
+    assert result.returncode != 0 and "no run of the extracted cell at ff" in result.stderr
+
+
+def test_missing_prediction_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    result = tcl(f"accuracy::compare {{tt {{hsnm_mv 1}} ss {{}} ff {{}}}} [accuracy::measured {runs}]")
+    assert result.returncode != 0 and "predicted no" in result.stderr
+
+
+def test_pending_rows_replaced():
+    text = "# header\n\nkept:row                 reason\neuclase:accuracy:old:tt:schematic  old miss\n"
+    rows = ("{figure hsnm_mv corner ss netlist extracted predicted 140 simulated 100 error 0.4 accepted 0} "
+            "{figure read_current_na corner tt netlist schematic predicted 1 simulated 1 error 0 accepted 1}")
+    result = tcl_value(f"puts -nonewline [accuracy::pending {{{text}}} [list {rows}]]")
+    lines = result.splitlines()
+    assert "kept:row                 reason" in lines
+    assert not any("old miss" in line for line in lines)
+    (miss,) = [line for line in lines if line.startswith("euclase:accuracy:")]
+    assert miss.startswith("euclase:accuracy:hsnm_mv:ss:extracted")
+    assert "predicted 140 mV against 100 mV in ngspice (+40.0%)" in miss
+
+
+def test_accuracy_without_extracted_cell_fails(tmp_path):
+    result = engine("accuracy", "-extracted", tmp_path / "none.spice", "-out", tmp_path / "runs")
+    assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+def test_accuracy_report_names_committed_sizes():
+    report = (ROOT / "results" / "accuracy.md").read_text()
+    for name, size in read_sizes().items():
+        assert f"| {name} | {size['kind']} | {size['w']:.3f} | {size['l']:.3f} |" in report
+
+
+def test_predict_command(tmp_path):
+    output = tmp_path / "predictions.md"
+    result = engine("predict", "-output", output)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in result.stdout.splitlines()]
+    corners = {fields[0] for fields in lines}
+    assert corners == {"tt", "ss", "ff"}
+    assert any(fields[1] == "inl_worst_lsb" for fields in lines)
+    assert "## 4 Table rows" in output.read_text()

@@ -6,19 +6,19 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is built from its sizes to a DRC- and LVS-clean layout and is characterised after extraction by the cell_static testbench. The sizing engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks at every corner with one model load per corner, and fits subthreshold tables (results/fits, with the report results/characterisation.md). Its mismatch, sizing and prediction stages, the column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks at every corner with one model load per corner, and fits subthreshold tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md, HSNM within 1%, write trip within 2%, read current within 8% and the mismatch sigmas within 11% of ngspice). The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
-The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-23, at 0.4 V and 27 C. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt.
+The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-24, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt.
 
 | Figure | Value | Specification |
 |---|---|---|
-| HSNM, worst corner | 124.6 mV (ss) | at least 30 mV |
-| HSNM, mean less three sigma | 99.0 mV | at least 30 mV |
-| Write margin, worst corner | 115.7 mV (ss) | above 0 mV |
-| Write margin, mean less three sigma | 72.0 mV | above 0 mV |
-| Leakage, tt | 3.04 pA | at most 1 nA |
-| Leakage, largest sample | 3.09 pA | at most 1 nA |
-| Cell area | 45.8 um2 | measured |
+| HSNM, worst corner | 114.5 mV (ff) | at least 30 mV |
+| HSNM, mean less three sigma | 83.8 mV | at least 30 mV |
+| Write margin, worst corner | 136.9 mV (ss) | above 0 mV |
+| Write margin, mean less three sigma | 86.5 mV | above 0 mV |
+| Leakage, tt | 0.068 pA | at most 1 nA |
+| Leakage, largest sample | 0.113 pA | at most 1 nA |
+| Cell area | 41.0 um2 | measured |
 
 ## 2 Commands
 
@@ -26,9 +26,11 @@ The two commands are given in the following table.
 
 | Command | Action |
 |---|---|
-| `make` | writes the sizes file, the bitcell netlist and the bitcell GDS (build/gds) |
+| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl, then writes the bitcell netlist and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
+| `make predictions` | outside CI: the sizing report and the predictions with their sources |
+| `make accuracy` | outside CI, after `make signoff`: the predictions against cell_static on the schematic and the extracted cell, with each miss put in signoff/pending |
 
 `bash .ci/run` installs what CI uses and calls `make test` with an empty HOME.
 
@@ -38,7 +40,7 @@ The build needs the tools below, with sky130A installed under $PDK_ROOT.
 
 | Tool | Use |
 |---|---|
-| tclsh 8.6 | sizing engine and netlist generators |
+| tclsh 8.6 with tcllib | sizing engine and netlist generators |
 | ngspice 45 | benches and sizing sweeps, one thread per run |
 | Magic 8.3 | layout, DRC and extraction |
 | netgen | LVS |
