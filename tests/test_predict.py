@@ -288,6 +288,78 @@ def test_write_trip_by_hand(tt_figures):
     assert tt_figures["write_margin_mv"] == pytest.approx(1000 * VDD - tt_figures["write_trip_mv"])
 
 
+def clark_least(a, changes_a, b, changes_b):
+    # Clark's moments of the larger of two correlated normals, turned
+    # into those of the smaller
+    var_a = sum(value * value for value in changes_a.values())
+    var_b = sum(value * value for value in changes_b.values())
+    covariance = sum(changes_a.get(name, 0.0) * changes_b.get(name, 0.0) for name in set(changes_a) | set(changes_b))
+    theta = math.sqrt(var_a + var_b - 2 * covariance)
+    alpha = (a - b) / theta
+    density = math.exp(-alpha * alpha / 2) / math.sqrt(2 * math.pi)
+    above, below = 0.5 * math.erfc(-alpha / math.sqrt(2)), 0.5 * math.erfc(alpha / math.sqrt(2))
+    high = a * above + b * below + theta * density
+    high_square = (a * a + var_a) * above + (b * b + var_b) * below + (a + b) * theta * density
+    mean = a + b - high
+    return mean, math.sqrt(a * a + var_a + b * b + var_b - high_square - mean * mean)
+
+
+def test_hsnm_sigma_by_hand(tt_figures):
+    # The lobe of Q high is the lobe of Q low of the mirrored cell, so
+    # it is found by swapping the shifts of the two inverters.
+    devices = cell_devices("tt")
+    sigmas = tt_figures["sigmas"]
+    mirror = {"M1": "M3", "M2": "M4", "M3": "M1", "M4": "M2"}
+
+    def lobe(shifts):
+        curve_a = lambda q: inverter(devices["M3"], devices["M4"], q, shifts.get("M3", 0.0), shifts.get("M4", 0.0))
+        curve_b = lambda qb: inverter(devices["M1"], devices["M2"], qb, shifts.get("M1", 0.0), shifts.get("M2", 0.0))
+        return 1000 * largest_square(curve_a, curve_b, points=81)
+
+    left, right = {}, {}
+    for name in ("M1", "M2", "M3", "M4"):
+        sigma = sigmas[name]
+        left[name] = (lobe({name: sigma}) - lobe({name: -sigma})) / 2
+        right[name] = (lobe({mirror[name]: sigma}) - lobe({mirror[name]: -sigma})) / 2
+    nominal = lobe({})
+    mean, sigma = clark_least(nominal, left, nominal, right)
+    assert tt_figures["hsnm_mean_mv"] == pytest.approx(mean, abs=0.5)
+    assert tt_figures["hsnm_sigma_mv"] == pytest.approx(sigma, rel=0.05)
+
+
+def test_write_sigma_by_hand(tt_figures):
+    devices = cell_devices("tt")
+    sigmas = tt_figures["sigmas"]
+
+    # trip of one side by the largest need over Q, with 2 mV steps
+    def trip(side, shifts):
+        down, up, other_down, other_up, passing = (("M1", "M2", "M3", "M4", "M6") if side == "one"
+                                                   else ("M3", "M4", "M1", "M2", "M5"))
+        shift = lambda name: shifts.get(name, 0.0)
+        tail = devices["M7"]
+        need = -1.0
+        for step in range(1, 200):
+            q = 0.002 * step
+            qb = inverter(devices[other_down], devices[other_up], q, shift(other_down), shift(other_up))
+            net = devices[up].pfet(qb, q, VDD, shift(up)) - devices[down].nfet(qb, q, 0.0, shift(down))
+            if net <= 0:
+                continue
+            x = bisect(lambda x: net - devices[passing].nfet(VDD, q, x, shift(passing)), 0.0, q, steps=40)
+            need = max(need, bisect(lambda wwl: tail.nfet(wwl, x, 0.0, shift("M7")) - net, -VDD, 3 * VDD, steps=40))
+        return 1000 * need
+
+    margins = []
+    for side, passing in (("one", "M6"), ("zero", "M5")):
+        changes = {}
+        for name in ("M1", "M2", "M3", "M4", passing, "M7"):
+            sigma = sigmas[name]
+            changes[name] = -(trip(side, {name: sigma}) - trip(side, {name: -sigma})) / 2
+        margins += [1000 * VDD - trip(side, {}), changes]
+    mean, sigma = clark_least(*margins)
+    assert tt_figures["write_margin_mean_mv"] == pytest.approx(mean, abs=1.5)
+    assert tt_figures["write_margin_sigma_mv"] == pytest.approx(sigma, rel=0.05)
+
+
 def test_mismatch_figures_consistent(tt_figures):
     assert tt_figures["hsnm_mc_mv"] == pytest.approx(tt_figures["hsnm_mean_mv"] - 3 * tt_figures["hsnm_sigma_mv"])
     assert tt_figures["write_margin_mc_mv"] == pytest.approx(
