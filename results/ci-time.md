@@ -1,15 +1,17 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main, with the change that adds the sizing engine's characterisation and fits. The run ended green with SIGNOFF OPEN.
+The time below is that of `bash .ci/run` on a fresh clone of main, with the change that adds the engine's mismatch, sizing, prediction and accuracy stages and re-sizes bitcell9t. The run was held to two cores with `taskset -c 0,1` (`nproc` read 2), and it ended green with SIGNOFF OPEN. Other work of the session ran on the remaining cores at the same time.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 118 s |
-| Cores | 8 |
-| pytest | 58 s, 108 cases |
-| spec check of `signoff run` (43 cell_static runs) | 37 s |
-| faults check of `signoff run` | 14 s |
+| Wall time of .ci/run | 364 s |
+| Cores | 2 |
+| pytest | 125 s, 198 passed and 2 listed misses |
+| spec check of `signoff run` (43 cell_static runs) | 187 s |
+| faults check of `signoff run` | 25 s |
 
-A cell_static run takes about 9 to 10 s on one core, of which about 4 s is the model load. That is above the 8 s per run of the plan's budget, so the 43 runs would take about 3.5 minutes on two cores against 3 minutes.
+A cell_static run takes about 10 s on one core (10.2 s at tt on the engine's sizes, timed alone), of which about 4 s is the model load. The WWL ramp now lasts 400 ms instead of 40 ms and leaves that time unchanged. The 43 runs take about 3.1 minutes on two cores against 4 minutes in the plan.
 
-The engine's tests run one characterisation deck at tt (784 devices, one DC sweep of 51 points) in 11 s on one core, timed by `pytest --durations` on the test file. The full characterisation of tt, ss and ff took 34 s on one core in the benchmark of the characterisation report, and it runs outside CI.
+The engine's sizing runs in `make` and again in one pytest case (about 18 s each on one core). Its other pytest cases take under 3 s each, and the tt characterisation deck of the engine's tests 11 s. The accuracy comparison (46 cell_static runs) and the full characterisation run outside CI.
+
+The same change ran green in 202 s on 8 cores.
