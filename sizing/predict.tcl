@@ -215,12 +215,12 @@ proc predict::write_trip {cell side {shifts {}}} {
     } else {
         error "predict: a write is of one or zero, not $side"
     }
-    foreach name {down up other_down other_up pass} {
-        set shift_$name [shift $shifts [set $name]]
-        set $name [dict get $cell [set $name]]
+    set tail M7
+    set path {}
+    foreach name {down up other_down other_up pass tail} {
+        dict set path $name [dict get $cell [set $name]]
+        dict set path shift_$name [shift $shifts [set $name]]
     }
-    set tail [dict get $cell M7]
-    set shift_tail [shift $shifts M7]
 
     # coarse scan of Q, then a fine one about the largest need
     set coarse {}
@@ -230,7 +230,7 @@ proc predict::write_trip {cell side {shifts {}}} {
     set trip -inf
     set peak ""
     foreach node $coarse {
-        set need [need $node]
+        set need [need $path $node]
         if {$need == inf} {
             return inf
         }
@@ -245,7 +245,7 @@ proc predict::write_trip {cell side {shifts {}}} {
     set first [expr {max($trip_fine, $peak - $trip_coarse)}]
     set last [expr {min($vdd - $trip_fine, $peak + $trip_coarse)}]
     for {set node $first} {$node <= $last + 1e-9} {set node [expr {$node + $trip_fine}]} {
-        set need [need $node]
+        set need [need $path $node]
         if {$need == inf} {
             return inf
         }
@@ -255,12 +255,11 @@ proc predict::write_trip {cell side {shifts {}}} {
 }
 
 # WWL that the write stack needs to take the net pull-up current at
-# one Q, -inf where the pull-down wins there and inf where no WWL can
-proc predict::need {node} {
+# one Q, -inf where the pull-down wins there and inf where no WWL can.
+# 'path' holds the devices of one side and their shifts.
+proc predict::need {path node} {
     variable vdd
-    upvar 1 other_down other_down other_up other_up up up down down pass pass tail tail
-    upvar 1 shift_other_down shift_other_down shift_other_up shift_other_up shift_up shift_up
-    upvar 1 shift_down shift_down shift_pass shift_pass shift_tail shift_tail
+    dict with path {}
     set other [inverter $other_down $other_up $node $shift_other_down $shift_other_up]
     set net [expr {[pfet $up $other $node $vdd $shift_up] - [nfet $down $other $node 0.0 $shift_down]}]
     if {$net <= 0} {
