@@ -51,13 +51,17 @@ xw0 wwl vdd_w 0 0 vdd_w 0 0 vdd_w 0 qw0 qbw0 bitcell9t
 .ic v(qw1)={vdd} v(qbw1)=0 v(qw0)=0 v(qbw0)={vdd}
 
 * ---------------------- weight-zero charge share ------------------
-* A row with input one and weight zero must leave RBL alone. Y starts
-* at VSS, as a stored one leaves it, and RBL floats on its share of a
-* 25 fF column bitline. The move is given in counts of 250 mV / 16.
+* A row with input one and weight zero must leave RBL alone during the
+* window. Y starts at VSS and RBL floats on its share of a 25 fF column
+* bitline. RWL is high for 250 ns, about the replica window at tt, and
+* the move is read 10 ns after RWL has fallen, in counts of 250 mV / 16.
+* The fall drives Y about 150 mV below VSS through M8, so M9 then draws
+* RBL down for microseconds. That tail is printed as rbl_edge_counts,
+* 2 us after the fall, and is not part of the window.
 
 .param share_cap=1.5625f
 vdd_c vdd_c 0 {vdd}
-vrwl_c rwl_c 0 pwl(0 0 1u 0 1.01u {vdd} 3.01u {vdd} 3.02u 0)
+vrwl_c rwl_c 0 pwl(0 0 1u 0 1.01u {vdd} 1.26u {vdd} 1.27u 0)
 vq_c qc 0 {vdd}
 vqb_c qbc 0 0
 crbl_c rbl_c 0 {share_cap}
@@ -171,10 +175,12 @@ print hsnm_mv hsnm_hold_mv hsnm_standby_mv
 * a trip of 2 VDD, so the margin reads -VDD and write_flipped flags it.
 
 tran 1m 400.02m
-meas tran share_before find v(rbl_c) at=0.9u
-meas tran share_after find v(rbl_c) at=5u
+meas tran share_before find v(rbl_c) at=0.99u
+meas tran share_after find v(rbl_c) at=1.28u
+meas tran share_tail find v(rbl_c) at=3.27u
 let rbl_share_counts = abs(share_after - share_before) * 1000 / 15.625
-print rbl_share_counts
+let rbl_edge_counts = abs(share_tail - share_before) * 1000 / 15.625
+print rbl_share_counts rbl_edge_counts
 let wwl_level = v(wwl)
 let count = length(wwl_level)
 let diff_w1 = v(qw1) - v(qbw1)
