@@ -51,6 +51,15 @@ dict set folders leak_devices_tt [leak_devices::prepare [file join $build leak_d
 dict set folders static_nowrite [spice::prepare [file join $build static_nowrite] $static tt includes [list $nowrite] params $sizes]
 dict set folders static_rwl_at_rbl [spice::prepare [file join $build static_rwl_at_rbl] $static tt includes [list $old_stack] params $sizes]
 dict set folders write_trip_nowrite [write_trip::prepare [file join $build write_trip_nowrite] $nowrite params $sizes]
+# The tail M7 at the longest length the kit accepts at ss, and beyond it
+foreach {run case} {static_tail_longest_ss sizes_tail_longest.tcl static_tail_outside_kit_ss sizes_tail_outside_kit.tcl} {
+    set tail [file join $build cells $run.spice]
+    file mkdir [file dirname $tail]
+    set channel [open $tail w]
+    puts -nonewline $channel [netlist::text [netlist::read_sizes [file join $cases $case]]]
+    close $channel
+    dict set folders $run [spice::prepare [file join $build $run] $static ss includes [list $tail]]
+}
 foreach order {first last} {
     set resistor [file join $cases resistor_worst_$order.spice]
     dict set folders static_resistor_$order [spice::prepare [file join $build static_resistor_$order] $static tt includes [list $resistor]]

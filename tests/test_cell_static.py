@@ -2,6 +2,7 @@
 # test_cell_static.py   cell_static paths and second methods at tt
 # ------------------------------------------------------------------
 
+import math
 import tomllib
 
 import pytest
@@ -30,6 +31,22 @@ def test_write_margin_against_bisection(runs):
     assert bisection["write_flipped"] == 1
     for name in ("write_margin_mv", "write_margin_w1_mv", "write_margin_w0_mv"):
         assert static[name] == pytest.approx(bisection[name], abs=5.0), name
+
+
+# ------------------------------ tail ------------------------------
+# At ss the kit's nfet_01v8 bin of W 0.42 to 0.55 um and L 8 to 20.2 um
+# takes PCLM below zero at W = 0.42 um from L = 18.9 um, which the kit's
+# model check rejects (ng_nomodcheck hides it), and PSCBE1 below zero
+# from L = 19.5 um. There the drain current grows without bound as Vds
+# falls to zero, so no deck finds an operating point: the kit's fault,
+# not the deck's. 0.42/18.5 um is the longest tail the kit accepts.
+OUTSIDE_KIT = pytest.mark.xfail(reason="listed miss: nfet_01v8 0.42/20 um at ss has PSCBE1 < 0 in the kit's bin", strict=True)
+
+
+@pytest.mark.parametrize("run", ["static_tail_longest_ss", pytest.param("static_tail_outside_kit_ss", marks=OUTSIDE_KIT)])
+def test_weak_tail_converges_at_ss(runs, run):
+    assert math.isfinite(runs[run]["write_margin_mv"])
+    assert runs[run]["write_flipped"] == 1
 
 
 # ------------------------------ gmin ------------------------------
