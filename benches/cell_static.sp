@@ -128,6 +128,18 @@ if leak_w0_standby_na > leakage_na
 end
 print read_current_na read_current_end_na
 print leakage_na leak_w1_hold_na leak_w0_hold_na leak_w1_standby_na leak_w0_standby_na
+* The footers at VSS (hold) and at VDD (standby) as figures of their
+* own, each the larger of its two stored values. leakage_na stays the
+* worst of all four.
+let leakage_hold_na = leak_w1_hold_na
+if leak_w0_hold_na > leakage_hold_na
+  let leakage_hold_na = leak_w0_hold_na
+end
+let leakage_standby_na = leak_w1_standby_na
+if leak_w0_standby_na > leakage_standby_na
+  let leakage_standby_na = leak_w0_standby_na
+end
+print leakage_hold_na leakage_standby_na
 
 * ------------------------ hold margins ----------------------------
 * The side of the largest square in a lobe is half the largest gap of
@@ -164,6 +176,14 @@ if hsnm_standby_mv < hsnm_mv
   let hsnm_mv = hsnm_standby_mv
 end
 print hsnm_mv hsnm_hold_mv hsnm_standby_mv
+* The curves go into the run folder for doc/butterfly.tcl: v(u), then
+* both instances' Q and QB, then the supply that bounds the forced nodes.
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly_hold.txt v(qha) v(qbha) v(qhb) v(qbhb) v(vdd_h)
+wrdata butterfly_standby.txt v(qsa) v(qbsa) v(qsb) v(qbsb) v(vdd_s)
+unset wr_singlescale
+unset wr_vecnames
 
 * ------------------------- write trip -----------------------------
 * The state holds until the trip, so the samples of the written sense
