@@ -16,7 +16,8 @@ export PDK_ROOT
 ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
-.PHONY: all sizes netlist layout test pytest signoff pending characterisation predictions accuracy clean
+.PHONY: all sizes netlist layout test pytest signoff pending characterisation predictions accuracy \
+	butterfly drv-knobs crossings clean
 
 all: sizes netlist layout
 
@@ -52,6 +53,32 @@ predictions:
 # predictions against cell_static, with every miss put in signoff/pending
 accuracy:
 	$(ENGINE) accuracy -jobs $(JOBS) -output results/accuracy.md -pending signoff/pending
+
+# --------------------------- cell report --------------------------
+
+CROSSINGS := signoff/crossings.toml
+CROSSING_CORNERS := tt,ss_low_rc,ff_high_rc,sf,fs,ss_cold,ff_hot
+
+# After 'make signoff': the hold and standby butterflies of its
+# cell_static runs at tt, ss and ff, with the largest squares
+butterfly:
+	tclsh doc/butterfly.tcl -command "$(SIGNOFF) run $(CONFIG)"
+
+# Outside CI: DRV against one sizing knob at a time on the schematic at
+# tt, and the DRV that each retention criterion reads (JOBS is 1 or 2)
+drv-knobs:
+	$(SIGNOFF) extract $(CONFIG) bitcell9t
+	mkdir -p build
+	tclsh benches/drv_knobs.tcl -jobs $(JOBS) -cell build/extracted/bitcell9t.spice > build/drv_knobs.md
+	cat build/drv_knobs.md
+
+# Outside CI: cell_static and the n and p strength of the extracted cell
+# at the crossing corners of signoff/crossings.toml, against tt. signoff
+# sim exits 1 where a row misses, as weight_zero_share does at ff_hot
+# (results/bitcell9t.md). Run it on two cores: taskset -c 0,1 make crossings
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) cell_static cell_strength --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(JOBS) --out build/signoff/crossings
 
 # ------------------------------ test ------------------------------
 

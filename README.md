@@ -31,6 +31,9 @@ The two commands are given in the following table.
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
 | `make predictions` | outside CI: the sizing report and the predictions with their sources |
 | `make accuracy` | outside CI, after `make signoff`: the predictions against cell_static on the schematic and the extracted cell, with each miss put in signoff/pending |
+| `make butterfly` | after `make signoff`: doc/butterfly.svg, the hold and standby butterflies of its cell_static runs at tt, ss and ff with the largest square of each lobe |
+| `make drv-knobs` | outside CI: DRV against one sizing knob at a time on the schematic at tt, and the DRV of each retention criterion (results/bitcell9t.md) |
+| `make crossings` | outside CI: cell_static and the n and p strength of the extracted cell at the crossing corners of signoff/crossings.toml, with `signoff sim` only |
 
 `bash .ci/run` installs what CI uses and calls `make test` with an empty HOME.
 
