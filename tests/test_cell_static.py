@@ -107,6 +107,9 @@ def test_resistor_leakage(runs, order):
     for name, value in sums.items():
         assert run[name] == pytest.approx(value, rel=1e-5), name
     assert run["leakage_na"] == pytest.approx(sums[worst], rel=1e-5)
+    for footers in ("hold", "standby"):
+        larger = max(sums[f"leak_w1_{footers}_na"], sums[f"leak_w0_{footers}_na"])
+        assert run[f"leakage_{footers}_na"] == pytest.approx(larger, rel=1e-5), footers
 
 
 # The device sum solves X and Y from the same devices and the same
