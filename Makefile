@@ -80,6 +80,12 @@ crossings:
 	$(SIGNOFF) sim $(CROSSINGS) cell_static cell_strength --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/signoff/crossings
 
+# Outside CI: the R and C crossings bounded by the extracted wiring
+# removed at ss and doubled at ff, which signoff's corners leave nominal
+wiring-bounds:
+	$(SIGNOFF) extract $(CONFIG) bitcell9t
+	tclsh benches/wiring_bounds.tcl -jobs $(JOBS)
+
 # ------------------------------ test ------------------------------
 
 test: all

@@ -2,26 +2,10 @@
 # ------------------------------------------------------------------
 # drv_knobs.tcl   data retention voltage against one sizing knob
 # ------------------------------------------------------------------
-#
-# usage: tclsh benches/drv_knobs.tcl ?-jobs N? ?-folder DIR? ?-cell NETLIST?
-#
-# Outside CI (make drv-knobs). Each knob moves one device pair of the
-# committed sizes (cells/bitcell9t.sizes.tcl) up or down, and everything
-# else stays. Every variant gets its own schematic from
-# sizing/netlist.tcl and a whole cell_static run at tt, 0.4 V, 27 C,
-# gmin 1e-15 S and one thread, prepared and run by sizing/spice.tcl.
-# The table gives DRV, the figures that the knob trades against it, and
-# the pull-down and pull-up currents of benches/cell_strength.sp on the
-# same netlist (|Vgs| = |Vds| = 0.4 V).
-#
-# A second run takes the deck's hold butterfly alone and steps the hold
-# supply by 1 mV, with the deck's grid of u (VDD / 20) and a finer one
-# (VDD / 100). From the least lobe at each supply it gives the DRV that
-# each criterion would read, beside the deck's bisection (4 mV, both
-# lobes above 1 mV on the coarse grid). -cell runs that part on another
-# netlist (the extracted cell) as well.
-#
-# Prints markdown tables; any failed run is an error (exit 1).
+
+# Each knob moves one device pair of the committed sizes and leaves the
+# rest. The second part steps the hold supply by 1 mV to show how much
+# of DRV comes from the deck's criterion (both lobes above 1 mV).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sizing kit.tcl]

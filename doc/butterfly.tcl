@@ -2,29 +2,11 @@
 # ------------------------------------------------------------------
 # butterfly.tcl   hold and standby butterfly curves of cell_static
 # ------------------------------------------------------------------
-#
-# usage: tclsh doc/butterfly.tcl ?-corners tt,ss,ff? ?-output FILE?
-#                                ?-command TEXT? ?FOLDER?
-#
-# Reads FOLDER/CORNER/butterfly_hold.txt and butterfly_standby.txt, the
-# curves that benches/cell_static.sp writes with wrdata after its
-# rotated DC sweep, for each corner. FOLDER defaults to the cell_static
-# runs of 'signoff run signoff/cim_column.toml'. It prints the side of
-# the largest square of each lobe as 'name = number' and draws the
-# hold and standby pairs, Q against QB for both instances, with those
-# squares marked, into FILE (default doc/butterfly.svg). -command names
-# the command that made the runs; the date is that of the files.
-#
-# Each file has a header and six columns: v-sweep (u, the value of
-# v(u)), Q and QB of instance a (Q forced), Q and QB of instance b (QB
-# forced), and the supply. The margin is found as the deck finds it: a
-# point counts where neither forced node sits within 1 uV of a rail,
-# and there d = (Qa + QBa - Qb - QBb) / 2. The largest d left of u = 0
-# (Q low) and the largest -d right of it (Q high) are the two lobes.
-# At that u the points P_a and P_b differ by (d, d), the diagonal of
-# the square, so the square runs from P_b to P_b + (d, d).
-#
-# Any missing, short or garbled file is an error, and exits 1.
+
+# At the u of a lobe's largest gap the two curves' points P_a and P_b
+# differ by (d, d), the square's diagonal, so the square runs from P_b
+# to P_b + (d, d). Points with a forced node within 1 uV of a rail are
+# left out, as in the deck.
 
 source [file join [file dirname [file normalize [info script]]] .. sizing spice.tcl]
 
