@@ -108,13 +108,13 @@ The plan of euclase was reviewed three times before the parts that it concerns w
    * - R-1
      - weak_write_nmos weakened M6, whose gate sees the full supply, so at L = 20 um the write margin at ss moved only from 136.9 to 136.8 mV. The trip is set by the WWL-gated tail M7.
      - medium
-     - The fault weakens M7. WEAK_WRITE_FIX
-     - The weak_write_nmos fault run of ``signoff run``. WEAK_WRITE_RUN
+     - The fault weakens M7. Long tails stay within a factor of 6 of the nominal current and do not fail the row (0.84/20 um reads 114.5 mV at ss). M7 at 0.42/0.175 um, 45 times weaker than the nominal device at ss, reads -8.9 mV at ss and fails the row. The attempts are tabled in the patch's header.
+     - The weak_write_nmos fault run of ``signoff run``, which fails spec:write_margin at ss.
    * - R-2
      - With M7 at 0.42/20 um on the schematic at ss, cell_static stopped with "Transient op failed, timestep too small", so no row of the run read a value.
      - medium
-     - CONVERGENCE_FIX
-     - CONVERGENCE_TEST
+     - None in the deck. At ss the kit's nfet_01v8 bin of W 0.42 to 0.55 um and L 8 to 20.2 um has PSCBE1 below zero at 0.42/20 um, so the drain current grows without bound as Vds falls to zero and no operating point exists. ngspice's model check, which every run turns off, rejects the size from L = 18.9 um. The deck converges at 0.42/18.5 um, the longest tail that the kit accepts at ss.
+     - tests/test_cell_static.py (test_weak_tail_converges_at_ss at 0.42/18.5 um, and at 0.42/20 um as a listed miss).
    * - R-3
      - The review was kept in two tables, each holding half of it.
      - low
@@ -139,8 +139,11 @@ The test cases below fail and stay in the suite as expected failures, which do n
      - Measured
      - Reason
    * - tests/test_cell_static.py, test_gmin_low_enough[write_margin_mv]
-     - GMIN_WRITE_FIGURE
-     - the trip read by the WWL ramp moves with gmin by up to the 1 mV tolerance
+     - 152.9 mV at 1e-18 S against 154.5 mV at 1e-15 S before the weight-zero share was moved to a 250 ns window. The case passes since that change (152.889 against 152.890 mV), while writing one still moves by 1 mV.
+     - the trip read by the WWL ramp moves with the time steps of the transient, by up to the 1 mV tolerance
+   * - tests/test_cell_static.py, test_weak_tail_converges_at_ss[static_tail_outside_kit_ss]
+     - no figure, "timestep too small"
+     - the kit's model of nfet_01v8 0.42/20 um at ss has no operating point (R-2)
    * - tests/test_cell_static.py, test_gmin_low_enough[leakage_na]
      - 0.1224 pA at 1e-18 S against 0.1246 pA at 1e-15 S (tt, schematic)
      - gmin at 1e-15 S still adds about 2% to the cell's leakage, which lies far below the specification's 1 nA
