@@ -22,7 +22,7 @@ The figures of the extracted bitcell below come from `signoff run signoff/cim_co
 
 ## 2 Commands
 
-The two commands are given in the following table.
+The commands are given in the following table.
 
 | Command | Action |
 |---|---|
@@ -34,6 +34,7 @@ The two commands are given in the following table.
 | `make butterfly` | after `make signoff`: doc/butterfly.svg, the hold and standby butterflies of its cell_static runs at tt, ss and ff with the largest square of each lobe |
 | `make drv-knobs` | outside CI: DRV against one sizing knob at a time on the schematic at tt, and the DRV of each retention criterion (results/bitcell9t.md) |
 | `make crossings` | outside CI: cell_static and the n and p strength of the extracted cell at the crossing corners of signoff/crossings.toml, with `signoff sim` only |
+| `make wiring-bounds` | outside CI: cell_static with the extracted wiring removed at ss and doubled at ff, which stands in for the R and C crossings |
 
 `bash .ci/run` installs what CI uses and calls `make test` with an empty HOME.
 
