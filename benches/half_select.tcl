@@ -1,0 +1,222 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# half_select.tcl   write errors, flips and disturb of half_select
+# ------------------------------------------------------------------
+# Reads the traces that benches/half_select.sp writes with wrdata on a
+# fixed grid, and prints its figures as 'name = number':
+#
+#   cycles        write windows found in the clock trace
+#   write_errors  cycles at whose end the target does not hold the data
+#                 written in it
+#   flips         cells other than the target that differ from their
+#                 initial state at any sample, plus write_errors, so
+#                 that a run whose writes fail can never pass
+#   disturb_mv    least (Q - QB) * sign of the initial state of any
+#                 cell other than the target, at any sample
+#   wwl_mv        least WWL of the written row at the end of a window
+#
+# Usage: tclsh benches/half_select.tcl ?TRACE?, where TRACE defaults to
+# half_select.txt in $SIGNOFF_DIR. Any fault in the file is an error,
+# with a non-zero exit and no figures.
+#
+# Columns: time, clock, data, WWL of the written row, Q and QB of the
+# target, then Q and QB of each other cell. A cycle runs from one
+# rising edge of the clock to the next, or to the end of the trace. Its
+# data is the data at the last sample of its write window (clock
+# high), and it ends at the last sample before the next rising edge.
+# The cells other than the target must start in both states.
+# The clock and data are bench sources; each is taken as high above
+# the middle of the clock's swing. A weight w is stored as QB = w.
+
+source [file join [file dirname [file normalize [info script]]] .. sizing spice.tcl]
+
+namespace eval half_select {
+    # A cell holds the state s (+1 for Q high, -1 for Q low) at a sample
+    # where (Q - QB) * s is above this many volts, and differs from it
+    # elsewhere. It is the sign of Q - QB, the trip of a balanced cell.
+    variable threshold 0.0
+
+    # time, clock, data, WWL, target Q and QB
+    variable fixed 6
+}
+
+# ------------------------------ input -----------------------------
+
+# Rows of numbers, every row as wide as the first
+proc half_select::read_traces {path} {
+    variable fixed
+    set number $spice::number
+    if {![file exists $path]} {
+        error "half_select: no such file $path"
+    }
+    if {![file readable $path]} {
+        error "half_select: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "half_select: $path is empty"
+    }
+
+    set rows {}
+    set width 0
+    set index 0
+    set previous ""
+    foreach line [split [string trimright $text] \n] {
+        incr index
+        set fields [regexp -all -inline {\S+} $line]
+        if {$index == 1} {
+            set width [llength $fields]
+            if {$width < $fixed + 2 || ($width - $fixed) % 2} {
+                error "half_select: $path line 1: expected $fixed columns and pairs of Q and QB, found $width"
+            }
+        } elseif {[llength $fields] != $width} {
+            error "half_select: $path line $index: expected $width columns, found [llength $fields]"
+        }
+        set row {}
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "half_select: $path line $index: not a number: $field"
+            }
+            lappend row [expr {double($field)}]
+        }
+        set time [lindex $row 0]
+        if {$previous ne "" && $time <= $previous} {
+            error "half_select: $path line $index: time does not increase"
+        }
+        set previous $time
+        lappend rows $row
+    }
+    return $rows
+}
+
+# ----------------------------- cycles -----------------------------
+
+# Pairs of row indices: the last sample of each write window, and the
+# last sample of its cycle
+proc half_select::cycles {rows path} {
+    set clocks [lmap row $rows {lindex $row 1}]
+    set low [tcl::mathfunc::min {*}$clocks]
+    set high [tcl::mathfunc::max {*}$clocks]
+    set middle [expr {($low + $high) / 2.0}]
+
+    set rises {}
+    set falls {}
+    set last [expr {[llength $clocks] - 1}]
+    for {set i 1} {$i <= $last} {incr i} {
+        set before [expr {[lindex $clocks [expr {$i - 1}]] > $middle}]
+        set now [expr {[lindex $clocks $i] > $middle}]
+        if {!$before && $now} {
+            lappend rises $i
+        } elseif {$before && !$now} {
+            lappend falls [expr {$i - 1}]
+        }
+    }
+    if {[lindex $clocks 0] > $middle} {
+        error "half_select: $path starts inside a write window"
+    }
+    if {![llength $rises]} {
+        error "half_select: $path holds no write window"
+    }
+    if {[llength $falls] != [llength $rises]} {
+        error "half_select: $path ends inside a write window"
+    }
+
+    set result {}
+    foreach rise $rises fall $falls next [lrange $rises 1 end] {
+        set end [expr {$next eq "" ? $last : $next - 1}]
+        lappend result [list $fall $end]
+    }
+    return [list $middle $result]
+}
+
+# ---------------------------- figures -----------------------------
+
+proc half_select::measure {path} {
+    variable threshold
+    variable fixed
+    set rows [read_traces $path]
+    lassign [cycles $rows $path] middle cycles
+
+    # target: the weight of each window against the state at its end
+    set write_errors 0
+    set wwl_least ""
+    foreach cycle $cycles {
+        lassign $cycle window end
+        set weight [expr {[lindex $rows $window 2] > $middle}]
+        set state [expr {$weight ? -1 : 1}]
+        set row [lindex $rows $end]
+        if {([lindex $row 4] - [lindex $row 5]) * $state <= $threshold} {
+            incr write_errors
+        }
+        set wwl [lindex $rows $window 3]
+        if {$wwl_least eq "" || $wwl < $wwl_least} {
+            set wwl_least $wwl
+        }
+    }
+
+    # the other cells: their state at the first sample, held throughout
+    set width [llength [lindex $rows 0]]
+    set flipped 0
+    set least ""
+    set states {}
+    for {set column $fixed} {$column < $width} {incr column 2} {
+        set cell [expr {($column - $fixed) / 2 + 1}]
+        set first [lindex $rows 0]
+        set difference [expr {[lindex $first $column] - [lindex $first $column+1]}]
+        if {$difference > $threshold} {
+            set state 1
+        } elseif {-$difference > $threshold} {
+            set state -1
+        } else {
+            error "half_select: $path: cell $cell (columns [expr {$column + 1}] and [expr {$column + 2}]) starts in no state"
+        }
+        lappend states $state
+        set differs 0
+        foreach row $rows {
+            set held [expr {([lindex $row $column] - [lindex $row $column+1]) * $state}]
+            if {$held <= $threshold} {
+                set differs 1
+            }
+            if {$least eq "" || $held < $least} {
+                set least $held
+            }
+        }
+        incr flipped $differs
+    }
+    if {1 ni $states || -1 ni $states} {
+        error "half_select: $path: the cells other than the target start in one state only"
+    }
+
+    return [dict create \
+        cycles [llength $cycles] \
+        write_errors $write_errors \
+        flips [expr {$flipped + $write_errors}] \
+        disturb_mv [format %.3f [expr {$least * 1000}]] \
+        wwl_mv [format %.3f [expr {$wwl_least * 1000}]]]
+}
+
+# ------------------------------ main ------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh half_select.tcl ?TRACE?"
+        exit 2
+    }
+    if {[llength $argv]} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        set path [file join $env(SIGNOFF_DIR) half_select.txt]
+    } else {
+        puts stderr "half_select: give a trace file, or set SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {half_select::measure $path} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
