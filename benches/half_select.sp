@@ -3,27 +3,18 @@
 * half_select.sp   half-select disturb of a row written through
 *                  write_mux4 and wwl_driver
 * ------------------------------------------------------------------
-* Row 0 is written through the mux into column 1 for 32 cycles, with a
-* weight that changes on every cycle (1, 0, 1, ...). Its cells in
-* columns 0, 2 and 3 are half-selected (WWL = 1, WBL = WBLB = 0), and
-* row 1 is unselected (WWL = 0) while the bitlines of column 1 toggle
-* under it. The weight w is stored as QB = w, Q = not w.
+* The write window is 100 us, because at 0.4 V the pull-ups carry
+* picoamperes. At ss the row driver takes WWL to 99% of VDD in 11 us,
+* an ideal WWL pulse of 20 us writes the cell where one of 10 us does
+* not, and a written cell is still short of the rails at the end of its
+* cycle, although past the trip.
 *
-* Every cycle lasts one period. The data changes at its start, and the
-* clock, so WWL of row 0, is high for the middle half of it: a write
-* window of 100 us. At ss the row driver takes WWL to 99% of VDD in
-* 11 us, and an ideal WWL pulse of 20 us writes the schematic cell at
-* tt and ss where one of 10 us does not. At 0.4 V the cell's pull-ups
-* carry picoamperes, so at ss a written cell has not reached the rails
-* by the end of its cycle, but it has passed the trip and goes on.
-*
-* The traces go to half_select.txt on a fixed grid of 1 us, and
-* benches/half_select.tcl counts write_errors and flips and finds
-* disturb_mv in them. The deck prints disturb_meas_mv, the same least
-* difference found by vecmin on the simulator's own time points, as a
-* check of the script. A step of 1 us read disturb_mv 2.6 mV below a
-* run with 0.1 us and reltol 1e-4 (362.4 against 365.0 mV, extracted,
-* tt), with the same counts, in 9 s against 39 s on one core.
+* The traces are written on a 1 us grid for benches/half_select.tcl.
+* disturb_meas_mv is the same least difference found by vecmin on the
+* simulator's own time points, as a check of the script. A 1 us step
+* read disturb_mv 2.6 mV below a run at 0.1 us and reltol 1e-4 (362.4
+* against 365.0 mV, extracted, tt), with the same counts, in 9 s
+* against 39 s on one core.
 
 .param vdd=0.4
 .param period=200u

@@ -2,31 +2,12 @@
 # ------------------------------------------------------------------
 # half_select.tcl   write errors, flips and disturb of half_select
 # ------------------------------------------------------------------
-# Reads the traces that benches/half_select.sp writes with wrdata on a
-# fixed grid, and prints its figures as 'name = number':
-#
-#   cycles        write windows found in the clock trace
-#   write_errors  cycles at whose end the target does not hold the data
-#                 written in it
-#   flips         cells other than the target that differ from their
-#                 initial state at any sample, plus write_errors, so
-#                 that a run whose writes fail can never pass
-#   disturb_mv    least (Q - QB) * sign of the initial state of any
-#                 cell other than the target, at any sample
-#   wwl_mv        least WWL of the written row at the end of a window
-#
-# Usage: tclsh benches/half_select.tcl ?TRACE?, where TRACE defaults to
-# half_select.txt in $SIGNOFF_DIR. Any fault in the file is an error,
-# with a non-zero exit and no figures.
-#
-# Columns: time, clock, data, WWL of the written row, Q and QB of the
-# target, then Q and QB of each other cell. A cycle runs from one
-# rising edge of the clock to the next, or to the end of the trace. Its
-# data is the data at the last sample of its write window (clock
-# high), and it ends at the last sample before the next rising edge.
-# The cells other than the target must start in both states.
-# The clock and data are bench sources; each is taken as high above
-# the middle of the clock's swing. A weight w is stored as QB = w.
+
+# flips counts the non-target cells that ever leave their initial state
+# plus write_errors, so that a run whose writes fail can never pass.
+# A cycle runs from one rising clock edge to the next, its data is the
+# data at the last sample with the clock high, and the target is judged
+# at the last sample before the next rising edge.
 
 source [file join [file dirname [file normalize [info script]]] .. sizing spice.tcl]
 

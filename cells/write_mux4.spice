@@ -1,29 +1,10 @@
 * ------------------------------------------------------------------
 * write_mux4.spice   4:1 column mux and write drivers of one row
 * ------------------------------------------------------------------
-* Hand-written schematic of the write path, for the half-select bench,
-* the 16-row column and the energy study's array.
-*
-* Ports, in order:
-*   D                      data, the weight w to write
-*   SEL0 SEL1 SEL2 SEL3    column selects, one-hot, active high
-*   WBL0 WBLB0 ... WBL3 WBLB3  write bitlines of columns 0 to 3
-*   VDD VSS                supply
-*
-* A selected column gets WBL = not D and WBLB = D. An unselected one
-* holds WBL and WBLB at VSS through the on NMOS of both of its NOR
-* gates, so its cells see the half-select mode of the 9T cell and
-* never a floating bitline. Data should change only while WWL is low.
-*
-* Each column: SB = not SEL, WBL = NOR(SB, D), WBLB = NOR(SB, DB), with
-* DB = not D shared by the four columns. Sizes, W/L in um, all at the
-* least length of 0.15 um:
-*   inverters            nfet 0.84/0.15, pfet 0.84/0.15
-*   NOR2 pull-downs      nfet 0.84/0.15 each, in parallel
-*   NOR2 pull-ups        pfet 0.84/0.15 each, two in series
-* At 0.4 V and tt a pfet of 0.15 um carries about six times the current
-* of an nfet of the same width, so the series pull-up is not the slow
-* edge. 42 devices.
+* Hand-written. A selected column gets WBL = NOR(not SEL, D) and
+* WBLB = NOR(not SEL, not D). An unselected column holds both bitlines
+* at VSS through its NOR pull-downs, so its cells are half-selected and
+* never see a floating bitline. D should change only while WWL is low.
 
 .subckt write_mux4 D SEL0 SEL1 SEL2 SEL3 WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 VDD VSS
 
