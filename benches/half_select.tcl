@@ -27,18 +27,7 @@ namespace eval half_select {
 proc half_select::read_traces {path} {
     variable fixed
     set number $spice::number
-    if {![file exists $path]} {
-        error "half_select: no such file $path"
-    }
-    if {![file readable $path]} {
-        error "half_select: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "half_select: $path is empty"
-    }
+    set text [spice::read_text $path half_select]
 
     set rows {}
     set width 0

@@ -14,19 +14,8 @@ namespace eval hsnm {
 # Rows of four numbers: vx, QB with Q forced, vx, Q with QB forced
 proc hsnm::read_curves {path} {
     set number $spice::number
-    if {![file exists $path]} {
-        error "hsnm: no such file $path"
-    }
-    if {![file readable $path]} {
-        error "hsnm: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_text $path hsnm]
     set lines [split [string trimright $text] \n]
-    if {[string trim $text] eq ""} {
-        error "hsnm: $path is empty"
-    }
 
     set rows {}
     set index 0

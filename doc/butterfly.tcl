@@ -28,18 +28,7 @@ namespace eval butterfly {
 proc butterfly::read_curves {path mode} {
     variable columns
     variable least_points
-    if {![file exists $path]} {
-        error "butterfly: no such file $path"
-    }
-    if {![file readable $path]} {
-        error "butterfly: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "butterfly: $path is empty"
-    }
+    set text [spice::read_text $path butterfly]
     set lines [split [string trim $text] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set expected [dict get $columns $mode]

@@ -97,6 +97,23 @@ proc spice::finished {channel folder} {
     incr running -1
 }
 
+# Text of a result file that must exist and hold something
+proc spice::read_text {path owner} {
+    if {![file exists $path]} {
+        error "$owner: no such file $path"
+    }
+    if {![file readable $path]} {
+        error "$owner: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$owner: $path is empty"
+    }
+    return $text
+}
+
 # Figures of a finished run
 proc spice::collect {folder} {
     set log [file join $folder run.log]
