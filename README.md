@@ -8,16 +8,20 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks at every corner with one model load per corner, and fits subthreshold tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md, HSNM within 1%, write trip within 2%, read current within 8% and the mismatch sigmas within 11% of ngspice). The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
-The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-24, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt.
+The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` in `bash .ci/run` on 2026-12-24, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt. The half-select rows ran with the write path on its schematic, so signoff keeps them open until write_mux4 and wwl_driver are laid out.
 
 | Figure | Value | Specification |
 |---|---|---|
 | HSNM, worst corner | 114.5 mV (ff) | at least 30 mV |
 | HSNM, mean less three sigma | 83.8 mV | at least 30 mV |
 | Write margin, worst corner | 136.9 mV (ss) | above 0 mV |
-| Write margin, mean less three sigma | 86.5 mV | above 0 mV |
+| Write margin, mean less three sigma | 86.6 mV | above 0 mV |
+| Half-select flips, every corner and sample | 0 | 0 |
+| Least Q - QB of a non-target cell, every corner and sample | 332.0 mV | measured |
 | Leakage, tt | 0.068 pA | at most 1 nA |
 | Leakage, largest sample | 0.113 pA | at most 1 nA |
+| Weight-zero share, worst corner | 0.42 count (ff) | at most 1 count (own row) |
+| DRV, tt | 177.3 mV | measured |
 | Cell area | 41.0 um2 | measured |
 
 ## 2 Commands
