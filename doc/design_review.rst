@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan of euclase was reviewed three times before the parts that it concerns were built: a first review of the whole plan (DR), a second reading of the plan (SR) and a review of the first bitcell after it landed (R). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
+The findings below come from three rounds: the first review of the plan (DR), a second reading of the plan (SR) and the review of the first bitcell after it landed (R). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
 
 .. list-table::
    :header-rows: 1
