@@ -26,7 +26,6 @@ namespace eval half_select {
 # Rows of numbers, every row as wide as the first
 proc half_select::read_traces {path} {
     variable fixed
-    set number $spice::number
     set text [spice::read_text $path half_select]
 
     set rows {}
@@ -35,22 +34,13 @@ proc half_select::read_traces {path} {
     set previous ""
     foreach line [split [string trimright $text] \n] {
         incr index
-        set fields [regexp -all -inline {\S+} $line]
         if {$index == 1} {
-            set width [llength $fields]
+            set width [llength [regexp -all -inline {\S+} $line]]
             if {$width < $fixed + 2 || ($width - $fixed) % 2} {
                 error "half_select: $path line 1: expected $fixed columns and pairs of Q and QB, found $width"
             }
-        } elseif {[llength $fields] != $width} {
-            error "half_select: $path line $index: expected $width columns, found [llength $fields]"
         }
-        set row {}
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "half_select: $path line $index: not a number: $field"
-            }
-            lappend row [expr {double($field)}]
-        }
+        set row [spice::numbers $line $width "$path line $index" half_select]
         set time [lindex $row 0]
         if {$previous ne "" && $time <= $previous} {
             error "half_select: $path line $index: time does not increase"

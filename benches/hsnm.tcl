@@ -13,7 +13,6 @@ namespace eval hsnm {
 
 # Rows of four numbers: vx, QB with Q forced, vx, Q with QB forced
 proc hsnm::read_curves {path} {
-    set number $spice::number
     set text [spice::read_text $path hsnm]
     set lines [split [string trimright $text] \n]
 
@@ -21,20 +20,11 @@ proc hsnm::read_curves {path} {
     set index 0
     foreach line $lines {
         incr index
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "hsnm: $path line $index: expected 4 columns, found [llength $fields]"
-        }
-        set row {}
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "hsnm: $path line $index: not a number: $field"
-            }
-            set value [expr {double($field)}]
+        set row [spice::numbers $line 4 "$path line $index" hsnm]
+        foreach value $row {
             if {abs($value) > 1e3} {
-                error "hsnm: $path line $index: value out of range: $field"
+                error "hsnm: $path line $index: value out of range: $value"
             }
-            lappend row $value
         }
         lappend rows $row
     }

@@ -40,20 +40,11 @@ proc butterfly::read_curves {path mode} {
     set previous ""
     foreach line [lrange $lines 1 end] {
         incr index
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 6} {
-            error "butterfly: $path line $index: expected 6 columns, found [llength $fields]"
-        }
-        set row {}
-        foreach field $fields {
-            if {![regexp $spice::number $field]} {
-                error "butterfly: $path line $index: not a number: $field"
-            }
-            set value [expr {double($field)}]
+        set row [spice::numbers $line 6 "$path line $index" butterfly]
+        foreach value $row {
             if {abs($value) > 10.0} {
-                error "butterfly: $path line $index: value out of range: $field"
+                error "butterfly: $path line $index: value out of range: $value"
             }
-            lappend row $value
         }
         set u [lindex $row 0]
         if {$previous ne "" && $u <= $previous} {

@@ -114,6 +114,23 @@ proc spice::read_text {path owner} {
     return $text
 }
 
+# One line of a result file as 'width' numbers
+proc spice::numbers {line width where owner} {
+    variable number
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $width} {
+        error "$owner: $where: expected $width columns, found [llength $fields]"
+    }
+    set values {}
+    foreach field $fields {
+        if {![regexp $number $field]} {
+            error "$owner: $where: not a number: $field"
+        }
+        lappend values [expr {double($field)}]
+    }
+    return $values
+}
+
 # Figures of a finished run
 proc spice::collect {folder} {
     set log [file join $folder run.log]
