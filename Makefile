@@ -74,8 +74,8 @@ drv-knobs:
 
 # Outside CI: cell_static and the n and p strength of the extracted cell
 # at the crossing corners of signoff/crossings.toml, against tt. signoff
-# sim exits 1 where a row misses, as weight_zero_share does at ff_hot
-# (results/bitcell9t.md). Run it on two cores: taskset -c 0,1 make crossings
+# sim exits 1 where a row misses, as write_settle does at sf, fs and
+# ss_cold (results/bitcell9t.md). Run it on two cores: taskset -c 0,1 make crossings
 crossings:
 	$(SIGNOFF) sim $(CROSSINGS) cell_static cell_strength --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/signoff/crossings

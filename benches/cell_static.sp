@@ -50,6 +50,34 @@ xw1 wwl 0 vdd_w 0 vdd_w 0 0 vdd_w 0 qw1 qbw1 bitcell9t
 xw0 wwl vdd_w 0 0 vdd_w 0 0 vdd_w 0 qw0 qbw0 bitcell9t
 .ic v(qw1)={vdd} v(qbw1)=0 v(qw0)=0 v(qbw0)={vdd}
 
+* ------------------------- write settling -------------------------
+* Writing one in xws1 and zero in xws0, on a supply of their own. The
+* pull-ups carry picoamperes, so the node that rises takes tens to
+* hundreds of microseconds to reach VDD, and M9 passes only part of
+* its current until then. WWL is held for 20 us at half the supply,
+* the write pulse of the column, with 1 us edges. A 10 ns fall couples
+* the tail node X below ground through M7, and it pulled the high node
+* of an extracted cell with 2.00/1.00 um write devices 11 mV down at
+* tt, which a row driver at 0.4 V, whose edges take microseconds, does
+* not. The trace ends 400 us after the rise of WWL, eight times the
+* 50 us bound, to keep the added run time to a few seconds. A node
+* still short of VDD then reads this ceiling in write_settle.tcl.
+*
+* WWL stays low through the write-trip ramp and is given its pulse by
+* alter before the second transient. A write inside the first one
+* moved rbl_edge_counts by 0.012 count and write_margin_mv by 1 mV.
+
+.param write_pulse=20u
+.param write_edge=1u
+.csparam wwl_high={1u + write_edge}
+.csparam wwl_fall={1u + write_pulse}
+.csparam settle_end=401u
+vwwl_ws wwl_ws 0 pwl(0 0 1u 0)
+vdd_ws vdd_ws 0 {vdd}
+xws1 wwl_ws 0 vdd_ws 0 vdd_ws 0 0 vdd_ws 0 qws1 qbws1 bitcell9t
+xws0 wwl_ws vdd_ws 0 0 vdd_ws 0 0 vdd_ws 0 qws0 qbws0 bitcell9t
+.ic v(qws1)={vdd} v(qbws1)=0 v(qws0)=0 v(qbws0)={vdd}
+
 * ---------------------- weight-zero charge share ------------------
 * A row with input one and weight zero must leave RBL alone during the
 * window. Y starts at VSS and RBL floats on its share of a 25 fF column
@@ -230,6 +258,19 @@ let write_margin_mv = $supply * 1000 - write_trip_mv
 let write_margin_w1_mv = ($supply - trip_w1) * 1000
 let write_margin_w0_mv = ($supply - trip_w0) * 1000
 print write_margin_mv write_margin_w1_mv write_margin_w0_mv write_flipped
+
+* ------------------------- write settling -------------------------
+* The trace holds time, WWL, Q and QB of writing one, Q and QB of
+* writing zero, and the supply of the two cells.
+
+let wwl_low = wwl_fall + wwl_high - 1u
+alter @vwwl_ws[pwl] = [ 0 0 1u 0 $&wwl_high $supply $&wwl_fall $supply $&wwl_low 0 ]
+tran 0.1u $&settle_end 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata write_settle.txt v(wwl_ws) v(qws1) v(qbws1) v(qws0) v(qbws0) v(vdd_ws)
+unset wr_singlescale
+unset wr_vecnames
 
 * ---------------------- data retention voltage --------------------
 * Bisection on the hold supply to 4 mV. Both lobes count as open while

@@ -18,12 +18,12 @@ namespace eval knobs {
 
     # name, devices, key, values
     variable knobs {
-        {pull-up L}     {M2 M4} l {0.250 1.000}
+        {pull-up L}     {M2 M4} l {0.220 0.300}
         {pull-up W}     {M2 M4} w {0.840 1.680}
         {pull-down W}   {M1 M3} w {0.420 1.680}
         {pull-down L}   {M1 M3} l {0.150 0.500}
-        {write pair W}  {M5 M6} w {0.420 1.680}
-        {write tail W}  {M7}    w {0.420 1.680}
+        {write pair W}  {M5 M6} w {0.840 2.000}
+        {write tail W}  {M7}    w {0.840 2.000}
     }
 
     # Supplies of the criterion sweep, in mV
@@ -199,7 +199,7 @@ proc knobs::main {arguments} {
             set base $drv
         }
         puts [format "| %s | %s | %.1f | %+.1f | %.1f | %.1f | %.1f | %.4f | %.4f | %.3f | %.3f | %.2f |" $name \
-            [expr {$text eq "" ? "M1/M3 0.84/0.22, M2/M4 0.42/0.50, M5-M7 0.84/0.22, M8/M9 1.26/1.00" : $text}] \
+            [expr {$text eq "" ? "M1/M3 0.84/0.22, M2/M4 0.42/0.25, M5-M7 3.00/1.00, M8/M9 1.26/1.00" : $text}] \
             $drv [expr {$drv - $base}] [dict get $result hsnm_hold_mv] [dict get $result hsnm_standby_mv] \
             [dict get $result write_margin_mv] [expr {[dict get $result leakage_hold_na] * 1e3}] \
             [expr {[dict get $result leakage_standby_na] * 1e3}] [dict get $result read_current_na] \

@@ -160,23 +160,5 @@ proc half_select::measure {path} {
 # ------------------------------ main ------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh half_select.tcl ?TRACE?"
-        exit 2
-    }
-    if {[llength $argv]} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        set path [file join $env(SIGNOFF_DIR) half_select.txt]
-    } else {
-        puts stderr "half_select: give a trace file, or set SIGNOFF_DIR"
-        exit 2
-    }
-    if {[catch {half_select::measure $path} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
+    spice::post half_select half_select::measure half_select.txt $argv
 }

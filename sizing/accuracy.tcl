@@ -11,7 +11,9 @@ namespace eval accuracy {
     # Figures that cell_static must print in every run
     variable figures {hsnm_mv write_margin_mv read_current_na read_current_end_na}
 
-    # Compared figures: name, where it is compared and its unit
+    # Compared figures: name, where it is compared and its unit. The
+    # schematic has no wiring, so where the engine predicts the cell
+    # without it, that prediction is compared with the schematic.
     variable compared {
         hsnm_mv               {from corners  unit mV}
         read_current_na       {from corners  unit nA}
@@ -22,6 +24,8 @@ namespace eval accuracy {
         write_trip_mean_mv    {from mismatch unit mV}
         write_margin_sigma_mv {from mismatch unit mV}
         read_sigma_pct        {from mismatch unit %}
+        write_settle_us       {from corners  unit us schematic write_settle_devices_us}
+        write_settle_spread   {from mismatch unit {}}
     }
 }
 
@@ -87,13 +91,17 @@ proc accuracy::measured {runs} {
                 error "accuracy: $name printed $figure = $value"
             }
         }
+        if {[catch {write_settle::measure [file join $folder write_settle.txt]} settle]} {
+            error "accuracy: $name: $settle"
+        }
+        set values [dict merge $values $settle]
         dict set values write_trip_mv [expr {1000.0 * $vdd - [dict get $values write_margin_mv]}]
         if {[regexp {^sample_\d+$} $name]} {
             lappend samples $values
             continue
         }
         lassign [split $name _] netlist corner
-        foreach figure {hsnm_mv read_current_na read_current_end_na write_trip_mv} {
+        foreach figure {hsnm_mv read_current_na read_current_end_na write_trip_mv write_settle_us} {
             dict set result $netlist $corner $figure [dict get $values $figure]
         }
     }
@@ -112,6 +120,17 @@ proc accuracy::measured {runs} {
         }
         dict set column $figure [statistics $values]
     }
+
+    # The settling time spreads about as a log-normal, so its spread is
+    # the sigma of its log. A sample that did not settle has no log.
+    set logs {}
+    foreach sample $samples {
+        if {![dict get $sample write_settled]} {
+            error "accuracy: a mismatch sample did not settle within the trace"
+        }
+        lappend logs [expr {log([dict get $sample write_settle_us])}]
+    }
+    dict set result mismatch write_settle_spread [dict get [statistics $logs] sigma]
     dict set result samples [llength $samples]
     dict set result mismatch hsnm_mean_mv [dict get $column hsnm_mv mean]
     dict set result mismatch hsnm_sigma_mv [dict get $column hsnm_mv sigma]
@@ -173,10 +192,14 @@ proc accuracy::compare {predictions measured} {
                 if {![dict exists $measured $netlist $corner $figure]} {
                     error "accuracy: ngspice gave no $figure of the $netlist cell at $corner"
                 }
-                if {![dict exists $predictions $corner $figure]} {
-                    error "accuracy: the engine predicted no $figure at $corner"
+                set key $figure
+                if {[dict exists $where $netlist]} {
+                    set key [dict get $where $netlist]
                 }
-                set predicted [dict get $predictions $corner $figure]
+                if {![dict exists $predictions $corner $key]} {
+                    error "accuracy: the engine predicted no $key at $corner"
+                }
+                set predicted [dict get $predictions $corner $key]
                 set simulated [dict get $measured $netlist $corner $figure]
                 set error [error_of $predicted $simulated]
                 lappend rows [list figure $figure corner $corner netlist $netlist samples 0 \
@@ -220,9 +243,9 @@ proc accuracy::pending {text rows} {
     foreach row $rows {
         if {[dict get $row accepted]} continue
         set unit [dict get $accuracy::compared [dict get $row figure] unit]
-        lappend kept [format "%-40s predicted %.4g %s against %.4g %s in ngspice (%+.1f%%), outside the 25%% band" \
-            [pending_key $row] [dict get $row predicted] $unit [dict get $row simulated] $unit \
-            [expr {100.0 * [dict get $row error]}]]
+        lappend kept [format "%-40s predicted %s against %s in ngspice (%+.1f%%), outside the 25%% band" \
+            [pending_key $row] [string trim [format "%.4g %s" [dict get $row predicted] $unit]] \
+            [string trim [format "%.4g %s" [dict get $row simulated] $unit]] [expr {100.0 * [dict get $row error]}]]
     }
     return [join $kept \n]\n
 }
@@ -252,7 +275,7 @@ proc accuracy::write_report {path rows sizes command} {
         lappend lines [format "| %s | %s | %.3f | %.3f |" $device [dict get $size kind] [dict get $size w] [dict get $size l]]
     }
     lappend lines "" "## 2 Comparison" ""
-    lappend lines "Each prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. The mismatch rows compare the engine's propagated sigma with the sample sigma of the $samples runs, whose own sampling error is about 11% (one sigma)." ""
+    lappend lines "Each prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. The mismatch rows compare the engine's propagated sigma with the sample sigma of the $samples runs, whose own sampling error is about 11% (one sigma). write_settle_spread is the sigma of the natural log of the settling time. The engine predicts write_settle_us with the wiring of the committed layout, which the extracted cell has, and compares its prediction for the devices alone with the schematic." ""
     lappend lines "| Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |" "|---|---|---|---|---|---|---|"
     foreach row $rows {
         set unit [dict get $accuracy::compared [dict get $row figure] unit]

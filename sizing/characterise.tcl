@@ -4,8 +4,8 @@
 
 namespace eval characterise {
     variable kinds   {nfet pfet}
-    variable widths  {0.84 1.26 2.00}
-    variable lengths {0.18 0.22 0.30 0.35 0.50 1.00}
+    variable widths  {0.84 1.26 2.00 3.00}
+    variable lengths {0.18 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.30 0.35 0.50 1.00}
     variable drains  {0.05 0.10 0.20 0.40}
     variable gate_step 0.01
     variable gate_top  0.50
@@ -16,6 +16,15 @@ namespace eval characterise {
 
     # Drain and source diffusions of one finger, 0.29 um long as drawn
     variable diffusion 0.29
+
+    # Capacitance ramps: swing, start, end and stop of the transient. A
+    # 10 ns ramp carries tens of nA into a femtofarad, which leaves the
+    # pA of channel and junction current below 0.1% of the charge.
+    variable swing      0.40
+    variable ramp_start 1n
+    variable ramp_end   11n
+    variable ramp_stop  20n
+    variable ramp_step  0.1n
 }
 
 # ------------------------------ grid ------------------------------
@@ -135,8 +144,73 @@ proc characterise::devices {kind w l vds} {
     return $lines
 }
 
+# Name of one size in the capacitance section
+proc characterise::cap_tag {kind w l} {
+    return [format "%s_%d_%d" [string index $kind 0] [expr {round($w * 1000)}] [expr {round($l * 1000)}]]
+}
+
+# Figures of the capacitance section, in fF per device: the gate with
+# source, drain and body at 0, the gate with source and drain at the
+# supply, and the drain with gate, source and body at 0
+proc characterise::cap_names {kind w l} {
+    set tag [cap_tag $kind $w $l]
+    return [list c_gate_$tag c_gate_high_$tag c_drain_$tag]
+}
+
+# Device lines of one size for the capacitance section. Each device has
+# the drawn diffusions, and one node ramps from 0 to the supply, so the
+# charge that its source delivers over the ramp is the capacitance
+# averaged over the swing. The p devices are mirrored below ground.
+proc characterise::cap_devices {kind w l} {
+    variable diffusion
+    variable swing
+    variable ramp_start
+    variable ramp_end
+    set tag [cap_tag $kind $w $l]
+    set top [format %.3f [expr {($kind eq "nfet" ? 1 : -1) * $swing}]]
+    set model sky130_fd_pr__${kind}_01v8
+    set area [expr {$w * $diffusion}]
+    set perimeter [expr {2 * ($w + $diffusion)}]
+    set drawn [format "w=%.3f l=%.3f ad=%.4f as=%.4f pd=%.4f ps=%.4f" $w $l $area $area $perimeter $perimeter]
+    set ramp "pwl(0 0 $ramp_start 0 $ramp_end $top)"
+    return [list \
+        "vcg_$tag cg_$tag 0 $ramp" \
+        "xcg_$tag 0 cg_$tag 0 0 $model $drawn" \
+        "vch_$tag ch_$tag 0 $ramp" \
+        "vcs_$tag cs_$tag 0 $top" \
+        "xch_$tag cs_$tag ch_$tag cs_$tag 0 $model $drawn" \
+        "vcd_$tag cd_$tag 0 $ramp" \
+        "xcd_$tag cd_$tag 0 0 0 $model $drawn"]
+}
+
+# Control lines that measure every size's charges into 'path'
+proc characterise::cap_control {grid path} {
+    variable kinds
+    variable swing
+    variable ramp_stop
+    variable ramp_step
+    set lines [list "tran $ramp_step $ramp_stop"]
+    set redirect >
+    foreach kind $kinds {
+        foreach w [dict get $grid w] {
+            foreach l [dict get $grid l] {
+                set tag [cap_tag $kind $w $l]
+                set names {}
+                foreach name [cap_names $kind $w $l] source {vcg vch vcd} {
+                    lappend lines "meas tran q_$name integ i(${source}_$tag) from=0 to=$ramp_stop"
+                    lappend lines "let $name = abs(q_$name) / $swing * 1e15"
+                    lappend names $name
+                }
+                lappend lines "print [join $names] $redirect $path"
+                set redirect >>
+            }
+        }
+    }
+    return $lines
+}
+
 # Deck body of one corner: every device on one swept gate
-proc characterise::body {grid sweep} {
+proc characterise::body {grid sweep {caps caps.txt}} {
     variable gate_step
     variable gate_top
     set lines [list "* gates" "vgate gn 0 0" "egate gp 0 gn 0 -1"]
@@ -147,11 +221,21 @@ proc characterise::body {grid sweep} {
         lappend lines {*}[devices $kind $w $l $vds]
         lappend names {*}[columns [tag $kind $w $l $vds]]
     }
+    lappend lines "" "* capacitances"
+    variable kinds
+    foreach kind $kinds {
+        foreach w [dict get $grid w] {
+            foreach l [dict get $grid l] {
+                lappend lines {*}[cap_devices $kind $w $l]
+            }
+        }
+    }
     lappend lines "" ".control"
     lappend lines "dc vgate 0 $gate_top $gate_step"
     lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend lines "wrdata $sweep [join $names]"
-    lappend lines "let sweep_points = length(v(gn))" "print sweep_points" ".endc"
+    lappend lines "let sweep_points = length(v(gn))" "print sweep_points"
+    lappend lines {*}[cap_control $grid $caps] ".endc"
     return [join $lines \n]
 }
 
@@ -214,6 +298,32 @@ proc characterise::read_sweep {path grid} {
         }
     }
     return $columns
+}
+
+# Capacitances of every size of a grid, in fF, from the file that the
+# capacitance section writes. A figure that is missing, garbled or not
+# positive fails.
+proc characterise::read_caps {path grid} {
+    variable kinds
+    set figures [spice::figures [kit::read_file $path] $path]
+    set result {}
+    foreach kind $kinds {
+        foreach w [dict get $grid w] {
+            foreach l [dict get $grid l] {
+                foreach name [cap_names $kind $w $l] {
+                    if {![dict exists $figures $name]} {
+                        error "characterise: $path gives no $name"
+                    }
+                    set value [dict get $figures $name]
+                    if {!($value > 0)} {
+                        error "characterise: $path gives $name = $value, not a positive capacitance"
+                    }
+                    dict set result $name $value
+                }
+            }
+        }
+    }
+    return $result
 }
 
 # Magnitude of one current of a tag at every gate point

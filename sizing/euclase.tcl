@@ -8,6 +8,7 @@ foreach part {kit spice netlist characterise fit benchmark report paper mismatch
     source [file join $here $part.tcl]
 }
 source [file join $here .. benches hsnm.tcl]
+source [file join $here .. benches write_settle.tcl]
 
 namespace eval euclase {
     variable root [file normalize [file join $::here ..]]
@@ -22,7 +23,7 @@ namespace eval euclase {
   report ?-tables DIR? ?-benchmark FILE? ?-output FILE? ?-run TEXT?
                                         the characterisation report
   mismatch ?-sizes FILE? ?-tables DIR?  threshold sigma of each device and the cell's sigmas
-  size ?-tables DIR? ?-output FILE? ?-report FILE?
+  size ?-tables DIR? ?-output FILE? ?-report FILE? ?-jobs N? ?-out DIR?
                                         cell sizes from the paper's ratios
   predict ?-sizes FILE? ?-tables DIR? ?-output FILE?
                                         margins at tt, ss and ff with their sources
@@ -73,6 +74,7 @@ proc euclase::characterise {arguments} {
     foreach folder $folders {
         spice::expect $folder sweep_points
         characterise::read_sweep [file join $folder sweep.txt] $grid
+        characterise::read_caps [file join $folder caps.txt] $grid
         puts [format "%-4s %d devices, %d gate points, %s" [file tail $folder] \
             [characterise::count $grid] [llength [characterise::gates]] \
             [file join $folder sweep.txt]]
@@ -158,12 +160,15 @@ proc euclase::mismatch {arguments} {
 }
 
 proc euclase::size {arguments} {
-    set options [options {-tables results/fits -output cells/bitcell9t.sizes.tcl -report ""} $arguments]
-    set result [size::search [tables [dict get $options -tables]]]
+    set options [options {-tables results/fits -output cells/bitcell9t.sizes.tcl -report ""
+        -jobs 2 -out build/engine/size} $arguments]
+    set tables [tables [dict get $options -tables]]
+    set result [size::search $tables]
     set command "tclsh sizing/euclase.tcl size $arguments"
     size::write [path [dict get $options -output]] [dict get $result sizes]
     if {[dict get $options -report] ne ""} {
-        size::write_report [path [dict get $options -report]] $result [string trim $command]
+        set trade [size::trade $result $tables [path [dict get $options -out]] [dict get $options -jobs]]
+        size::write_report [path [dict get $options -report]] $result [string trim $command] $trade
     }
     foreach group {pulldown pullup write read} {
         puts [format "%-9s %.3f/%.3f" $group {*}[size::group_size [dict get $result sizes] $group]]
@@ -176,7 +181,9 @@ proc euclase::predictions {sizes tables} {
     set sigmas [predict::sigmas $sizes]
     set result {}
     dict for {corner rows} $tables {
-        dict set result $corner [predict::corner $sizes $rows $sigmas]
+        set figures [predict::corner $sizes $rows $sigmas]
+        dict set figures write_settle_devices_us [predict::devices_settle $sizes $rows]
+        dict set result $corner $figures
     }
     return [list $sigmas $result]
 }

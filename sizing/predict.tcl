@@ -22,6 +22,21 @@ namespace eval predict {
 
     # Rows of the cell, in the order of the device table
     variable devices {M1 M2 M3 M4 M5 M6 M7 M8 M9}
+
+    # Write settling: the column's WWL pulse, the band below VDD that
+    # counts as settled, the ceiling of cell_static's transient, the
+    # largest move of a node in one step and the longest step
+    variable write_pulse    20e-6
+    variable settle_band    0.010
+    variable settle_ceiling 400e-6
+    variable settle_move    0.002
+    variable settle_step    2e-6
+
+    # Wiring of the drawn cell on Q and QB in F, from signoff extract of
+    # the committed layout: every extracted capacitor on the node, with
+    # the one between Q and QB counted twice because the two nodes swing
+    # apart in a write. A test holds it to a fresh extraction.
+    variable wiring {Q 3.2e-15 QB 2.6e-15}
 }
 
 # ------------------------------------------------------------------
@@ -300,6 +315,223 @@ proc predict::need {path node} {
 }
 
 # ------------------------------------------------------------------
+# Write settling
+# ------------------------------------------------------------------
+
+# Capacitance of a table row in F
+proc predict::capacitance {device column} {
+    set row [dict get $device row]
+    if {![dict exists $row $column]} {
+        error "predict: the table row of [dict get $row device] [dict get $row w]/[dict get $row l] has no $column"
+    }
+    set value [dict get $row $column]
+    if {![regexp $spice::number $value] || $value <= 0} {
+        error "predict: $column of [dict get $row device] [dict get $row w]/[dict get $row l] is not a positive number: $value"
+    }
+    return [expr {$value * 1e-15}]
+}
+
+# Capacitance of Q and QB in F: the drains and the gates on each node,
+# and the wiring of the layout unless 'wired' is false. M9 carries RBL
+# at VDD on its drain, and its source Y follows, so its gate is taken
+# with source and drain at the supply.
+proc predict::node_caps {cell {wired 1}} {
+    variable wiring
+    set q 0.0
+    foreach name {M1 M2 M6} {
+        set q [expr {$q + [capacitance [dict get $cell $name] c_drain_ff]}]
+    }
+    foreach name {M3 M4} {
+        set q [expr {$q + [capacitance [dict get $cell $name] c_gate_ff]}]
+    }
+    set qb [capacitance [dict get $cell M9] c_gate_high_ff]
+    foreach name {M3 M4 M5} {
+        set qb [expr {$qb + [capacitance [dict get $cell $name] c_drain_ff]}]
+    }
+    foreach name {M1 M2} {
+        set qb [expr {$qb + [capacitance [dict get $cell $name] c_gate_ff]}]
+    }
+    if {$wired} {
+        set q [expr {$q + [dict get $wiring Q]}]
+        set qb [expr {$qb + [dict get $wiring QB]}]
+    }
+    return [list Q $q QB $qb]
+}
+
+# Wiring of Q and QB in F in an extracted netlist, counted as for
+# predict::wiring. Every capacitor line must read 'Cname a b value'.
+proc predict::wiring_of {path} {
+    set text [spice::read_text $path predict]
+    set q 0.0
+    set qb 0.0
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c\S*\s} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![regexp $spice::number [lindex $fields 3]]} {
+            error "predict: $path: unparsed capacitor line: $line"
+        }
+        lassign $fields name a b value
+        set nodes [list $a $b]
+        set twice [expr {"Q" in $nodes && "QB" in $nodes ? 2 : 1}]
+        if {"Q" in $nodes} {
+            set q [expr {$q + $twice * $value}]
+        }
+        if {"QB" in $nodes} {
+            set qb [expr {$qb + $twice * $value}]
+        }
+        incr count
+    }
+    if {!$count} {
+        error "predict: $path holds no capacitor"
+    }
+    return [list Q $q QB $qb]
+}
+
+# Node voltage after one backward Euler step of 'dt' from 'start', where
+# 'current' (a command of the voltage) falls as the voltage rises. The
+# step is solved by Newton's method inside a bracket that bisects
+# wherever a Newton step would leave it.
+proc predict::implicit {capacitance start dt current} {
+    variable vdd
+    set low [expr {-0.25 * $vdd}]
+    set high [expr {1.25 * $vdd}]
+    set load [expr {$capacitance / $dt}]
+    set node [expr {min($high, max($low, $start + [{*}$current $start] / $load))}]
+    for {set k 0} {$k < 60} {incr k} {
+        set residue [expr {$load * ($node - $start) - [{*}$current $node]}]
+        if {$residue > 0} {
+            set high $node
+        } else {
+            set low $node
+        }
+        set slope [expr {$load - ([{*}$current [expr {$node + 1e-6}]] - [{*}$current $node]) / 1e-6}]
+        set next [expr {$node - $residue / $slope}]
+        if {!($next > $low && $next < $high)} {
+            set next [expr {($low + $high) / 2}]
+        }
+        if {abs($next - $node) < 1e-8} {
+            return $next
+        }
+        set node $next
+    }
+    error "predict: the write-settling step did not converge"
+}
+
+# Write path of one side: the falling node F and the rising node R with
+# their pull-downs and pull-ups, the pass device on F and the tail
+proc predict::settle_path {cell side shifts} {
+    if {$side eq "one"} {
+        lassign {M1 M2 M3 M4 M6 Q QB} fall_down fall_up rise_down rise_up pass fall rise
+    } elseif {$side eq "zero"} {
+        lassign {M3 M4 M1 M2 M5 QB Q} fall_down fall_up rise_down rise_up pass fall rise
+    } else {
+        error "predict: a write is of one or zero, not $side"
+    }
+    set path [list fall $fall rise $rise]
+    foreach name {fall_down fall_up rise_down rise_up pass} {
+        set device [set $name]
+        dict set path $name [dict get $cell $device]
+        dict set path shift_$name [shift $shifts $device]
+    }
+    dict set path tail [dict get $cell M7]
+    dict set path shift_tail [shift $shifts M7]
+    return $path
+}
+
+# Current of the write stack into its tail at each 2 mV of F, with WWL
+# and the pass gate at VDD
+proc predict::stack_table {path} {
+    variable vdd
+    variable stack_tables
+    set key [list [dict get $path pass] [dict get $path tail] [dict get $path shift_pass] [dict get $path shift_tail]]
+    if {[info exists stack_tables] && [dict exists $stack_tables $key]} {
+        return [dict get $stack_tables $key]
+    }
+    set table {}
+    set count [expr {round($vdd / 0.002)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend table [stack [dict get $path pass] [dict get $path tail] $vdd $vdd [expr {$k * 0.002}] \
+            [dict get $path shift_pass] [dict get $path shift_tail]]
+    }
+    dict set stack_tables $key $table
+    return $table
+}
+
+proc predict::stack_at {table node} {
+    set position [expr {$node / 0.002}]
+    if {$position <= 0} {
+        return 0.0
+    }
+    set k [expr {int($position)}]
+    if {$k >= [llength $table] - 1} {
+        return [lindex $table end]
+    }
+    set low [lindex $table $k]
+    return [expr {$low + ([lindex $table $k+1] - $low) * ($position - $k)}]
+}
+
+# Current into F and into R, in A
+proc predict::fall_current {path table writing rise fall} {
+    variable vdd
+    set current [expr {[pfet [dict get $path fall_up] $rise $fall $vdd [dict get $path shift_fall_up]]
+        - [nfet [dict get $path fall_down] $rise $fall 0.0 [dict get $path shift_fall_down]]}]
+    if {$writing} {
+        set current [expr {$current - [stack_at $table $fall]}]
+    }
+    return $current
+}
+
+proc predict::rise_current {path fall rise} {
+    variable vdd
+    return [expr {[pfet [dict get $path rise_up] $fall $rise $vdd [dict get $path shift_rise_up]]
+        - [nfet [dict get $path rise_down] $fall $rise 0.0 [dict get $path shift_rise_down]]}]
+}
+
+# Time in s from the rise of WWL until the rising node of a write of
+# 'side' stays within the band below VDD, or inf past the ceiling. Both
+# nodes start at the rails and are stepped by backward Euler, F first,
+# each step no longer than moves a node by settle_move. WWL falls after
+# the pulse, and the write path off the written side is left out.
+proc predict::settle {cell side caps {shifts {}}} {
+    variable vdd
+    variable write_pulse
+    variable settle_band
+    variable settle_ceiling
+    variable settle_move
+    variable settle_step
+    set path [settle_path $cell $side $shifts]
+    set c_fall [dict get $caps [dict get $path fall]]
+    set c_rise [dict get $caps [dict get $path rise]]
+    set table [stack_table $path]
+    set time 0.0
+    set fall $vdd
+    set rise 0.0
+    while {$rise < $vdd - $settle_band} {
+        if {$time > $settle_ceiling} {
+            return inf
+        }
+        set writing [expr {$time < $write_pulse * (1 - 1e-9)}]
+        set step $settle_step
+        set into_fall [fall_current $path $table $writing $rise $fall]
+        set into_rise [rise_current $path $fall $rise]
+        if {$into_fall != 0} {
+            set step [expr {min($step, $c_fall * $settle_move / abs($into_fall))}]
+        }
+        if {$into_rise != 0} {
+            set step [expr {min($step, $c_rise * $settle_move / abs($into_rise))}]
+        }
+        if {$writing} {
+            set step [expr {min($step, $write_pulse - $time)}]
+        }
+        set fall [implicit $c_fall $fall $step [list predict::fall_current $path $table $writing $rise]]
+        set rise [implicit $c_rise $rise $step [list predict::rise_current $path $fall]]
+        set time [expr {$time + $step}]
+    }
+    return $time
+}
+
+# ------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------
 
@@ -455,6 +687,11 @@ proc predict::corner {sizes rows sigmas {mismatch 1} {rbl_end 0.15}} {
         write_margin_mv     [expr {1000.0 * ($vdd - $trip)}] \
         read_current_na     [expr {1e9 * $read}] \
         read_current_end_na [expr {1e9 * [read_current $cell $rbl_end]}]]
+    set caps [node_caps $cell]
+    set settles [list one [settle $cell one $caps] zero [settle $cell zero $caps]]
+    dict set result cap_q_ff  [expr {1e15 * [dict get $caps Q]}]
+    dict set result cap_qb_ff [expr {1e15 * [dict get $caps QB]}]
+    set result [dict merge $result [settle_figures $settles]]
     if {!$mismatch} {
         return $result
     }
@@ -489,14 +726,77 @@ proc predict::corner {sizes rows sigmas {mismatch 1} {rbl_end 0.15}} {
     dict set result write_trip_mean_mv [expr {1000.0 * $vdd - [dict get $result write_margin_mean_mv]}]
 
     # read current spread, as a share of the mean
+    set spread [read_spread $cell $sigmas]
+    dict set result read_sigma_pct [expr {100.0 * $spread}]
+    dict set result inl_worst_lsb  [worst_inl $spread]
+
+    # write settling at three sigma, the log of each time moved by one
+    # sigma of every device on its side
+    set worst {}
+    foreach side {one zero} pass {M6 M5} {
+        set time [dict get $settles $side]
+        set spread [expr {$time == inf ? inf : 0.0}]
+        foreach name [expr {$time == inf ? {} : [list {*}$latch $pass M7]}] {
+            set sigma [dict get $sigmas $name]
+            set plus [settle $cell $side $caps [list $name $sigma]]
+            set minus [settle $cell $side $caps [list $name [expr {-$sigma}]]]
+            if {$plus == inf || $minus == inf} {
+                set spread inf
+                break
+            }
+            set spread [expr {$spread + (log($plus / $minus) / 2.0) ** 2}]
+        }
+        if {$spread == inf} {
+            dict set worst $side [list inf inf]
+        } else {
+            set spread [expr {sqrt($spread)}]
+            dict set worst $side [list [expr {$time * exp(3.0 * $spread)}] $spread]
+        }
+    }
+    lassign [dict get $worst one] high_one spread_one
+    lassign [dict get $worst zero] high_zero spread_zero
+    set spread [expr {$high_one >= $high_zero ? $spread_one : $spread_zero}]
+    dict set result write_settle_spread [expr {$spread == inf ? inf : $spread}]
+    dict set result write_settle_mc_us  [expr {1e6 * min(max($high_one, $high_zero), $predict::settle_ceiling)}]
+    return $result
+}
+
+# Sigma of the log of the read current
+proc predict::read_spread {cell sigmas} {
+    variable vdd
     set spread 0.0
     dict for {name value} [sensitivities [list predict::log_read $cell $vdd] {M8 M9} $sigmas] {
         set spread [expr {$spread + $value * $value}]
     }
-    set spread [expr {sqrt($spread)}]
-    dict set result read_sigma_pct [expr {100.0 * $spread}]
-    dict set result inl_worst_lsb  [worst_inl $spread]
-    return $result
+    return [expr {sqrt($spread)}]
+}
+
+# Settling time in us of the slower write of a cell without wiring, as
+# its schematic has it
+proc predict::devices_settle {sizes rows} {
+    variable settle_ceiling
+    set cell [cell $sizes $rows]
+    set bare [node_caps $cell 0]
+    return [expr {1e6 * min(max([settle $cell one $bare], [settle $cell zero $bare]), $settle_ceiling)}]
+}
+
+# Settling figures of both writes in us, each at most the ceiling, as
+# cell_static prints them, with a flag that is zero where either write
+# did not settle within it
+proc predict::settle_figures {settles} {
+    variable settle_ceiling
+    set one [dict get $settles one]
+    set zero [dict get $settles zero]
+    foreach time [list $one $zero] {
+        if {!([string is double -strict $time] && $time > 0)} {
+            error "predict: a settling time of $time s is not a time"
+        }
+    }
+    return [list \
+        write_settle_us    [expr {1e6 * min(max($one, $zero), $settle_ceiling)}] \
+        write_settle_w1_us [expr {1e6 * min($one, $settle_ceiling)}] \
+        write_settle_w0_us [expr {1e6 * min($zero, $settle_ceiling)}] \
+        write_settled      [expr {$one <= $settle_ceiling && $zero <= $settle_ceiling}]]
 }
 
 # ------------------------------------------------------------------
@@ -533,6 +833,18 @@ variable predict::methods {
         devices {M8 M9}
         method  "mean over 400 draws (seed 1) of the worst end-point INL of 40 columns of 16 cells with that current sigma, the gain of each column from its own end points"
     }
+    node_caps {
+        devices {M1 M2 M3 M4 M5 M6 M9}
+        method  "sum of the characterised capacitances on each node (drains of M1, M2 and M6 and gates of M3 and M4 on Q, drains of M3, M4 and M5, gates of M1 and M2 and the gate of M9 with source and drain at the supply on QB) and the wiring of the committed layout, 3.2 fF on Q and 2.6 fF on QB"
+    }
+    write_settle {
+        devices {M1 M2 M3 M4 M5 M6 M7 M9}
+        method  "Q and QB stepped by backward Euler on the node capacitances from the rails, the falling node through the write stack during a 20 us WWL pulse against its pull-up, the rising node through its pull-up, until the rising node stays within 10 mV of VDD, the slower of the two writes, at most the 400 us ceiling of cell_static"
+    }
+    write_settle_mismatch {
+        devices {M1 M2 M3 M4 M5 M6 M7}
+        method  "log of each write's time moved by one threshold sigma of each device on its side (central differences), summed in quadrature, and the time at three sigma of the slower write"
+    }
 }
 
 proc predict::write_report {path sizes tables predictions sigmas command} {
@@ -565,6 +877,14 @@ proc predict::write_report {path sizes tables predictions sigmas command} {
         read_current_end_na   "Read current, RBL = 0.15 V (nA)"
         read_sigma_pct        "Read current sigma (% of mean)"
         inl_worst_lsb         "Worst INL of 40 samples, cell mismatch only (LSB)"
+        cap_q_ff              "Capacitance of Q with wiring (fF)"
+        cap_qb_ff             "Capacitance of QB with wiring (fF)"
+        write_settle_us       "Write settling (us)"
+        write_settle_devices_us "Write settling, devices without wiring (us)"
+        write_settle_w1_us    "Write settling, writing one (us)"
+        write_settle_w0_us    "Write settling, writing zero (us)"
+        write_settle_spread   "Write settling, sigma of the log of the time"
+        write_settle_mc_us    "Write settling at three sigma (us)"
     }
     lappend lines "| Figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
     dict for {key label} $names {
@@ -579,7 +899,7 @@ proc predict::write_report {path sizes tables predictions sigmas command} {
     dict for {kind entry} $methods {
         lappend lines "| $kind | [dict get $entry method] | [join [dict get $entry devices] {, }] |"
     }
-    lappend lines "" "The model leaves out the body effect of M5, M6 and M9, whose sources sit above ground, and the off devices beside each inverter. Above the fit window (0.15 V) the current follows a quadratic in log current through the measured points at the reference gate of 0.2 V and at VDD."
+    lappend lines "" "The model leaves out the body effect of M5, M6 and M9, whose sources sit above ground, and the off devices beside each inverter. Above the fit window (0.15 V) the current follows a quadratic in log current through the measured points at the reference gate of 0.2 V and at VDD. The write settling model takes each node's capacitance as constant and leaves out the wiring of a layout, the coupling between Q and QB, and the charge of the tail node X, which sits near 0.27 V in hold and must be discharged when WWL rises."
     lappend lines "" "## 4 Table rows" "" "The table rows used and their fit residuals are given in the following table (slope and reference current residuals in decades, DIBL residual in mV, and the measured current at VDD over the exponential line)." ""
     lappend lines "| Corner | Device | W | L | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |" "|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {

@@ -114,6 +114,8 @@ proc report::write {output folder benchmark run} {
     lappend lines "## 1 Method" ""
     lappend lines "Each corner is one ngspice deck that loads the models once. A single DC sweep of the gate from 0 to $characterise::gate_top V in steps of $characterise::gate_step V drives every device of the grid below at once, each with its own drain source, as a single device and as a stack of two equal devices with both gates on the sweep. The p devices are mirrored below ground. Currents are read at the source, so the drain junction does not enter them. The single and stacked devices carry a vanishing diffusion area, because an area of zero takes the model's default junction current (bare_junction_fa). A third device of each size with drawn diffusions ($characterise::diffusion um long) gives the drain junction current, and a fourth without diffusion areas, as in a schematic, gives that default."
     lappend lines ""
+    lappend lines "The same deck then runs a transient in which three more devices of each size, with drawn diffusions, each have one node ramped from 0 to $characterise::swing V in 10 ns. The charge that the ramp's source delivers, over the swing, is the capacitance of that node averaged over the swing. The gate is ramped with source, drain and body at 0 (c_gate_ff) and with source and drain at the supply (c_gate_high_ff), and the drain with gate, source and body at 0 (c_drain_ff). The engine sums these terms on a storage node to predict how long a write takes to settle."
+    lappend lines ""
     lappend lines "The grid is given in the following table."
     lappend lines ""
     lappend lines "| Quantity | Values |" "|---|---|"
@@ -133,6 +135,9 @@ proc report::write {output folder benchmark run} {
     lappend lines "| i_vdd_na_um | simulated current at a gate of 0.4 V, per um | vdd_ratio, the simulated current over the line's at that point |"
     lappend lines "| junction_fa_um | drain junction current of a device with drawn diffusions at 0.4 V, per um | none, a simulated figure |"
     lappend lines "| bare_junction_fa | drain junction current of a device without diffusion areas at 0.4 V, per device | none, a simulated figure |"
+    lappend lines "| c_gate_ff | gate charge over a 0 to 0.4 V gate swing with source, drain and body at 0, over the swing, per device | none, a simulated figure |"
+    lappend lines "| c_gate_high_ff | the same with source and drain at 0.4 V | none, a simulated figure |"
+    lappend lines "| c_drain_ff | drain charge over a 0 to 0.4 V drain swing with gate, source and body at 0, over the swing, per device | none, a simulated figure |"
     lappend lines ""
 
     # ---------------------------- corners ---------------------------
@@ -144,15 +149,16 @@ proc report::write {output folder benchmark run} {
         lassign [dict get $labels $corner] n_label p_label
         lappend lines "" "### 2.$section Corner $corner" ""
         lappend lines "The kit labels this section $n_label n and $p_label p." ""
-        lappend lines "| Role | Device | W/L (um) | S (mV/dec) | I at $fit::reference V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "| Role | Device | W/L (um) | S (mV/dec) | I at $fit::reference V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach entry $rows {
             lassign $entry role device w l
             set row [fit::lookup [dict get $tables $corner] $device $w $l]
-            lappend lines [format "| %s | %s | %.2f/%.2f | %.1f | %.4g | %.1f | %.4g | %.2f | %.4g | %.2f | %.3g |" \
+            lappend lines [format "| %s | %s | %.2f/%.2f | %.1f | %.4g | %.1f | %.4g | %.2f | %.4g | %.2f | %.3g | %.3f | %.3f |" \
                 $role $device $w $l [dict get $row slope_mv_dec] [dict get $row i_ref_pa_um] \
                 [dict get $row dibl_mv_v] [dict get $row ioff_fa_um] [dict get $row stack_factor] \
-                [dict get $row i_vdd_na_um] [dict get $row vdd_ratio] [dict get $row junction_fa_um]]
+                [dict get $row i_vdd_na_um] [dict get $row vdd_ratio] [dict get $row junction_fa_um] \
+                [dict get $row c_gate_ff] [dict get $row c_drain_ff]]
         }
     }
     lappend lines ""

@@ -19,6 +19,7 @@ namespace eval size {
     variable hsnm_least_mv   30.0
     variable write_least_mv  0.0
     variable read_sigma_most 8.0
+    variable settle_most_us  50.0
     variable guard           0.25
     variable read_w_least    0.84
 
@@ -138,11 +139,31 @@ proc size::next {values value} {
     return ""
 }
 
+# Value below 'value' in a sorted list, or empty at the bottom
+proc size::previous {values value} {
+    set found ""
+    foreach entry $values {
+        if {$entry < $value - 1e-9} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
+# Current of an nfet size at a gate and drain of VDD, per device
+proc size::strength {rows w l} {
+    set row [fit::lookup $rows nfet_01v8 $w $l]
+    return [expr {[dict get $row i_vdd_na_um] * $w}]
+}
+
 # One step of a knob, or an empty result where it has no room left.
-# Pull-up length and write width move alone. The pull-down area grows
-# in length first and then in width, and the read stack likewise.
+# The pull-up weakens by the next length up (pullup) or speeds up by the
+# next length down (speed). The write devices grow stronger, in length
+# while the reverse short-channel effect still raises their current and
+# then in width. The pull-down area grows in length first and then in
+# width, and the read stack likewise.
 proc size::step {sizes knob rows} {
-    set table [table_sizes $rows [expr {$knob eq "pullup" ? "pfet_01v8" : "nfet_01v8"}]]
+    set table [table_sizes $rows [expr {$knob in {pullup speed} ? "pfet_01v8" : "nfet_01v8"}]]
     switch -- $knob {
         pullup {
             lassign [group_size $sizes pullup] w l
@@ -150,8 +171,18 @@ proc size::step {sizes knob rows} {
             if {$l eq ""} { return "" }
             return [set_group $sizes pullup $w $l]
         }
+        speed {
+            lassign [group_size $sizes pullup] w l
+            set l [previous [dict get $table l] $l]
+            if {$l eq ""} { return "" }
+            return [set_group $sizes pullup $w $l]
+        }
         write {
             lassign [group_size $sizes write] w l
+            set longer [next [dict get $table l] $l]
+            if {$longer ne "" && [strength $rows $w $longer] > [strength $rows $w $l]} {
+                return [set_group $sizes write $w $longer]
+            }
             set w [next [dict get $table w] $w]
             if {$w eq ""} { return "" }
             return [set_group $sizes write $w $l]
@@ -176,15 +207,23 @@ proc size::step {sizes knob rows} {
 # Checks
 # ------------------------------------------------------------------
 
-# Margins of one set of sizes: tt with mismatch, ss and ff nominal
-proc size::evaluate {sizes tables} {
+# Margins of one set of sizes: tt with mismatch, ss and ff nominal. The
+# mismatch margins other than the read spread are left out while a
+# nominal margin fails, because the knobs that the failures call for
+# do not depend on them then, and they take most of the time.
+proc size::evaluate {sizes tables {full 0}} {
     set sigmas [predict::sigmas $sizes]
     set result {}
     foreach corner {tt ss ff} {
         if {![dict exists $tables $corner]} {
             error "size: no table of $corner"
         }
-        dict set result $corner [predict::corner $sizes [dict get $tables $corner] $sigmas [expr {$corner eq "tt"}]]
+        dict set result $corner [predict::corner $sizes [dict get $tables $corner] $sigmas 0]
+    }
+    set cell [predict::cell $sizes [dict get $tables tt]]
+    dict set result tt read_sigma_pct [expr {100.0 * [predict::read_spread $cell $sigmas]}]
+    if {$full || ![dict size [dict remove [failures $result] read_sigma]]} {
+        dict set result tt [predict::corner $sizes [dict get $tables tt] $sigmas]
     }
     return $result
 }
@@ -197,6 +236,7 @@ proc size::failures {figures} {
     variable read_sigma_most
     variable guard
     variable read_w_least
+    variable settle_most_us
     set keep [expr {1.0 - $guard}]
     set grow [expr {1.0 + $guard}]
     set failed {}
@@ -209,6 +249,13 @@ proc size::failures {figures} {
         if {!($margin > $write_least_mv)} {
             dict set failed write_$corner $margin
         }
+        set settle [expr {$grow * [dict get $values write_settle_us]}]
+        if {!($settle <= $settle_most_us) || ![dict get $values write_settled]} {
+            dict set failed settle_$corner $settle
+        }
+        if {[dict exists $values read_sigma_pct] && !([dict get $values read_sigma_pct] <= $read_sigma_most)} {
+            dict set failed read_sigma [dict get $values read_sigma_pct]
+        }
         if {![dict exists $values hsnm_mean_mv]} continue
         set hsnm [expr {$keep * [dict get $values hsnm_mean_mv] - 3.0 * [dict get $values hsnm_sigma_mv]}]
         if {!($hsnm >= $hsnm_least_mv)} {
@@ -219,21 +266,26 @@ proc size::failures {figures} {
         if {!($margin > $write_least_mv)} {
             dict set failed write_mc $margin
         }
-        if {!([dict get $values read_sigma_pct] <= $read_sigma_most)} {
-            dict set failed read_sigma [dict get $values read_sigma_pct]
+        set settle [expr {$grow * [dict get $values write_settle_mc_us]}]
+        if {!($settle <= $settle_most_us)} {
+            dict set failed settle_mc $settle
         }
     }
     return $failed
 }
 
-# Knobs that the failures call for, in order. A weak write takes a
-# longer pull-up while one is left, then wider write devices. A low
-# hold margin takes more pull-down area. The read stack moves alone.
+# Knobs that the failures call for, in order. A weak write takes
+# stronger write devices while they have room, then a longer pull-up. A
+# cell that does not write does not settle either, so a slow write that
+# writes takes a shorter pull-up. A low hold margin takes more pull-down
+# area. The read stack moves alone.
 proc size::remedies {failed} {
     set knobs {}
     set names [dict keys $failed]
     if {[lsearch -glob $names write_*] >= 0} {
-        lappend knobs {pullup write}
+        lappend knobs {write pullup}
+    } elseif {[lsearch -glob $names settle_*] >= 0} {
+        lappend knobs {speed}
     } elseif {[lsearch -glob $names hsnm_*] >= 0} {
         lappend knobs {pulldown}
     }
@@ -281,8 +333,81 @@ proc size::search {tables {kit sky130A}} {
         }
         dict set entry knobs $moved
         lappend log $entry
+
+        # a search that comes back to earlier sizes would loop
+        set index 0
+        foreach earlier $log {
+            incr index
+            if {[dict get $earlier sizes] eq $sizes} {
+                error "size: step [llength $log] returns to the sizes of step $index, and [join [dict keys $failed] {, }] still fail"
+            }
+        }
     }
     error "size: the margins still fail after $steps_most steps"
+}
+
+# ------------------------------------------------------------------
+# Trade
+# ------------------------------------------------------------------
+
+# Sizes of the trade table: every characterised pull-up length from
+# 0.22 um up to 0.50 um at the chosen pull-up width, with the write
+# devices as chosen and as they started, the rest as chosen
+proc size::trade_sizes {result rows} {
+    set chosen [dict get $result sizes]
+    set start [dict get [lindex [dict get $result steps] 0] sizes]
+    lassign [group_size $chosen pullup] w
+    set lengths {}
+    foreach length [dict get [table_sizes $rows pfet_01v8] l] {
+        if {$length >= 0.22 - 1e-9 && $length <= 0.50 + 1e-9} {
+            lappend lengths $length
+        }
+    }
+    set result {}
+    foreach write [list [group_size $chosen write] [group_size $start write]] {
+        foreach length $lengths {
+            set sizes [set_group [set_group $chosen pullup $w $length] write {*}$write]
+            if {$sizes ni $result} {
+                lappend result $sizes
+            }
+        }
+    }
+    return $result
+}
+
+# DRV at tt of each set of sizes, from cell_static on its schematic
+proc size::drv {sizes_list root jobs} {
+    set body [spice::body [file join $::euclase::root benches cell_static.sp]]
+    set folders {}
+    set index 0
+    foreach sizes $sizes_list {
+        incr index
+        set folder [file join $root trade_$index]
+        file mkdir $folder
+        set cell [file join $folder bitcell9t.spice]
+        set channel [open $cell w]
+        puts -nonewline $channel [netlist::text $sizes]
+        close $channel
+        lappend folders [spice::prepare $folder $body tt includes [list $cell]]
+    }
+    spice::run_all $folders $jobs
+    set result {}
+    foreach folder $folders {
+        lappend result [dict get [spice::expect $folder drv_mv] drv_mv]
+    }
+    return $result
+}
+
+# Rows of the trade table: sizes, predicted figures and failures, DRV
+proc size::trade {result tables root jobs} {
+    set sizes_list [trade_sizes $result [dict get $tables tt]]
+    set drvs [drv $sizes_list $root $jobs]
+    set rows {}
+    foreach sizes $sizes_list drv $drvs {
+        set figures [evaluate $sizes $tables 1]
+        lappend rows [dict create sizes $sizes figures $figures failed [failures $figures] drv_mv $drv]
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------
@@ -317,9 +442,10 @@ proc size::write {path sizes} {
     close $channel
 }
 
-proc size::write_report {path result command} {
+proc size::write_report {path result command {trade {}}} {
     variable guard
     variable groups
+    variable settle_most_us
     set lines {}
     lappend lines "<!-- Generated by sizing/euclase.tcl size. -->" ""
     lappend lines "# Sizing of bitcell9t" ""
@@ -336,9 +462,9 @@ proc size::write_report {path result command} {
             [dict get $scaled w] [dict get $scaled l] [dict get $first w] [dict get $first l]]
     }
     lappend lines "" "## 2 Targets" ""
-    lappend lines [format "A margin holds when the prediction, with %d%% of it taken off (the acceptance band of the predictions), still meets the specification's bound. The hold margin must be at least 30 mV at tt, ss and ff and in mean less three sigma. The write margin must stay above 0 mV with the trip raised by %d%%, at every corner and in mean less three sigma. The read-current sigma must be at most 8%% of the mean, which keeps the mismatch term of the worst end-point INL of 40 samples near 0.4 LSB." [expr {round(100 * $guard)}] [expr {round(100 * $guard)}]]
+    lappend lines [format "A margin holds when the prediction, with %d%% of it taken off (the acceptance band of the predictions), still meets the specification's bound. The hold margin must be at least 30 mV at tt, ss and ff and in mean less three sigma. The write margin must stay above 0 mV with the trip raised by %d%%, at every corner and in mean less three sigma. The read-current sigma must be at most 8%% of the mean, which keeps the mismatch term of the worst end-point INL of 40 samples near 0.4 LSB. The write settling time, raised by %d%%, must be at most %.0f us at every corner and at three sigma of mismatch, and a write that does not settle within cell_static's transient fails." [expr {round(100 * $guard)}] [expr {round(100 * $guard)}] [expr {round(100 * $guard)}] $settle_most_us]
     lappend lines "" "## 3 Steps" ""
-    lappend lines "Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves." ""
+    lappend lines "Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves. The mismatch margins other than the read spread are evaluated only in a step where every nominal margin holds, because until then they do not change the knob that moves." ""
     lappend lines "| Step | Pull-down | Pull-up | Write | Read | Failing (guarded) | Moved |" "|---|---|---|---|---|---|---|"
     set index 0
     foreach entry [dict get $result steps] {
@@ -368,6 +494,24 @@ proc size::write_report {path result command} {
         [dict get $tt read_current_na] [dict get $tt read_sigma_pct] \
         [dict get $last figures ss hsnm_mv] [dict get $last figures ff hsnm_mv] \
         [dict get $last figures ss write_margin_mv] [dict get $last figures ff write_margin_mv]]
+    lappend lines "" [format "A written node settles within 10 mV of VDD %.1f us after the rise of a %.0f us WWL pulse at tt, %.1f us at ss and %.1f us at ff, and %.1f us at tt with three sigma of mismatch (the log of the time has a sigma of %.3f). The node that rises after a write of one is QB, which carries the gate of M9, so that write is the slower." \
+        [dict get $tt write_settle_us] [expr {1e6 * $predict::write_pulse}] [dict get $last figures ss write_settle_us] \
+        [dict get $last figures ff write_settle_us] [dict get $tt write_settle_mc_us] [dict get $tt write_settle_spread]]
+    if {[llength $trade]} {
+        lappend lines "" "## 5 Trade" ""
+        lappend lines "The write settling bound and the write margin pull the pull-up in opposite directions. A shorter pull-up settles faster but is harder to write against, and a longer one the reverse. The table below gives the predicted figures of every characterised pull-up length from 0.22 to 0.50 um, with the write devices as chosen and as they started and every other device as chosen. DRV at tt comes from cell_static on each row's schematic in ngspice, the other figures from the engine. A row holds when every guarded target of section 2 holds. Sizes are W/L in um."
+        lappend lines "" "| Pull-up | Write | Write margin, mean less 3 sigma (mV) | HSNM, mean less 3 sigma (mV) | Write settling at ss (us) | Write settling at tt, 3 sigma (us) | DRV at tt (mV) | Holds |" "|---|---|---|---|---|---|---|---|"
+        foreach row $trade {
+            set sizes [dict get $row sizes]
+            set figures [dict get $row figures]
+            set failed [dict keys [dict get $row failed]]
+            lappend lines [format "| %.2f/%.2f | %.2f/%.2f | %.1f | %.1f | %.1f | %.1f | %.1f | %s |" \
+                {*}[group_size $sizes pullup] {*}[group_size $sizes write] \
+                [dict get $figures tt write_margin_mc_mv] [dict get $figures tt hsnm_mc_mv] \
+                [dict get $figures ss write_settle_us] [dict get $figures tt write_settle_mc_us] [dict get $row drv_mv] \
+                [expr {[llength $failed] ? "no ([join $failed {, }])" : "yes"}]]
+        }
+    }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

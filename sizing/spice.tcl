@@ -182,6 +182,33 @@ proc spice::figures {text {source log}} {
     return $result
 }
 
+# Main of a bench's post script: the trace named on the command line,
+# or 'file' in $SIGNOFF_DIR, is measured by 'command' and its figures
+# are printed as 'name = value'. Exits 2 on bad usage and 1 on a
+# failed measurement.
+proc spice::post {owner command file arguments} {
+    global env
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh $owner.tcl ?TRACE?"
+        exit 2
+    }
+    if {[llength $arguments]} {
+        set path [lindex $arguments 0]
+    } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        set path [file join $env(SIGNOFF_DIR) $file]
+    } else {
+        puts stderr "$owner: give a trace file, or set SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {{*}$command $path} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
 # The deck less its title line and .end, for running inside another header
 proc spice::body {path} {
     set channel [open $path r]

@@ -12,6 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests"
+SETTLE_TRACES = ROOT / "build" / "tests-traces"
 JOBS = 4
 
 
@@ -25,6 +26,7 @@ set build [lindex $argv 1]
 set jobs [lindex $argv 2]
 source [file join $root benches write_trip.tcl]
 source [file join $root benches leak_devices.tcl]
+source [file join $root benches write_settle.tcl]
 
 set cell [file join $root cells bitcell9t.spice]
 set sizes_path [file join $root cells bitcell9t.sizes.tcl]
@@ -69,7 +71,9 @@ if {[catch {spice::run_all [dict values $folders] $jobs} message]} {
     puts "note $message"
 }
 
-# An error line voids a run even where ngspice carried on
+# An error line voids a run even where ngspice carried on, and so does
+# a settling trace that write_settle.tcl cannot read
+set settle_runs {static_tt static_tt_low_gmin static_nowrite}
 dict for {run folder} $folders {
     if {$folder in $spice::failures} {
         puts "failed $run ngspice exited with an error, see [file join $folder run.log]"
@@ -78,6 +82,13 @@ dict for {run folder} $folders {
     if {[catch {spice::collect $folder} figures]} {
         puts "failed $run [string map {\n { }} $figures]"
         continue
+    }
+    if {$run in $settle_runs} {
+        if {[catch {write_settle::measure [file join $folder write_settle.txt]} settle]} {
+            puts "failed $run [string map {\n { }} $settle]"
+            continue
+        }
+        set figures [dict merge $figures $settle]
     }
     puts "folder $run $folder"
     dict for {name value} $figures {
@@ -177,3 +188,18 @@ def hsnm():
         return figures_of(result.stdout)
 
     return measure
+
+
+# ------------------------- settling traces ------------------------
+
+
+@pytest.fixture(scope="session")
+def settle_traces():
+    """Folder of the synthetic traces of write_settle.tcl."""
+    if SETTLE_TRACES.exists():
+        shutil.rmtree(SETTLE_TRACES)
+    SETTLE_TRACES.mkdir(parents=True)
+    result = tclsh(CASES / "write_settle_traces.tcl", SETTLE_TRACES)
+    if result.returncode != 0:
+        pytest.fail(f"write_settle_traces.tcl failed:\n{result.stderr}")
+    return SETTLE_TRACES

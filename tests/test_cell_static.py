@@ -61,9 +61,12 @@ def test_weak_tail_converges_at_ss(runs, run):
 MISS = pytest.mark.xfail(reason="listed miss: figure moves with gmin below 1e-15 S", strict=False)
 
 
+# The write settling time read 7.506 us at both gmin values at tt. Its
+# tolerance of 0.05 us, under 1%, leaves room for the time steps of the
+# trace.
 @pytest.mark.parametrize("name, tolerance", [
     ("hsnm_mv", 0.2), pytest.param("write_margin_mv", 1.0, marks=MISS), ("read_current_na", 1e-3),
-    pytest.param("leakage_na", 2e-6, marks=MISS), ("rbl_share_counts", 0.01)])
+    pytest.param("leakage_na", 2e-6, marks=MISS), ("rbl_share_counts", 0.01), ("write_settle_us", 0.05)])
 def test_gmin_low_enough(runs, name, tolerance):
     assert runs["static_tt_low_gmin"][name] == pytest.approx(runs["static_tt"][name], abs=tolerance)
 

@@ -363,11 +363,82 @@ def test_off_stack_and_junction_from_raw_points(tt):
     assert row["bare_junction_fa"] == pytest.approx(bare * 1e15, rel=1e-3)
 
 
+# A second method for the capacitances: a constant 1 nA charges the
+# node from 0 to 0.4 V, and C = I t / 0.4 V. The charge is the same
+# integral as the ramp's, so the two agree closely, while a factor of
+# 2, a swapped gate and drain, or the bare diffusions of a schematic
+# (about half the drain capacitance) fall far outside 2%.
+# The sources start at 1 us from an operating point, and 1e15 Ohm gives
+# each floating node its DC path, 0.4 fA at most against 1 nA.
+CHARGE_DECK = """
+* charging the gate or the drain of one device from a current source
+vhigh high 0 {top}
+ig 0 gate pwl(0 0 1u 0 1.001u {current})
+rg gate 0 1e15
+xg 0 gate 0 0 {model} {geometry}
+ih 0 gate_high pwl(0 0 1u 0 1.001u {current})
+rh gate_high 0 1e15
+xh high gate_high high 0 {model} {geometry}
+id 0 drain pwl(0 0 1u 0 1.001u {current})
+xd drain 0 0 0 {model} {geometry}
+.control
+tran 1n 20u
+meas tran t_gate when v(gate)={top}
+meas tran t_gate_high when v(gate_high)={top}
+meas tran t_drain when v(drain)={top}
+let c_gate = abs({current} * (t_gate - 1.0005u) / {top}) * 1e15
+let c_gate_high = abs({current} * (t_gate_high - 1.0005u) / {top}) * 1e15
+let c_drain = abs({current} * (t_drain - 1.0005u) / {top}) * 1e15
+print c_gate c_gate_high c_drain
+.endc
+"""
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 1.26, 1.00), ("nfet", 3.00, 1.00), ("pfet", 0.42, 0.25)])
+def test_capacitance_by_charging(tt, kind, w, l):
+    sign = 1 if kind == "nfet" else -1
+    area, perimeter = w * 0.29, 2 * (w + 0.29)
+    deck = CHARGE_DECK.format(top=sign * 0.4, current=sign * 1e-9, model=f"sky130_fd_pr__{kind}_01v8",
+                              geometry=f"w={w} l={l} ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
+    folder = tt / "charging" / f"{kind}_{w}_{l}"
+    script = f"puts [spice::run {folder} {{{deck}}} tt]"
+    result = tcl(script)
+    assert result.returncode == 0, result.stderr
+    words = result.stdout.split()
+    charged = {words[k]: float(words[k + 1]) for k in range(0, len(words), 2)}
+    row = row_of(read_table(tt / "fits" / "tt.txt"), f"{kind}_01v8", w, l)
+    for name in ("c_gate", "c_gate_high", "c_drain"):
+        assert row[f"{name}_ff"] == pytest.approx(charged[name], rel=0.02), name
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("c_drain_p_420_250", "c_drain_p_420_251"), "gives no c_drain_p_420_250"),
+    (lambda text: text.replace(text.split("c_gate_n_840_220 = ")[1].split()[0], "-1.0e-01", 1), "not a positive capacitance"),
+    (lambda text: text.replace(text.split("c_gate_n_840_220 = ")[1].split()[0], "1.2.3", 1), "not a number"),
+])
+def test_damaged_capacitances_fail(tt, tmp_path, damage, message):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    shutil.copy(tt / "sweeps" / "tt" / "sweep.txt", folder / "sweep.txt")
+    (folder / "caps.txt").write_text(damage((tt / "sweeps" / "tt" / "caps.txt").read_text()))
+    result = tcl(f"fit::corner {folder / 'sweep.txt'}")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_capacitances_missing_fail(tt, tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    shutil.copy(tt / "sweeps" / "tt" / "sweep.txt", folder / "sweep.txt")
+    result = tcl(f"fit::corner {folder / 'sweep.txt'}")
+    assert result.returncode != 0 and "cannot read" in result.stderr
+
+
 # The committed tt table must be what a fresh run gives
 def test_committed_table_matches_fresh_run(tt):
     fresh = read_table(tt / "fits" / "tt.txt")
     committed = read_table(ROOT / "results" / "fits" / "tt.txt")
-    assert len(fresh) == len(committed) == 56
+    assert len(fresh) == len(committed) == 130
     for new, old in zip(fresh, committed):
         for name, value in new.items():
             if name == "device":

@@ -369,6 +369,195 @@ def test_mismatch_figures_consistent(tt_figures):
 
 
 # ------------------------------------------------------------------
+# Write settling
+# ------------------------------------------------------------------
+# The second calculation integrates the same device equations with
+# fourth-order Runge-Kutta at a fixed 10 ns step, the tail node of the
+# write stack solved at every stage, where the engine takes backward
+# Euler steps of up to 4 mV against a table of the stack current.
+
+CEILING_US = 400.0
+PULSE = 20e-6
+
+
+def wiring():
+    words = tcl_value("puts $predict::wiring").split()
+    return {words[0]: float(words[1]), words[2]: float(words[3])}
+
+
+def node_capacitances(corner, wired=True):
+    rows = read_table(corner)
+    sizes = read_sizes()
+    column = lambda name, key: row_of(rows, f"{sizes[name]['kind']}_01v8", sizes[name]["w"], sizes[name]["l"])[key] * 1e-15
+    q = sum(column(name, "c_drain_ff") for name in ("M1", "M2", "M6")) + sum(column(name, "c_gate_ff") for name in ("M3", "M4"))
+    qb = (sum(column(name, "c_drain_ff") for name in ("M3", "M4", "M5"))
+          + sum(column(name, "c_gate_ff") for name in ("M1", "M2")) + column("M9", "c_gate_high_ff"))
+    if wired:
+        q, qb = q + wiring()["Q"], qb + wiring()["QB"]
+    return q, qb
+
+
+def settle_by_hand(corner, side, step=10e-9):
+    devices = cell_devices(corner)
+    c_q, c_qb = node_capacitances(corner)
+    if side == "one":
+        fall_down, fall_up, rise_down, rise_up, passing, c_fall, c_rise = "M1", "M2", "M3", "M4", "M6", c_q, c_qb
+    else:
+        fall_down, fall_up, rise_down, rise_up, passing, c_fall, c_rise = "M3", "M4", "M1", "M2", "M5", c_qb, c_q
+    d = devices
+
+    def derivatives(time, fall, rise):
+        into_fall = d[fall_up].pfet(rise, fall, VDD) - d[fall_down].nfet(rise, fall, 0.0)
+        if time < PULSE and fall > 0:
+            into_fall -= stack_current(d[passing], d["M7"], fall)
+        into_rise = d[rise_up].pfet(fall, rise, VDD) - d[rise_down].nfet(fall, rise, 0.0)
+        return into_fall / c_fall, into_rise / c_rise
+
+    time, fall, rise = 0.0, VDD, 0.0
+    while rise < VDD - 0.010:
+        k1 = derivatives(time, fall, rise)
+        k2 = derivatives(time + step / 2, fall + step / 2 * k1[0], rise + step / 2 * k1[1])
+        k3 = derivatives(time + step / 2, fall + step / 2 * k2[0], rise + step / 2 * k2[1])
+        k4 = derivatives(time + step, fall + step * k3[0], rise + step * k3[1])
+        fall += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        rise += step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        time += step
+        assert time < 1e-3, "the second calculation did not settle"
+    return 1e6 * time
+
+
+def test_node_capacitances_by_hand(tt_figures):
+    c_q, c_qb = node_capacitances("tt")
+    assert tt_figures["cap_q_ff"] == pytest.approx(1e15 * c_q, rel=1e-6)
+    assert tt_figures["cap_qb_ff"] == pytest.approx(1e15 * c_qb, rel=1e-6)
+    # QB carries the gate of M9 as well, so it is the larger
+    bare_q, bare_qb = node_capacitances("tt", wired=False)
+    assert bare_qb > bare_q
+    devices = [float(word) for word in tcl_value("""
+        set cell [predict::cell [netlist::read_sizes cells/bitcell9t.sizes.tcl] [fit::read_table results/fits/tt.txt]]
+        puts [dict values [predict::node_caps $cell 0]]""").split()]
+    assert devices == pytest.approx([bare_q, bare_qb], rel=1e-9)
+
+
+# The engine's 2 mV steps read within 0.6% of its own 0.5 mV steps at
+# tt (4 mV steps read 2.7% high on writing zero), so 3% holds, while a
+# factor of 2 in a capacitance or a current, or the two nodes swapped,
+# would miss by far more.
+def test_settle_by_second_calculation(tt_figures):
+    for side, name in (("one", "write_settle_w1_us"), ("zero", "write_settle_w0_us")):
+        assert tt_figures[name] == pytest.approx(settle_by_hand("tt", side), rel=0.03), side
+    assert tt_figures["write_settle_us"] == max(tt_figures["write_settle_w1_us"], tt_figures["write_settle_w0_us"])
+    assert tt_figures["write_settled"] == 1
+
+
+# By hand: QB charges through M4 alone, its gate held at VSS, from VSS
+# to 10 mV below VDD. In subthreshold I = I0 (1 - exp(-(VDD - V) / Vt))
+# with I0 the table's current at a gate and drain of VDD, so the time
+# is C / I0 times the integral of dV / (1 - exp(-(VDD - V) / Vt)), which
+# is 0.4 - 0.01 + Vt ln((1 - exp(-0.4 / Vt)) / (1 - exp(-0.01 / Vt))).
+# The flip and the write path's pull on M4's gate come on top, so
+# ngspice reads longer, and a factor of 2 falls outside the band.
+def hand_settle_us(corner, wired=True):
+    sizes = read_sizes()
+    rows = read_table(corner)
+    pullup = row_of(rows, "pfet_01v8", sizes["M4"]["w"], sizes["M4"]["l"])
+    current = pullup["i_vdd_na_um"] * sizes["M4"]["w"] * 1e-9
+    charge = (VDD - 0.010) + THERMAL * math.log((1 - math.exp(-VDD / THERMAL)) / (1 - math.exp(-0.010 / THERMAL)))
+    return 1e6 * node_capacitances(corner, wired)[1] * charge / current
+
+
+def test_settle_by_hand(tt_figures):
+    by_hand = hand_settle_us("tt")
+    assert by_hand < tt_figures["write_settle_w1_us"] < 1.5 * by_hand
+
+
+def test_settle_of_ngspice_by_hand(runs):
+    # cell_static on the schematic at tt, which has no wiring and whose
+    # drains carry no drawn diffusion, so its QB is about 1.3 fF lighter
+    # than the table's sum
+    simulated = runs["static_tt"]["write_settle_w1_us"]
+    by_hand = hand_settle_us("tt", wired=False)
+    assert 0.7 * by_hand < simulated < 1.4 * by_hand
+
+
+# Q: 1 fF to VSS and twice the 0.5 fF to QB. QB: twice that, 0.2 fF to
+# VDD and 0.1 fF to RBL. The 0.7 fF from RBL to VSS touches neither.
+def test_wiring_of_netlist():
+    text = tcl_value(f"puts [predict::wiring_of {CASES / 'wiring_storage_nodes.spice'}]")
+    words = text.split()
+    wiring = {words[0]: float(words[1]), words[2]: float(words[3])}
+    assert wiring["Q"] == pytest.approx(2.0e-15, rel=1e-9)
+    assert wiring["QB"] == pytest.approx(1.3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wiring_garbled.spice", "unparsed"), ("wiring_none.spice", "no capacitor"), ("wiring_missing.spice", "no such file")])
+def test_wiring_of_bad_netlist(case, message):
+    result = tcl(f"predict::wiring_of {CASES / case}")
+    assert result.returncode != 0 and message in result.stderr
+
+
+# The allowance must follow the layout: a fresh extraction of the
+# committed cell lies within 10% of it on each node.
+def test_wiring_allowance_matches_extraction():
+    result = subprocess.run(["signoff", "extract", "signoff/cim_column.toml", "bitcell9t"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = tcl_value("puts [predict::wiring_of build/extracted/bitcell9t.spice]; puts $predict::wiring").split()
+    extracted = {words[0]: float(words[1]), words[2]: float(words[3])}
+    allowance = {words[4]: float(words[5]), words[6]: float(words[7])}
+    for node in ("Q", "QB"):
+        assert allowance[node] == pytest.approx(extracted[node], rel=0.10), node
+
+
+def settle_figures(one, zero):
+    text = tcl_value(f"puts [predict::settle_figures {{one {one} zero {zero}}}]")
+    words = text.split()
+    return {words[k]: float(words[k + 1]) for k in range(0, len(words), 2)}
+
+
+@pytest.mark.parametrize("order", ["one slower", "zero slower"])
+def test_settle_figures_both_orders(order):
+    one, zero = (30e-6, 12e-6) if order == "one slower" else (12e-6, 30e-6)
+    figures = settle_figures(one, zero)
+    assert figures["write_settle_us"] == pytest.approx(30.0)
+    assert figures["write_settle_w1_us"] == pytest.approx(1e6 * one)
+    assert figures["write_settled"] == 1
+
+
+def test_settle_figures_ceiling():
+    figures = settle_figures("inf", 12e-6)
+    assert figures["write_settle_us"] == pytest.approx(CEILING_US)
+    assert figures["write_settled"] == 0
+
+
+@pytest.mark.parametrize("value", ["nan", "12us", "", "-1e-6"])
+def test_settle_figures_garbled(value):
+    result = tcl(f"predict::settle_figures {{one {{{value}}} zero 12e-6}}")
+    assert result.returncode != 0 and "not a time" in result.stderr
+
+
+def test_settle_without_capacitance_fails():
+    result = tcl("""
+        set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
+        set rows {}
+        foreach row [fit::read_table results/fits/tt.txt] { lappend rows [dict remove $row c_gate_high_ff] }
+        predict::node_caps [predict::cell $sizes $rows]""")
+    assert result.returncode != 0 and "has no c_gate_high_ff" in result.stderr
+
+
+def test_no_write_does_not_settle():
+    # a pull-up of the kit's least length overpowers the write stack of
+    # the paper's scaled sizes
+    text = tcl_value("""
+        set sizes [size::set_group [netlist::read_sizes cells/bitcell9t.sizes.tcl] pullup 0.42 0.15]
+        set sizes [size::set_group $sizes write 0.84 0.22]
+        set cell [predict::cell $sizes [fit::read_table results/fits/tt.txt]]
+        puts [predict::settle $cell one [predict::node_caps $cell]]""")
+    assert text == "inf"
+
+
+# ------------------------------------------------------------------
 # Least of two normals and the worst INL
 # ------------------------------------------------------------------
 
@@ -439,15 +628,16 @@ def failures(figures):
 
 
 def corner_figures(hsnm=100.0, trip=200.0, **more):
+    more = {"write_settle_us": 10.0, "write_settled": 1, **more}
     text = f"hsnm_mv {hsnm} write_trip_mv {trip}"
     for name, value in more.items():
         text += f" {name} {value}"
     return text
 
 
-def mismatch_figures(mean=100.0, sigma=5.0, margin_mean=200.0, margin_sigma=10.0, read=5.0):
+def mismatch_figures(mean=100.0, sigma=5.0, margin_mean=200.0, margin_sigma=10.0, read=5.0, settle=10.0):
     return corner_figures(hsnm_mean_mv=mean, hsnm_sigma_mv=sigma, write_margin_mean_mv=margin_mean,
-                          write_margin_sigma_mv=margin_sigma, read_sigma_pct=read)
+                          write_margin_sigma_mv=margin_sigma, read_sigma_pct=read, write_settle_mc_us=settle)
 
 
 @pytest.mark.parametrize("hsnm, failing", [(40.0, False), (39.9, True)])
@@ -470,6 +660,21 @@ def test_guarded_hsnm_mismatch_limit(mean, failing):
 @pytest.mark.parametrize("read, failing", [(8.0, False), (8.01, True)])
 def test_read_sigma_limit(read, failing):
     assert ("read_sigma" in failures(f"tt {{{mismatch_figures(read=read)}}}")) == failing
+
+
+@pytest.mark.parametrize("settle, failing", [(40.0, False), (40.01, True)])
+def test_guarded_settle_limit(settle, failing):
+    # 1.25 times the time must be at most 50 us
+    assert ("settle_ss" in failures(f"ss {{{corner_figures(write_settle_us=settle)}}}")) == failing
+
+
+def test_unsettled_write_fails():
+    assert "settle_tt" in failures(f"tt {{{corner_figures(write_settle_us=10.0, write_settled=0)}}}")
+
+
+@pytest.mark.parametrize("settle, failing", [(40.0, False), (40.01, True)])
+def test_guarded_settle_mismatch_limit(settle, failing):
+    assert ("settle_mc" in failures(f"tt {{{mismatch_figures(settle=settle)}}}")) == failing
 
 
 def test_guarded_write_mismatch_limit():
@@ -505,7 +710,7 @@ def test_start_on_the_table():
 def test_start_wider_than_the_table_fails():
     result = tcl("""
         set rows [fit::read_table results/fits/tt.txt]
-        size::start {M1 {kind nfet w 2.5 l 0.22}} $rows""")
+        size::start {M1 {kind nfet w 3.5 l 0.22}} $rows""")
     assert result.returncode != 0 and "wider than the table" in result.stderr
 
 
@@ -517,11 +722,45 @@ def test_knob_steps():
         puts [size::group_size [size::step $sizes pulldown $rows] pulldown]
         set sizes [size::set_group $sizes pullup 0.42 1.00]
         puts "<[size::step $sizes pullup $rows]>"
-        set sizes [size::set_group $sizes write 2.00 0.22]
+        set sizes [size::set_group $sizes write 3.00 1.00]
         puts "<[size::step $sizes write $rows]>"
         set sizes [size::set_group $sizes read 0.84 0.50]
-        puts [size::group_size [size::step $sizes read $rows] read]""")
-    assert text.split("\n") == ["1.260 1.000", "<>", "<>", "0.840 1.000"]
+        puts [size::group_size [size::step $sizes read $rows] read]
+        set sizes [size::set_group $sizes pullup 0.42 0.28]
+        puts [size::group_size [size::step $sizes speed $rows] pullup]
+        set sizes [size::set_group $sizes pullup 0.42 0.15]
+        puts "<[size::step $sizes speed $rows]>"
+        foreach write {{0.84 0.22} {0.84 0.35} {1.26 0.50}} {
+            set sizes [size::set_group $sizes write {*}$write]
+            puts [size::group_size [size::step $sizes write $rows] write]
+        }""")
+    # The write devices lengthen while their current still rises at tt
+    # (0.84/0.35 carries 2.54 nA, 0.84/0.50 only 2.28 nA), then widen.
+    assert text.split("\n") == ["1.260 1.000", "<>", "<>", "0.840 1.000", "0.420 0.270", "<>",
+                                 "0.840 0.230", "1.260 0.350", "1.260 1.000"]
+
+
+def test_search_that_loops_fails():
+    # a slow write that then fails to write sends the pull-up back
+    result = tcl("""
+        proc size::failures {figures} {
+            lassign [size::group_size [dict get $figures tt sizes] pullup] w l
+            return [expr {$l > 0.25 ? {settle_tt 60} : {write_tt -1}}]
+        }
+        proc size::evaluate {sizes tables} { return [list tt [list sizes $sizes]] }
+        proc size::step {sizes knob rows} {
+            lassign [size::group_size $sizes pullup] w l
+            switch -- $knob {
+                speed   { return [size::set_group $sizes pullup $w 0.24] }
+                write   { return "" }
+                pullup  { return [size::set_group $sizes pullup $w 0.28] }
+                default { return $sizes }
+            }
+        }
+        set tables {}
+        foreach corner {tt ss ff} { dict set tables $corner [fit::read_table results/fits/$corner.txt] }
+        size::search $tables""")
+    assert result.returncode != 0 and "returns to the sizes of step" in result.stderr
 
 
 def test_knobs_without_room_fail():
@@ -589,7 +828,13 @@ def test_worst_of_nothing_fails():
     assert result.returncode != 0
 
 
-def make_runs(folder, damaged=None, text=None):
+# Settling traces of write_settle.tcl's cases: 120 us at every corner,
+# and 120, 120 and 50.1 us in the three samples
+TRACES = {"sample_1": "write_settle_w1_larger.txt", "sample_2": "write_settle_w0_larger.txt",
+          "sample_3": "write_settle_past_bound.txt"}
+
+
+def make_runs(folder, traces, damaged=None, text=None, trace=None):
     good = (CASES / "accuracy_run_good.txt").read_text()
     names = [f"{netlist}_{corner}" for netlist in ("schematic", "extracted") for corner in ("tt", "ss", "ff")]
     names += [f"sample_{seed}" for seed in (1, 2, 3)]
@@ -601,13 +846,16 @@ def make_runs(folder, damaged=None, text=None):
         if name == damaged:
             log = text
         (path / "run.log").write_text(log)
+        case = trace if name == damaged and trace else TRACES.get(name, "write_settle_w1_larger.txt")
+        if case != "none":
+            shutil.copy(traces / case, path / "write_settle.txt")
         runs += [name, str(path)]
     return "{" + " ".join(runs) + "}"
 
 
-def test_measured_from_logs(tmp_path):
+def test_measured_from_logs(tmp_path, settle_traces):
     text = tcl_value(f"""
-        set measured [accuracy::measured {make_runs(tmp_path)}]
+        set measured [accuracy::measured {make_runs(tmp_path, settle_traces)}]
         puts [dict get $measured schematic tt hsnm_mv]
         puts [dict get $measured extracted ss write_trip_mv]
         foreach name {{hsnm_mean_mv hsnm_sigma_mv write_trip_mean_mv}} {{
@@ -618,26 +866,49 @@ def test_measured_from_logs(tmp_path):
     assert values == pytest.approx([131.0, 400 - 120.5, 138.0, 1.0, 400 - 120.5])
 
 
+def test_settle_measured_from_traces(tmp_path, settle_traces):
+    text = tcl_value(f"""
+        set measured [accuracy::measured {make_runs(tmp_path, settle_traces)}]
+        puts [dict get $measured extracted ff write_settle_us]
+        puts [dict get $measured mismatch write_settle_spread]""")
+    corner, spread = [float(value) for value in text.split()]
+    logs = [math.log(120.0), math.log(120.0), math.log(50.1)]
+    mean = sum(logs) / 3
+    assert corner == pytest.approx(120.0, abs=1e-3)
+    assert spread == pytest.approx(math.sqrt(sum((value - mean) ** 2 for value in logs) / 2), rel=1e-4)
+
+
+@pytest.mark.parametrize("run, trace, message", [
+    ("schematic_ss", "none", "no such file"),
+    ("extracted_tt", "write_settle_not_a_number.txt", "not a number"),
+    ("sample_2", "write_settle_never_settles.txt", "did not settle"),
+])
+def test_bad_settle_trace_fails(tmp_path, settle_traces, run, trace, message):
+    runs = make_runs(tmp_path, settle_traces, run, (CASES / "accuracy_run_good.txt").read_text(), trace)
+    result = tcl(f"accuracy::measured {runs}")
+    assert result.returncode != 0 and message in result.stderr
+
+
 @pytest.mark.parametrize("case, message", [
     ("accuracy_run_missing.txt", "printed no read_current_na"),
     ("accuracy_run_garbled.txt", "not a number"),
     ("accuracy_run_error.txt", "error"),
 ])
-def test_bad_ngspice_figure_fails(tmp_path, case, message):
-    runs = make_runs(tmp_path, "extracted_ss", (CASES / case).read_text())
+def test_bad_ngspice_figure_fails(tmp_path, settle_traces, case, message):
+    runs = make_runs(tmp_path, settle_traces, "extracted_ss", (CASES / case).read_text())
     result = tcl(f"accuracy::measured {runs}")
     assert result.returncode != 0 and message in result.stderr.lower()
 
 
-def test_missing_run_fails(tmp_path):
-    runs = make_runs(tmp_path)
+def test_missing_run_fails(tmp_path, settle_traces):
+    runs = make_runs(tmp_path, settle_traces)
     runs = runs.replace(f"extracted_ff {tmp_path / 'extracted_ff'} ", "")
     result = tcl(f"accuracy::measured {runs}")
     assert result.returncode != 0 and "no run of the extracted cell at ff" in result.stderr
 
 
-def test_missing_prediction_fails(tmp_path):
-    runs = make_runs(tmp_path)
+def test_missing_prediction_fails(tmp_path, settle_traces):
+    runs = make_runs(tmp_path, settle_traces)
     result = tcl(f"accuracy::compare {{tt {{hsnm_mv 1}} ss {{}} ff {{}}}} [accuracy::measured {runs}]")
     assert result.returncode != 0 and "predicted no" in result.stderr
 

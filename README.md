@@ -6,23 +6,27 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks at every corner with one model load per corner, and fits subthreshold tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md, HSNM within 1%, write trip within 2%, read current within 8% and the mismatch sigmas within 11% of ngspice). The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+
+A written weight must reach its read level before the column reads it, so write settling is a figure of the cell. cell_static writes each value with the column's write pulse (20 us at half the supply, 1 us edges) and prints write_settle_us, the time from the rise of WWL until the node that rises stays within 10 mV of VDD. The engine sizes the cell for it beside the static margins. The pull-ups are 0.42/0.25 um and the write devices 3.00/1.00 um, so the cell is larger than the cell sized for static margins alone (pull-ups 0.42/0.50 um, write devices 0.84/0.22 um, 41.0 um2), which took about 0.7 ms at ss to settle.
 
 The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` in `bash .ci/run` on 2026-12-24, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt. The half-select rows ran with the write path on its schematic, so signoff keeps them open until write_mux4 and wwl_driver are laid out.
 
 | Figure | Value | Specification |
 |---|---|---|
-| HSNM, worst corner | 114.5 mV (ff) | at least 30 mV |
-| HSNM, mean less three sigma | 83.8 mV | at least 30 mV |
-| Write margin, worst corner | 136.9 mV (ss) | above 0 mV |
-| Write margin, mean less three sigma | 86.6 mV | above 0 mV |
+| HSNM, worst corner | 158.0 mV (ff) | at least 30 mV |
+| HSNM, mean less three sigma | 129.7 mV | at least 30 mV |
+| Write margin, worst corner | 105.2 mV (ff) | above 0 mV |
+| Write margin, mean less three sigma | 74.8 mV | above 0 mV |
 | Half-select flips, every corner and sample | 0 | 0 |
-| Least Q - QB of a non-target cell, every corner and sample | 332.0 mV | measured |
-| Leakage, tt | 0.068 pA | at most 1 nA |
-| Leakage, largest sample | 0.113 pA | at most 1 nA |
-| Weight-zero share, worst corner | 0.42 count (ff) | at most 1 count (own row) |
-| DRV, tt | 177.3 mV | measured |
-| Cell area | 41.0 um2 | measured |
+| Least Q - QB of a non-target cell, every corner and sample | 113.8 mV | measured |
+| Leakage, tt | 0.193 pA | at most 1 nA |
+| Leakage, largest sample | 0.354 pA | at most 1 nA |
+| Weight-zero share, worst corner | 0.40 count (ff) | at most 1 count (own row) |
+| Write settling, worst corner | 23.3 us (ss) | at most 50 us (own row) |
+| Write settling, largest sample | 22.8 us | at most 50 us (own row) |
+| DRV, tt | 76.4 mV | measured |
+| Cell area | 66.2 um2 | measured |
 
 ## 2 Commands
 
@@ -33,7 +37,7 @@ The commands are given in the following table.
 | `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl, then writes the bitcell netlist and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
-| `make predictions` | outside CI: the sizing report and the predictions with their sources |
+| `make predictions` | outside CI: the sizing report, with its trade table and the DRV of each row from cell_static at tt, and the predictions with their sources |
 | `make accuracy` | outside CI, after `make signoff`: the predictions against cell_static on the schematic and the extracted cell, with each miss put in signoff/pending |
 | `make butterfly` | after `make signoff`: doc/butterfly.svg, the hold and standby butterflies of its cell_static runs at tt, ss and ff with the largest square of each lobe |
 | `make drv-knobs` | outside CI: DRV against one sizing knob at a time on the schematic at tt, and the DRV of each retention criterion (results/bitcell9t.md) |

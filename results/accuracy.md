@@ -2,7 +2,7 @@
 
 # Accuracy of the engine's predictions
 
-The predictions of the engine for the bitcell9t sizes below were compared with the cell_static testbench in ngspice. The schematic and the cell extracted by `signoff run` (its netlist with parasitic capacitance) were each run at tt, ss and ff, and the schematic in 40 mismatch samples at tt (seeds 1 to 40). Every run is at 0.4 V and 27 C with gmin at 1e-15 S and one thread. The figures come from the run `tclsh sizing/euclase.tcl accuracy -jobs 5 -extracted build/engine/extracted/bitcell9t.spice -output results/accuracy.md -pending signoff/pending` of 2026-12-24.
+The predictions of the engine for the bitcell9t sizes below were compared with the cell_static testbench in ngspice. The schematic and the cell extracted by `signoff run` (its netlist with parasitic capacitance) were each run at tt, ss and ff, and the schematic in 40 mismatch samples at tt (seeds 1 to 40). Every run is at 0.4 V and 27 C with gmin at 1e-15 S and one thread. The figures come from the run `tclsh sizing/euclase.tcl accuracy -jobs 2 -extracted build/engine/extracted/bitcell9t.spice -output results/accuracy.md -pending signoff/pending` of 2026-12-24.
 
 ## 1 Sizes
 
@@ -11,27 +11,27 @@ The compared cell has the sizes below (um).
 | Device | Kind | W | L |
 |---|---|---|---|
 | M1 | nfet | 0.840 | 0.220 |
-| M2 | pfet | 0.420 | 0.500 |
+| M2 | pfet | 0.420 | 0.250 |
 | M3 | nfet | 0.840 | 0.220 |
-| M4 | pfet | 0.420 | 0.500 |
-| M5 | nfet | 0.840 | 0.220 |
-| M6 | nfet | 0.840 | 0.220 |
-| M7 | nfet | 0.840 | 0.220 |
+| M4 | pfet | 0.420 | 0.250 |
+| M5 | nfet | 3.000 | 1.000 |
+| M6 | nfet | 3.000 | 1.000 |
+| M7 | nfet | 3.000 | 1.000 |
 | M8 | nfet | 1.260 | 1.000 |
 | M9 | nfet | 1.260 | 1.000 |
 
 ## 2 Comparison
 
-Each prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. The mismatch rows compare the engine's propagated sigma with the sample sigma of the 40 runs, whose own sampling error is about 11% (one sigma).
+Each prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. The mismatch rows compare the engine's propagated sigma with the sample sigma of the 40 runs, whose own sampling error is about 11% (one sigma). write_settle_spread is the sigma of the natural log of the settling time. The engine predicts write_settle_us with the wiring of the committed layout, which the extracted cell has, and compares its prediction for the devices alone with the schematic.
 
 | Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |
 |---|---|---|---|---|---|---|
-| hsnm_mv | tt | schematic | 119.2 mV | 118.1 mV | +0.9% | yes |
-| hsnm_mv | ss | schematic | 124.6 mV | 123.4 mV | +0.9% | yes |
-| hsnm_mv | ff | schematic | 114.9 mV | 114.2 mV | +0.6% | yes |
-| hsnm_mv | tt | extracted | 119.2 mV | 118.7 mV | +0.4% | yes |
-| hsnm_mv | ss | extracted | 124.6 mV | 124.3 mV | +0.3% | yes |
-| hsnm_mv | ff | extracted | 114.9 mV | 114.5 mV | +0.3% | yes |
+| hsnm_mv | tt | schematic | 161.5 mV | 161.8 mV | -0.2% | yes |
+| hsnm_mv | ss | schematic | 164.5 mV | 164.5 mV | -0.0% | yes |
+| hsnm_mv | ff | schematic | 157.4 mV | 158 mV | -0.4% | yes |
+| hsnm_mv | tt | extracted | 161.5 mV | 161.9 mV | -0.2% | yes |
+| hsnm_mv | ss | extracted | 164.5 mV | 164.6 mV | -0.1% | yes |
+| hsnm_mv | ff | extracted | 157.4 mV | 158 mV | -0.4% | yes |
 | read_current_na | tt | schematic | 1.879 nA | 1.76 nA | +6.8% | yes |
 | read_current_na | ss | schematic | 1.072 nA | 1.002 nA | +7.0% | yes |
 | read_current_na | ff | schematic | 3.26 nA | 3.057 nA | +6.7% | yes |
@@ -44,16 +44,23 @@ Each prediction is accepted when it lies within 25% of ngspice. The error is the
 | read_current_end_na | tt | extracted | 1.81 nA | 1.682 nA | +7.6% | yes |
 | read_current_end_na | ss | extracted | 1.033 nA | 0.9577 nA | +7.9% | yes |
 | read_current_end_na | ff | extracted | 3.14 nA | 2.921 nA | +7.5% | yes |
-| write_trip_mv | tt | schematic | 244 mV | 245.5 mV | -0.6% | yes |
-| write_trip_mv | ss | schematic | 257.8 mV | 261.4 mV | -1.4% | yes |
-| write_trip_mv | ff | schematic | 232.9 mV | 235.4 mV | -1.1% | yes |
-| write_trip_mv | tt | extracted | 244 mV | 247.4 mV | -1.4% | yes |
-| write_trip_mv | ss | extracted | 257.8 mV | 263.1 mV | -2.0% | yes |
-| write_trip_mv | ff | extracted | 232.9 mV | 234.9 mV | -0.8% | yes |
-| hsnm_mean_mv | tt | schematic, 40 samples | 113.2 mV | 105.2 mV | +7.6% | yes |
-| hsnm_sigma_mv | tt | schematic, 40 samples | 8.109 mV | 7.304 mV | +11.0% | yes |
-| write_trip_mean_mv | tt | schematic, 40 samples | 251.3 mV | 254.5 mV | -1.2% | yes |
-| write_margin_sigma_mv | tt | schematic, 40 samples | 19.5 mV | 19.5 mV | -0.0% | yes |
-| read_sigma_pct | tt | schematic, 40 samples | 7.529 % | 7.371 % | +2.1% | yes |
+| write_trip_mv | tt | schematic | 289.7 mV | 291.5 mV | -0.6% | yes |
+| write_trip_mv | ss | schematic | 282.8 mV | 283.6 mV | -0.3% | yes |
+| write_trip_mv | ff | schematic | 294.7 mV | 295.6 mV | -0.3% | yes |
+| write_trip_mv | tt | extracted | 289.7 mV | 290.8 mV | -0.4% | yes |
+| write_trip_mv | ss | extracted | 282.8 mV | 283.6 mV | -0.3% | yes |
+| write_trip_mv | ff | extracted | 294.7 mV | 294.8 mV | -0.0% | yes |
+| hsnm_mean_mv | tt | schematic, 40 samples | 154.7 mV | 151.5 mV | +2.1% | yes |
+| hsnm_sigma_mv | tt | schematic, 40 samples | 5.821 mV | 4.938 mV | +17.9% | yes |
+| write_trip_mean_mv | tt | schematic, 40 samples | 295.9 mV | 294.3 mV | +0.5% | yes |
+| write_margin_sigma_mv | tt | schematic, 40 samples | 8.895 mV | 9.45 mV | -5.9% | yes |
+| read_sigma_pct | tt | schematic, 40 samples | 7.529 % | 6.712 % | +12.2% | yes |
+| write_settle_us | tt | schematic | 8.35 us | 7.506 us | +11.2% | yes |
+| write_settle_us | ss | schematic | 17.03 us | 14.15 us | +20.4% | yes |
+| write_settle_us | ff | schematic | 4.364 us | 4.278 us | +2.0% | yes |
+| write_settle_us | tt | extracted | 11.33 us | 12.55 us | -9.7% | yes |
+| write_settle_us | ss | extracted | 22.67 us | 23.3 us | -2.7% | yes |
+| write_settle_us | ff | extracted | 6.024 us | 6.861 us | -12.2% | yes |
+| write_settle_spread | tt | schematic, 40 samples | 0.2641  | 0.1975  | +33.7% | no |
 
-The largest error is +11.0% (hsnm_sigma_mv at tt, schematic). Every comparison lies inside the band.
+The largest error is +33.7% (write_settle_spread at tt, schematic). 1 of 36 comparisons miss the band, and each is a row of signoff/pending.

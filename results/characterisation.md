@@ -2,18 +2,20 @@
 
 # Subthreshold characterisation of nfet_01v8 and pfet_01v8
 
-The tables of this report were made by the run `make characterisation JOBS=5` of 2026-12-24 on 8 cores. Every figure is at 27 C with a drain of 0.4 V unless a column says otherwise, with the kit's combined models and gmin at 1e-18 S. The full tables, one row for each device and size, are in results/fits with one file for each corner.
+The tables of this report were made by the run `make characterisation JOBS=2` of 2026-12-24 on 2 cores. Every figure is at 27 C with a drain of 0.4 V unless a column says otherwise, with the kit's combined models and gmin at 1e-18 S. The full tables, one row for each device and size, are in results/fits with one file for each corner.
 
 ## 1 Method
 
 Each corner is one ngspice deck that loads the models once. A single DC sweep of the gate from 0 to 0.50 V in steps of 0.01 V drives every device of the grid below at once, each with its own drain source, as a single device and as a stack of two equal devices with both gates on the sweep. The p devices are mirrored below ground. Currents are read at the source, so the drain junction does not enter them. The single and stacked devices carry a vanishing diffusion area, because an area of zero takes the model's default junction current (bare_junction_fa). A third device of each size with drawn diffusions (0.29 um long) gives the drain junction current, and a fourth without diffusion areas, as in a schematic, gives that default.
 
+The same deck then runs a transient in which three more devices of each size, with drawn diffusions, each have one node ramped from 0 to 0.40 V in 10 ns. The charge that the ramp's source delivers, over the swing, is the capacitance of that node averaged over the swing. The gate is ramped with source, drain and body at 0 (c_gate_ff) and with source and drain at the supply (c_gate_high_ff), and the drain with gate, source and body at 0 (c_drain_ff). The engine sums these terms on a storage node to predict how long a write takes to settle.
+
 The grid is given in the following table.
 
 | Quantity | Values |
 |---|---|
-| W (um) | 0.42, 0.84, 1.26, 2.00 |
-| L (um) | 0.15, 0.18, 0.22, 0.30, 0.35, 0.50, 1.00 |
+| W (um) | 0.42, 0.84, 1.26, 2.00, 3.00 |
+| L (um) | 0.15, 0.18, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.30, 0.35, 0.50, 1.00 |
 | Drain (V) | 0.05, 0.10, 0.20, 0.40 |
 | Gate (V) | 0 to 0.50 in steps of 0.01 |
 
@@ -29,6 +31,9 @@ The fitted figures are defined in the following table. The line of a device is f
 | i_vdd_na_um | simulated current at a gate of 0.4 V, per um | vdd_ratio, the simulated current over the line's at that point |
 | junction_fa_um | drain junction current of a device with drawn diffusions at 0.4 V, per um | none, a simulated figure |
 | bare_junction_fa | drain junction current of a device without diffusion areas at 0.4 V, per device | none, a simulated figure |
+| c_gate_ff | gate charge over a 0 to 0.4 V gate swing with source, drain and body at 0, over the swing, per device | none, a simulated figure |
+| c_gate_high_ff | the same with source and drain at 0.4 V | none, a simulated figure |
+| c_drain_ff | drain charge over a 0 to 0.4 V drain swing with gate, source and body at 0, over the swing, per device | none, a simulated figure |
 
 ## 2 Devices of the cell
 
@@ -38,66 +43,66 @@ The tables below give the fitted figures at each corner for the sizes of the cel
 
 The kit labels this section typical n and typical p.
 
-| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.42/1.00 | 90.6 | 27.76 | 10.8 | 172.1 | 2.02 | 3.975 | 0.89 | 1.54 |
-| pull-up | pfet_01v8 | 0.42/0.35 | 81.2 | 1.357 | 14.6 | 4.653 | 2.15 | 0.2214 | 0.56 | 1.32 |
-| write pair and tail | nfet_01v8 | 1.26/0.30 | 85.1 | 10.34 | 20.1 | 46.21 | 2.17 | 2.173 | 0.94 | 1.16 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 9.807 | 9.2 | 29.19 | 2.10 | 2.824 | 0.86 | 1.16 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 3.852 | 81.0 | 14.45 | 3.45 | 0.9985 | 0.97 | 1.54 |
-| least size | pfet_01v8 | 0.42/0.15 | 101.1 | 712 | 47.9 | 7129 | 2.46 | 11.92 | 0.18 | 1.32 |
+| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pull-down | nfet_01v8 | 0.84/0.22 | 80.1 | 5.71 | 33.4 | 18.13 | 2.45 | 1.692 | 0.94 | 1.25 | 0.890 | 0.729 |
+| pull-up | pfet_01v8 | 0.42/0.25 | 86.4 | 25.79 | 22.0 | 122.4 | 2.22 | 1.107 | 0.21 | 1.32 | 0.380 | 0.295 |
+| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 11.51 | 8.1 | 41.03 | 2.05 | 2.848 | 0.88 | 1.05 | 8.568 | 2.577 |
+| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 9.807 | 9.2 | 29.19 | 2.10 | 2.824 | 0.86 | 1.16 | 3.470 | 1.092 |
+| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 3.852 | 81.0 | 14.45 | 3.45 | 0.9985 | 0.97 | 1.54 | 0.364 | 0.375 |
+| least size | pfet_01v8 | 0.42/0.15 | 101.1 | 712 | 47.9 | 7129 | 2.46 | 11.92 | 0.18 | 1.32 | 0.266 | 0.295 |
 
 ### 2.2 Corner ss
 
 The kit labels this section slow n and slow p.
 
-| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.42/1.00 | 92.6 | 16.08 | 13.1 | 111.1 | 2.07 | 2.134 | 0.92 | 1.54 |
-| pull-up | pfet_01v8 | 0.42/0.35 | 80.2 | 0.6614 | 12.5 | 2.111 | 2.12 | 0.1243 | 0.60 | 1.32 |
-| write pair and tail | nfet_01v8 | 1.26/0.30 | 85.2 | 5.588 | 19.6 | 25.17 | 2.17 | 1.182 | 0.95 | 1.16 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.1 | 5.396 | 9.2 | 15.96 | 2.10 | 1.616 | 0.89 | 1.16 |
-| least size | nfet_01v8 | 0.42/0.15 | 72.8 | 0.1277 | 70.9 | 0.2287 | 3.57 | 0.07033 | 0.99 | 1.54 |
-| least size | pfet_01v8 | 0.42/0.15 | 90.7 | 107.2 | 36.2 | 652.9 | 2.36 | 3.3 | 0.19 | 1.32 |
+| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pull-down | nfet_01v8 | 0.84/0.22 | 81.6 | 2.895 | 30.7 | 10.28 | 2.38 | 0.7829 | 0.96 | 1.25 | 0.867 | 0.799 |
+| pull-up | pfet_01v8 | 0.42/0.25 | 82.6 | 7.976 | 19.7 | 29.86 | 2.21 | 0.5585 | 0.27 | 1.32 | 0.354 | 0.311 |
+| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 7.045 | 8.0 | 25.1 | 2.05 | 1.786 | 0.90 | 1.05 | 8.339 | 2.816 |
+| read stack | nfet_01v8 | 1.26/1.00 | 79.1 | 5.396 | 9.2 | 15.96 | 2.10 | 1.616 | 0.89 | 1.16 | 3.374 | 1.194 |
+| least size | nfet_01v8 | 0.42/0.15 | 72.8 | 0.1277 | 70.9 | 0.2287 | 3.57 | 0.07033 | 0.99 | 1.54 | 0.356 | 0.412 |
+| least size | pfet_01v8 | 0.42/0.15 | 90.7 | 107.2 | 36.2 | 652.9 | 2.36 | 3.3 | 0.19 | 1.32 | 0.248 | 0.311 |
 
 ### 2.3 Corner ff
 
 The kit labels this section fast n and fast p.
 
-| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.42/1.00 | 89.0 | 52.23 | 9.6 | 295.5 | 1.99 | 7.818 | 0.85 | 1.54 |
-| pull-up | pfet_01v8 | 0.42/0.35 | 82.3 | 2.983 | 17.0 | 11.05 | 2.18 | 0.4028 | 0.50 | 1.32 |
-| write pair and tail | nfet_01v8 | 1.26/0.30 | 85.0 | 18.95 | 20.6 | 84.16 | 2.18 | 3.937 | 0.92 | 1.16 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.3 | 17.75 | 9.2 | 53.14 | 2.10 | 4.879 | 0.82 | 1.16 |
-| least size | nfet_01v8 | 0.42/0.15 | 87.1 | 29.73 | 103.6 | 150.6 | 3.85 | 5.606 | 0.96 | 1.54 |
-| least size | pfet_01v8 | 0.42/0.15 | 118.8 | 3274 | 60.2 | 6.337e+04 | 2.54 | 41.18 | 0.26 | 1.32 |
+| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pull-down | nfet_01v8 | 0.84/0.22 | 78.2 | 11.43 | 36.7 | 31.75 | 2.54 | 3.751 | 0.91 | 1.25 | 0.913 | 0.652 |
+| pull-up | pfet_01v8 | 0.42/0.25 | 91.5 | 77.9 | 23.6 | 493 | 2.21 | 2.07 | 0.17 | 1.32 | 0.403 | 0.278 |
+| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 18.79 | 8.2 | 67.01 | 2.05 | 4.514 | 0.86 | 1.04 | 8.823 | 2.313 |
+| read stack | nfet_01v8 | 1.26/1.00 | 79.3 | 17.75 | 9.2 | 53.14 | 2.10 | 4.879 | 0.82 | 1.16 | 3.581 | 0.980 |
+| least size | nfet_01v8 | 0.42/0.15 | 87.1 | 29.73 | 103.6 | 150.6 | 3.85 | 5.606 | 0.96 | 1.54 | 0.376 | 0.335 |
+| least size | pfet_01v8 | 0.42/0.15 | 118.8 | 3274 | 60.2 | 6.337e+04 | 2.54 | 41.18 | 0.26 | 1.32 | 0.284 | 0.279 |
 
 ### 2.4 Corner sf
 
 The kit labels this section slow n and fast p.
 
-| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.42/1.00 | 90.7 | 97.47 | 10.8 | 607.7 | 2.01 | 12.81 | 0.82 | 1.54 |
-| pull-up | pfet_01v8 | 0.42/0.35 | 80.9 | 0.09555 | 14.8 | 0.3217 | 2.16 | 0.02343 | 0.83 | 1.32 |
-| write pair and tail | nfet_01v8 | 1.26/0.30 | 85.2 | 33.07 | 19.9 | 148.1 | 2.17 | 6.632 | 0.90 | 1.16 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 26.56 | 9.2 | 79.3 | 2.10 | 7.015 | 0.79 | 1.16 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 91.13 | 78.0 | 343.1 | 3.36 | 21.34 | 0.88 | 1.54 |
-| least size | pfet_01v8 | 0.42/0.15 | 90.3 | 18.59 | 51.4 | 112.7 | 2.56 | 1.112 | 0.37 | 1.32 |
+| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pull-down | nfet_01v8 | 0.84/0.22 | 80.1 | 29.12 | 32.9 | 92.67 | 2.44 | 8.028 | 0.88 | 1.25 | 0.907 | 0.610 |
+| pull-up | pfet_01v8 | 0.42/0.25 | 83.9 | 1.359 | 23.0 | 5.606 | 2.24 | 0.1584 | 0.48 | 1.32 | 0.384 | 0.319 |
+| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 26.93 | 8.1 | 96.2 | 2.05 | 6.278 | 0.83 | 1.05 | 8.949 | 2.169 |
+| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 26.56 | 9.2 | 79.3 | 2.10 | 7.015 | 0.79 | 1.16 | 3.642 | 0.918 |
+| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 91.13 | 78.0 | 343.1 | 3.36 | 21.34 | 0.88 | 1.54 | 0.371 | 0.313 |
+| least size | pfet_01v8 | 0.42/0.15 | 90.3 | 18.59 | 51.4 | 112.7 | 2.56 | 1.112 | 0.37 | 1.32 | 0.262 | 0.319 |
 
 ### 2.5 Corner fs
 
 The kit labels this section fast n and slow p.
 
-| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.42/1.00 | 90.5 | 7.864 | 10.8 | 48.62 | 2.02 | 1.189 | 0.94 | 1.54 |
-| pull-up | pfet_01v8 | 0.42/0.35 | 82.3 | 17.96 | 14.2 | 65.96 | 2.13 | 1.35 | 0.28 | 1.32 |
-| write pair and tail | nfet_01v8 | 1.26/0.30 | 85.1 | 3.222 | 20.2 | 14.38 | 2.18 | 0.6964 | 0.96 | 1.16 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 3.611 | 9.2 | 10.73 | 2.10 | 1.102 | 0.91 | 1.16 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.4 | 0.16 | 84.0 | 0.5998 | 3.55 | 0.04242 | 0.99 | 1.54 |
-| least size | pfet_01v8 | 0.42/0.15 | 139.0 | 7570 | 51.4 | 2.593e+05 | 2.17 | 101.3 | 0.49 | 1.33 |
+| Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pull-down | nfet_01v8 | 0.84/0.22 | 80.0 | 1.114 | 33.9 | 3.534 | 2.46 | 0.3417 | 0.97 | 1.25 | 0.883 | 0.841 |
+| pull-up | pfet_01v8 | 0.42/0.25 | 96.1 | 310.4 | 20.2 | 2426 | 2.16 | 5.539 | 0.15 | 1.32 | 0.388 | 0.270 |
+| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 4.911 | 8.1 | 17.47 | 2.05 | 1.267 | 0.92 | 1.05 | 8.269 | 2.960 |
+| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 3.611 | 9.2 | 10.73 | 2.10 | 1.102 | 0.91 | 1.16 | 3.344 | 1.256 |
+| least size | nfet_01v8 | 0.42/0.15 | 82.4 | 0.16 | 84.0 | 0.5998 | 3.55 | 0.04242 | 0.99 | 1.54 | 0.365 | 0.433 |
+| least size | pfet_01v8 | 0.42/0.15 | 139.0 | 7570 | 51.4 | 2.593e+05 | 2.17 | 101.3 | 0.49 | 1.33 | 0.294 | 0.275 |
 
 ## 3 Strength of each section
 
@@ -106,10 +111,10 @@ The strength of a device is its current at a gate and drain of 0.4 V over that a
 | Section | Label n | Label p | n strength | n range | p strength | p range | Measured n | Measured p |
 |---|---|---|---|---|---|---|---|---|
 | tt | typical | typical | 1.00 | 1.00 to 1.00 | 1.00 | 1.00 to 1.00 | typical | typical |
-| ss | slow | slow | 0.42 | 0.07 to 0.61 | 0.49 | 0.28 to 0.81 | slow | slow |
-| ff | fast | fast | 2.29 | 1.63 to 5.86 | 2.07 | 1.30 to 3.45 | fast | fast |
-| sf | slow | fast | 4.10 | 2.30 to 21.37 | 0.16 | 0.09 to 0.28 | fast | slow |
-| fs | fast | slow | 0.23 | 0.04 to 0.42 | 5.31 | 3.38 to 8.50 | slow | fast |
+| ss | slow | slow | 0.47 | 0.07 to 0.63 | 0.47 | 0.28 to 0.81 | slow | slow |
+| ff | fast | fast | 2.11 | 1.53 to 5.86 | 2.14 | 1.30 to 3.45 | fast | fast |
+| sf | slow | fast | 3.72 | 2.20 to 21.37 | 0.15 | 0.09 to 0.30 | fast | slow |
+| fs | fast | slow | 0.26 | 0.04 to 0.44 | 5.35 | 3.16 to 8.50 | slow | fast |
 
 ## 4 Residuals
 
@@ -121,7 +126,7 @@ The worst residual of each kind over every device, size and corner is given in t
 | i_ref_res_dec | -0.1301 dec | pfet_01v8 | 0.84/0.18 | fs |
 | dibl_res_mv | 1.05 mV | nfet_01v8 | 0.42/0.15 | ff |
 | ioff_res_dec | -0.0345 dec | pfet_01v8 | 0.42/0.18 | fs |
-| stack_res_dec | 0.264 dec | pfet_01v8 | 2.00/0.15 | ff |
+| stack_res_dec | 0.266 dec | pfet_01v8 | 3.00/0.15 | ff |
 | vdd_ratio | 0.135 ratio | pfet_01v8 | 1.26/0.18 | fs |
 
 ## 5 One model load against one run per point
@@ -130,12 +135,12 @@ The benchmark ran the same subset (nfet_01v8 1.26/1.00 and pfet_01v8 0.42/0.35 a
 
 | Run | Time (s) |
 |---|---|
-| Subset, one deck per corner | 16.4 |
-| Subset, one run per point | 283.2 |
-| Full characterisation of tt, ss and ff | 34.1 |
-| Full characterisation, one run per point, scaled from the subset | 294159 |
+| Subset, one deck per corner | 16.8 |
+| Subset, one run per point | 340.5 |
+| Full characterisation of tt, ss and ff | 182.6 |
+| Full characterisation, one run per point, scaled from the subset | 820956 |
 
-One run per point took 17.2 times as long as one deck per corner on the subset. Scaled to the 68544 device sweep points of the full grid, it would take 8636 times as long as the three-corner characterisation.
+One run per point took 20.2 times as long as one deck per corner on the subset. Scaled to the 159120 device sweep points of the full grid, it would take 4496 times as long as the three-corner characterisation.
 
 ## 6 Observations
 
@@ -145,8 +150,8 @@ Section fs is labelled fast n and slow p but measures slow n and fast p, so a ru
 
 The exponential line holds to the supply for long devices only. At a gate of 0.4 V the current of pfet_01v8 1.26/0.18 at ff is 0.14 of its line, so the line of a short device must not be carried up to the supply.
 
-At tt the drain junction of the pull-up (0.42/0.35) carries 1.32 fA/um against a channel off current of 4.65 fA/um, so its channel sets its leakage.
-The junction outweighs the channel most in pfet_01v8 2.00/1.00, by 1.18e+03 times. A device without diffusion areas, as in a schematic, carries a drain junction current of 10 fA at every size of the grid, the model's default.
+At tt the drain junction of the pull-up (0.42/0.25) carries 1.32 fA/um against a channel off current of 122 fA/um, so its channel sets its leakage.
+The junction outweighs the channel most in pfet_01v8 3.00/1.00, by 2.04e+03 times. A device without diffusion areas, as in a schematic, carries a drain junction current of 9.99 fA at every size of the grid, the model's default.
 
 The current of nfet_01v8 0.42 um wide at a gate of 0.4 V rises from 0.999 nA/um at L = 0.15 um to 6.49 nA/um at L = 0.30 um at tt, the reverse short-channel effect.
 

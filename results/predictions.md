@@ -11,12 +11,12 @@ The sizes and threshold sigmas of the devices are given in the following table.
 | Device | Kind | W (um) | L (um) | Threshold sigma (mV) |
 |---|---|---|---|---|
 | M1 | nfet | 0.840 | 0.220 | 16.39 |
-| M2 | pfet | 0.420 | 0.500 | 12.78 |
+| M2 | pfet | 0.420 | 0.250 | 18.07 |
 | M3 | nfet | 0.840 | 0.220 | 16.39 |
-| M4 | pfet | 0.420 | 0.500 | 12.78 |
-| M5 | nfet | 0.840 | 0.220 | 16.39 |
-| M6 | nfet | 0.840 | 0.220 | 16.39 |
-| M7 | nfet | 0.840 | 0.220 | 16.39 |
+| M4 | pfet | 0.420 | 0.250 | 18.07 |
+| M5 | nfet | 3.000 | 1.000 | 2.18 |
+| M6 | nfet | 3.000 | 1.000 | 2.18 |
+| M7 | nfet | 3.000 | 1.000 | 2.18 |
 | M8 | nfet | 1.260 | 1.000 | 3.82 |
 | M9 | nfet | 1.260 | 1.000 | 3.82 |
 
@@ -26,19 +26,27 @@ The predictions at each corner are given in the following table. Mismatch figure
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| HSNM (mV) | 119.2 | 124.6 | 114.9 |
-| HSNM mean (mV) | 113.2 | 118.7 | 108.9 |
-| HSNM sigma (mV) | 8.109 | 7.996 | 8.175 |
-| HSNM mean less 3 sigma (mV) | 88.91 | 94.67 | 84.36 |
-| Write trip (mV) | 244 | 257.8 | 232.9 |
-| Write margin (mV) | 156 | 142.2 | 167.1 |
-| Write margin mean (mV) | 148.7 | 134.8 | 160 |
-| Write margin sigma (mV) | 19.5 | 19.58 | 19.38 |
-| Write margin mean less 3 sigma (mV) | 90.19 | 76.08 | 101.8 |
+| HSNM (mV) | 161.5 | 164.5 | 157.4 |
+| HSNM mean (mV) | 154.7 | 157.6 | 150.5 |
+| HSNM sigma (mV) | 5.821 | 5.297 | 6.432 |
+| HSNM mean less 3 sigma (mV) | 137.2 | 141.7 | 131.2 |
+| Write trip (mV) | 289.7 | 282.8 | 294.7 |
+| Write margin (mV) | 110.3 | 117.2 | 105.3 |
+| Write margin mean (mV) | 104.1 | 110.2 | 99.76 |
+| Write margin sigma (mV) | 8.895 | 10.05 | 8.048 |
+| Write margin mean less 3 sigma (mV) | 77.44 | 80.07 | 75.62 |
 | Read current, RBL = VDD (nA) | 1.879 | 1.072 | 3.26 |
 | Read current, RBL = 0.15 V (nA) | 1.81 | 1.033 | 3.14 |
 | Read current sigma (% of mean) | 7.529 | 7.606 | 7.436 |
 | Worst INL of 40 samples, cell mismatch only (LSB) | 0.4281 | 0.4325 | 0.4228 |
+| Capacitance of Q with wiring (fF) | 8.071 | 8.347 | 7.759 |
+| Capacitance of QB with wiring (fF) | 10.28 | 10.56 | 9.969 |
+| Write settling (us) | 11.33 | 22.67 | 6.024 |
+| Write settling, devices without wiring (us) | 8.35 | 17.03 | 4.364 |
+| Write settling, writing one (us) | 11.33 | 22.67 | 6.024 |
+| Write settling, writing zero (us) | 9.253 | 18.68 | 4.89 |
+| Write settling, sigma of the log of the time | 0.2641 | 0.3116 | 0.2319 |
+| Write settling at three sigma (us) | 25.03 | 57.75 | 12.08 |
 
 ## 3 Methods
 
@@ -53,8 +61,11 @@ Each kind of prediction, its method and the devices whose table rows it uses are
 | read_current | stack of M9 over M8 with QB and RWL at VDD, the middle node solved where both carry one current, at RBL = VDD and RBL = 0.15 V | M8, M9 |
 | read_mismatch | log of the stack current moved by one threshold sigma of M8 and of M9, summed in quadrature | M8, M9 |
 | inl | mean over 400 draws (seed 1) of the worst end-point INL of 40 columns of 16 cells with that current sigma, the gain of each column from its own end points | M8, M9 |
+| node_caps | sum of the characterised capacitances on each node (drains of M1, M2 and M6 and gates of M3 and M4 on Q, drains of M3, M4 and M5, gates of M1 and M2 and the gate of M9 with source and drain at the supply on QB) and the wiring of the committed layout, 3.2 fF on Q and 2.6 fF on QB | M1, M2, M3, M4, M5, M6, M9 |
+| write_settle | Q and QB stepped by backward Euler on the node capacitances from the rails, the falling node through the write stack during a 20 us WWL pulse against its pull-up, the rising node through its pull-up, until the rising node stays within 10 mV of VDD, the slower of the two writes, at most the 400 us ceiling of cell_static | M1, M2, M3, M4, M5, M6, M7, M9 |
+| write_settle_mismatch | log of each write's time moved by one threshold sigma of each device on its side (central differences), summed in quadrature, and the time at three sigma of the slower write | M1, M2, M3, M4, M5, M6, M7 |
 
-The model leaves out the body effect of M5, M6 and M9, whose sources sit above ground, and the off devices beside each inverter. Above the fit window (0.15 V) the current follows a quadratic in log current through the measured points at the reference gate of 0.2 V and at VDD.
+The model leaves out the body effect of M5, M6 and M9, whose sources sit above ground, and the off devices beside each inverter. Above the fit window (0.15 V) the current follows a quadratic in log current through the measured points at the reference gate of 0.2 V and at VDD. The write settling model takes each node's capacitance as constant and leaves out the wiring of a layout, the coupling between Q and QB, and the charge of the tail node X, which sits near 0.27 V in hold and must be discharged when WWL rises.
 
 ## 4 Table rows
 
@@ -62,12 +73,15 @@ The table rows used and their fit residuals are given in the following table (sl
 
 | Corner | Device | W | L | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |
 |---|---|---|---|---|---|---|---|---|
-| tt | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0007 | 0.268 | 0.941 | M1, M3, M5, M6, M7 |
-| tt | pfet_01v8 | 0.42 | 0.50 | 0.0002 | -0.0021 | 0.499 | 0.843 | M2, M4 |
+| tt | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0007 | 0.268 | 0.941 | M1, M3 |
+| tt | pfet_01v8 | 0.42 | 0.25 | 0.0051 | -0.0551 | 0.520 | 0.208 | M2, M4 |
+| tt | nfet_01v8 | 3.00 | 1.00 | 0.0001 | -0.0017 | 0.375 | 0.882 | M5, M6, M7 |
 | tt | nfet_01v8 | 1.26 | 1.00 | 0.0002 | -0.0020 | 0.328 | 0.858 | M8, M9 |
-| ss | nfet_01v8 | 0.84 | 0.22 | 0.0000 | -0.0005 | 0.280 | 0.960 | M1, M3, M5, M6, M7 |
-| ss | pfet_01v8 | 0.42 | 0.50 | 0.0002 | -0.0024 | 0.509 | 0.826 | M2, M4 |
+| ss | nfet_01v8 | 0.84 | 0.22 | 0.0000 | -0.0005 | 0.280 | 0.960 | M1, M3 |
+| ss | pfet_01v8 | 0.42 | 0.25 | 0.0031 | -0.0358 | 0.487 | 0.265 | M2, M4 |
+| ss | nfet_01v8 | 3.00 | 1.00 | 0.0001 | -0.0014 | 0.375 | 0.903 | M5, M6, M7 |
 | ss | nfet_01v8 | 1.26 | 1.00 | 0.0001 | -0.0015 | 0.330 | 0.886 | M8, M9 |
-| ff | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0011 | 0.256 | 0.912 | M1, M3, M5, M6, M7 |
-| ff | pfet_01v8 | 0.42 | 0.50 | 0.0002 | -0.0021 | 0.489 | 0.849 | M2, M4 |
+| ff | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0011 | 0.256 | 0.912 | M1, M3 |
+| ff | pfet_01v8 | 0.42 | 0.25 | 0.0082 | -0.0802 | 0.551 | 0.173 | M2, M4 |
+| ff | nfet_01v8 | 3.00 | 1.00 | 0.0002 | -0.0022 | 0.375 | 0.857 | M5, M6, M7 |
 | ff | nfet_01v8 | 1.26 | 1.00 | 0.0002 | -0.0026 | 0.325 | 0.824 | M8, M9 |

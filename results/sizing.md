@@ -22,23 +22,63 @@ The paper's sizes are scaled by 1.500 so that the narrowest device sits at the k
 
 ## 2 Targets
 
-A margin holds when the prediction, with 25% of it taken off (the acceptance band of the predictions), still meets the specification's bound. The hold margin must be at least 30 mV at tt, ss and ff and in mean less three sigma. The write margin must stay above 0 mV with the trip raised by 25%, at every corner and in mean less three sigma. The read-current sigma must be at most 8% of the mean, which keeps the mismatch term of the worst end-point INL of 40 samples near 0.4 LSB.
+A margin holds when the prediction, with 25% of it taken off (the acceptance band of the predictions), still meets the specification's bound. The hold margin must be at least 30 mV at tt, ss and ff and in mean less three sigma. The write margin must stay above 0 mV with the trip raised by 25%, at every corner and in mean less three sigma. The read-current sigma must be at most 8% of the mean, which keeps the mismatch term of the worst end-point INL of 40 samples near 0.4 LSB. The write settling time, raised by 25%, must be at most 50 us at every corner and at three sigma of mismatch, and a write that does not settle within cell_static's transient fails.
 
 ## 3 Steps
 
-Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves.
+Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves. The mismatch margins other than the read spread are evaluated only in a step where every nominal margin holds, because until then they do not change the knob that moves.
 
 | Step | Pull-down | Pull-up | Write | Read | Failing (guarded) | Moved |
 |---|---|---|---|---|---|---|
-| 1 | 0.84/0.22 | 0.42/0.15 | 0.84/0.22 | 0.84/0.15 | write_tt -600.0, write_mc -600.0, read_sigma 47.5, write_ss -600.0, write_ff -600.0 | pullup, read |
-| 2 | 0.84/0.22 | 0.42/0.18 | 0.84/0.22 | 0.84/0.18 | write_tt -211.7, write_mc -1044.6, read_sigma 43.8, write_ss -156.0, write_ff -600.0 | pullup, read |
-| 3 | 0.84/0.22 | 0.42/0.22 | 0.84/0.22 | 0.84/0.22 | write_tt -94.7, write_mc -188.1, read_sigma 33.1, write_ss -96.5, write_ff -90.9 | pullup, read |
-| 4 | 0.84/0.22 | 0.42/0.30 | 0.84/0.22 | 0.84/0.30 | write_tt -25.9, write_mc -95.4, read_sigma 23.3, write_ss -30.6, write_ff -19.8 | pullup, read |
-| 5 | 0.84/0.22 | 0.42/0.35 | 0.84/0.22 | 0.84/0.35 | write_mc -58.6, read_sigma 20.1 | pullup, read |
-| 6 | 0.84/0.22 | 0.42/0.50 | 0.84/0.22 | 0.84/0.50 | read_sigma 14.8 | read |
-| 7 | 0.84/0.22 | 0.42/0.50 | 0.84/0.22 | 0.84/1.00 | read_sigma 10.1 | read |
-| 8 | 0.84/0.22 | 0.42/0.50 | 0.84/0.22 | 1.26/1.00 | none | none |
+| 1 | 0.84/0.22 | 0.42/0.15 | 0.84/0.22 | 0.84/0.15 | write_tt -600.0, settle_tt 500.0, read_sigma 47.5, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 2 | 0.84/0.22 | 0.42/0.15 | 0.84/0.23 | 0.84/0.18 | write_tt -600.0, settle_tt 500.0, read_sigma 43.8, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 3 | 0.84/0.22 | 0.42/0.15 | 0.84/0.24 | 0.84/0.22 | write_tt -600.0, settle_tt 500.0, read_sigma 33.1, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 4 | 0.84/0.22 | 0.42/0.15 | 0.84/0.25 | 0.84/0.23 | write_tt -600.0, settle_tt 500.0, read_sigma 31.3, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 5 | 0.84/0.22 | 0.42/0.15 | 0.84/0.26 | 0.84/0.24 | write_tt -600.0, settle_tt 500.0, read_sigma 29.7, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 6 | 0.84/0.22 | 0.42/0.15 | 0.84/0.27 | 0.84/0.25 | write_tt -600.0, settle_tt 500.0, read_sigma 28.3, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 7 | 0.84/0.22 | 0.42/0.15 | 0.84/0.28 | 0.84/0.26 | write_tt -600.0, settle_tt 500.0, read_sigma 27.1, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 8 | 0.84/0.22 | 0.42/0.15 | 0.84/0.30 | 0.84/0.27 | write_tt -600.0, settle_tt 500.0, read_sigma 26.0, write_ss -199.6, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 9 | 0.84/0.22 | 0.42/0.15 | 0.84/0.35 | 0.84/0.28 | write_tt -600.0, settle_tt 500.0, read_sigma 25.0, write_ss -156.8, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 10 | 0.84/0.22 | 0.42/0.15 | 1.26/0.35 | 0.84/0.30 | write_tt -324.8, settle_tt 500.0, read_sigma 23.3, write_ss -107.4, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 11 | 0.84/0.22 | 0.42/0.15 | 1.26/0.50 | 0.84/0.35 | write_tt -262.5, settle_tt 500.0, read_sigma 20.1, write_ss -97.2, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 12 | 0.84/0.22 | 0.42/0.15 | 1.26/1.00 | 0.84/0.50 | write_tt -190.6, settle_tt 500.0, read_sigma 14.8, write_ss -93.5, settle_ss 66.8, write_ff -600.0, settle_ff 500.0 | write, read |
+| 13 | 0.84/0.22 | 0.42/0.15 | 2.00/1.00 | 0.84/1.00 | write_tt -104.3, settle_tt 500.0, read_sigma 10.1, write_ss -56.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 14 | 0.84/0.22 | 0.42/0.15 | 3.00/1.00 | 1.26/1.00 | write_tt -71.1, write_ss -30.8, write_ff -132.4, settle_ff 500.0 | pullup |
+| 15 | 0.84/0.22 | 0.42/0.18 | 3.00/1.00 | 1.26/1.00 | write_tt -16.3, write_ff -40.6 | pullup |
+| 16 | 0.84/0.22 | 0.42/0.22 | 3.00/1.00 | 1.26/1.00 | write_mc -16.1 | pullup |
+| 17 | 0.84/0.22 | 0.42/0.23 | 3.00/1.00 | 1.26/1.00 | write_mc -8.9 | pullup |
+| 18 | 0.84/0.22 | 0.42/0.24 | 3.00/1.00 | 1.26/1.00 | write_mc -2.4 | pullup |
+| 19 | 0.84/0.22 | 0.42/0.25 | 3.00/1.00 | 1.26/1.00 | none | none |
 
 ## 4 Result
 
-The last step holds every target. At tt its predicted hold margin is 119.2 mV (mean less three sigma 88.9 mV), its write margin 156.0 mV (mean less three sigma 90.2 mV), and its read current 1.879 nA with a sigma of 7.5% of the mean. At ss and ff the hold margins are 124.6 and 114.9 mV and the write margins 142.2 and 167.1 mV. The sizes are written to cells/bitcell9t.sizes.tcl, and every corner's predictions with their sources are in the report on the predicted margins of bitcell9t.
+The last step holds every target. At tt its predicted hold margin is 161.5 mV (mean less three sigma 137.2 mV), its write margin 110.3 mV (mean less three sigma 77.4 mV), and its read current 1.879 nA with a sigma of 7.5% of the mean. At ss and ff the hold margins are 164.5 and 157.4 mV and the write margins 117.2 and 105.3 mV. The sizes are written to cells/bitcell9t.sizes.tcl, and every corner's predictions with their sources are in the report on the predicted margins of bitcell9t.
+
+A written node settles within 10 mV of VDD 11.3 us after the rise of a 20 us WWL pulse at tt, 22.7 us at ss and 6.0 us at ff, and 25.0 us at tt with three sigma of mismatch (the log of the time has a sigma of 0.264). The node that rises after a write of one is QB, which carries the gate of M9, so that write is the slower.
+
+## 5 Trade
+
+The write settling bound and the write margin pull the pull-up in opposite directions. A shorter pull-up settles faster but is harder to write against, and a longer one the reverse. The table below gives the predicted figures of every characterised pull-up length from 0.22 to 0.50 um, with the write devices as chosen and as they started and every other device as chosen. DRV at tt comes from cell_static on each row's schematic in ngspice, the other figures from the engine. A row holds when every guarded target of section 2 holds. Sizes are W/L in um.
+
+| Pull-up | Write | Write margin, mean less 3 sigma (mV) | HSNM, mean less 3 sigma (mV) | Write settling at ss (us) | Write settling at tt, 3 sigma (us) | DRV at tt (mV) | Holds |
+|---|---|---|---|---|---|---|---|
+| 0.42/0.22 | 3.00/1.00 | 61.7 | 128.0 | 16.1 | 16.6 | 82.3 | no (write_mc) |
+| 0.42/0.23 | 3.00/1.00 | 67.5 | 131.6 | 17.9 | 19.5 | 79.4 | no (write_mc) |
+| 0.42/0.24 | 3.00/1.00 | 72.7 | 134.7 | 19.8 | 22.5 | 79.4 | no (write_mc) |
+| 0.42/0.25 | 3.00/1.00 | 77.4 | 137.2 | 22.7 | 25.0 | 79.4 | yes |
+| 0.42/0.26 | 3.00/1.00 | 82.3 | 140.4 | 26.3 | 30.7 | 82.3 | yes |
+| 0.42/0.27 | 3.00/1.00 | 86.8 | 142.0 | 30.5 | 36.7 | 88.3 | yes |
+| 0.42/0.28 | 3.00/1.00 | 91.5 | 142.4 | 34.9 | 44.0 | 94.2 | no (settle_mc) |
+| 0.42/0.30 | 3.00/1.00 | 101.0 | 139.3 | 46.8 | 64.3 | 112.0 | no (settle_mc, settle_ss) |
+| 0.42/0.35 | 3.00/1.00 | 125.9 | 124.3 | 98.7 | 157.5 | 153.6 | no (settle_tt, settle_mc, settle_ss) |
+| 0.42/0.50 | 3.00/1.00 | 193.2 | 88.9 | 400.0 | 400.0 | 233.8 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
+| 0.42/0.22 | 0.84/0.22 | -85.7 | 128.0 | 400.0 | 400.0 | 82.3 | no (write_tt, settle_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.23 | 0.84/0.22 | -67.5 | 131.6 | 400.0 | 400.0 | 76.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.24 | 0.84/0.22 | -55.1 | 134.7 | 400.0 | 400.0 | 73.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.25 | 0.84/0.22 | -45.7 | 137.2 | 400.0 | 400.0 | 70.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.26 | 0.84/0.22 | -36.5 | 140.4 | 400.0 | 94.8 | 67.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.27 | 0.84/0.22 | -28.8 | 142.0 | 400.0 | 56.3 | 67.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.28 | 0.84/0.22 | -21.4 | 142.4 | 101.1 | 51.0 | 70.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.30 | 0.84/0.22 | -8.3 | 139.3 | 55.3 | 60.6 | 79.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.35 | 0.84/0.22 | 21.2 | 124.3 | 106.7 | 136.4 | 112.0 | no (settle_tt, write_mc, settle_mc, settle_ss) |
+| 0.42/0.50 | 0.84/0.22 | 90.2 | 88.9 | 400.0 | 400.0 | 192.2 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
