@@ -166,10 +166,7 @@ proc knobs::main {arguments} {
         lassign $variant tag name text changed
         set run [file join $folder $tag]
         file mkdir $run
-        set cell [file join $run bitcell9t.spice]
-        set channel [open $cell w]
-        puts -nonewline $channel [netlist::text $changed]
-        close $channel
+        set cell [netlist::write [file join $run bitcell9t.spice] $changed]
         lappend folders [spice::prepare $run $static tt includes [list $cell]]
         lappend strengths [spice::prepare [file join $run strength] $strength tt includes [list $cell]]
     }

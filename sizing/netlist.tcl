@@ -72,16 +72,22 @@ proc netlist::text {sizes} {
     return [join $lines \n]\n
 }
 
+# Netlist of 'sizes' written to 'path', which is returned
+proc netlist::write {path sizes} {
+    set text [text $sizes]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: netlist.tcl SIZES OUTPUT"
         exit 2
     }
     if {[catch {
-        set text [netlist::text [netlist::read_sizes [lindex $argv 0]]]
-        set channel [open [lindex $argv 1] w]
-        puts -nonewline $channel $text
-        close $channel
+        netlist::write [lindex $argv 1] [netlist::read_sizes [lindex $argv 0]]
     } message]} {
         puts stderr $message
         exit 1

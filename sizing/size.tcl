@@ -384,10 +384,7 @@ proc size::drv {sizes_list root jobs} {
         incr index
         set folder [file join $root trade_$index]
         file mkdir $folder
-        set cell [file join $folder bitcell9t.spice]
-        set channel [open $cell w]
-        puts -nonewline $channel [netlist::text $sizes]
-        close $channel
+        set cell [netlist::write [file join $folder bitcell9t.spice] $sizes]
         lappend folders [spice::prepare $folder $body tt includes [list $cell]]
     }
     spice::run_all $folders $jobs

@@ -57,9 +57,7 @@ dict set folders write_trip_nowrite [write_trip::prepare [file join $build write
 foreach {run case} {static_tail_longest_ss sizes_tail_longest.tcl static_tail_outside_kit_ss sizes_tail_outside_kit.tcl} {
     set tail [file join $build cells $run.spice]
     file mkdir [file dirname $tail]
-    set channel [open $tail w]
-    puts -nonewline $channel [netlist::text [netlist::read_sizes [file join $cases $case]]]
-    close $channel
+    netlist::write $tail [netlist::read_sizes [file join $cases $case]]
     dict set folders $run [spice::prepare [file join $build $run] $static ss includes [list $tail]]
 }
 foreach order {first last} {
