@@ -28,27 +28,12 @@ proc half_select::read_traces {path} {
     variable fixed
     set text [spice::read_text $path half_select]
 
-    set rows {}
-    set width 0
-    set index 0
-    set previous ""
-    foreach line [split [string trimright $text] \n] {
-        incr index
-        if {$index == 1} {
-            set width [llength [regexp -all -inline {\S+} $line]]
-            if {$width < $fixed + 2 || ($width - $fixed) % 2} {
-                error "half_select: $path line 1: expected $fixed columns and pairs of Q and QB, found $width"
-            }
-        }
-        set row [spice::numbers $line $width "$path line $index" half_select]
-        set time [lindex $row 0]
-        if {$previous ne "" && $time <= $previous} {
-            error "half_select: $path line $index: time does not increase"
-        }
-        set previous $time
-        lappend rows $row
+    set lines [split [string trimright $text] \n]
+    set width [llength [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {$width < $fixed + 2 || ($width - $fixed) % 2} {
+        error "half_select: $path line 1: expected $fixed columns and pairs of Q and QB, found $width"
     }
-    return $rows
+    return [spice::rising_rows $lines 1 $width $path half_select]
 }
 
 # ----------------------------- cycles -----------------------------

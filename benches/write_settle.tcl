@@ -32,19 +32,7 @@ proc write_settle::read_trace {path} {
         error "write_settle: $path: header is '[join $header]', expected '[join $columns]'"
     }
 
-    set rows {}
-    set index 1
-    set previous ""
-    foreach line [lrange $lines 1 end] {
-        incr index
-        set row [spice::numbers $line $width "$path line $index" write_settle]
-        set time [lindex $row 0]
-        if {$previous ne "" && $time <= $previous} {
-            error "write_settle: $path line $index: time does not increase"
-        }
-        set previous $time
-        lappend rows $row
-    }
+    set rows [spice::rising_rows [lrange $lines 1 end] 2 $width $path write_settle]
     if {[llength $rows] < 2} {
         error "write_settle: $path holds [llength $rows] samples, fewer than 2"
     }

@@ -35,26 +35,18 @@ proc butterfly::read_curves {path mode} {
     if {$header ne $expected} {
         error "butterfly: $path: header is '[join $header]', expected '[join $expected]'"
     }
-    set rows {}
+    set rows [spice::rising_rows [lrange $lines 1 end] 2 6 $path butterfly u]
     set index 1
-    set previous ""
-    foreach line [lrange $lines 1 end] {
+    foreach row $rows {
         incr index
-        set row [spice::numbers $line 6 "$path line $index" butterfly]
         foreach value $row {
             if {abs($value) > 10.0} {
                 error "butterfly: $path line $index: value out of range: $value"
             }
         }
-        set u [lindex $row 0]
-        if {$previous ne "" && $u <= $previous} {
-            error "butterfly: $path line $index: u does not rise"
-        }
-        set previous $u
         if {[lindex $row 5] <= 0.0} {
             error "butterfly: $path line $index: the supply is not positive"
         }
-        lappend rows $row
     }
     if {[llength $rows] < $least_points} {
         error "butterfly: $path has [llength $rows] points, fewer than $least_points"

@@ -131,6 +131,26 @@ proc spice::numbers {line width where owner} {
     return $values
 }
 
+# Lines of a result file as rows of 'width' numbers whose first column,
+# the scale named 'scale', rises strictly. 'first' is the number of the
+# first line in the file.
+proc spice::rising_rows {lines first width path owner {scale time}} {
+    set rows {}
+    set index [expr {$first - 1}]
+    set previous ""
+    foreach line $lines {
+        incr index
+        set row [numbers $line $width "$path line $index" $owner]
+        set value [lindex $row 0]
+        if {$previous ne "" && $value <= $previous} {
+            error "$owner: $path line $index: $scale does not increase"
+        }
+        set previous $value
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Figures of a finished run
 proc spice::collect {folder} {
     set log [file join $folder run.log]

@@ -61,3 +61,28 @@ def test_statistics_needs_two_samples():
     result = statistics([5])
     assert result.returncode != 0
     assert "two samples or more" in result.stderr
+
+
+# ------------------------------ rows ------------------------------
+
+
+def rising_rows(lines):
+    return tcl("source sizing/spice.tcl\n"
+               f"puts [spice::rising_rows {{{lines}}} 2 2 trace.txt owner u]\n")
+
+
+def test_rising_rows_read():
+    result = rising_rows("{0.0 1.5} {0.5 2e-3}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["{0.0", "1.5}", "{0.5", "0.002}"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("{0.0 1.5} {0.0 2.0}", "trace.txt line 3: u does not increase"),
+    ("{0.5 1.5} {0.4 2.0}", "trace.txt line 3: u does not increase"),
+    ("{0.0 1.5} {0.5}", "trace.txt line 3: expected 2 columns"),
+    ("{0.0 1.5} {0.5 x}", "trace.txt line 3: not a number: x"),
+])
+def test_rising_rows_bad(lines, message):
+    result = rising_rows(lines)
+    assert result.returncode != 0 and message in result.stderr
