@@ -17,7 +17,7 @@ ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
 .PHONY: all sizes netlist layout test pytest signoff pending characterisation predictions accuracy \
-	butterfly drv-knobs crossings clean
+	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread clean
 
 all: sizes netlist layout
 
@@ -85,6 +85,25 @@ crossings:
 wiring-bounds:
 	$(SIGNOFF) extract $(CONFIG) bitcell9t
 	tclsh benches/wiring_bounds.tcl -jobs $(JOBS)
+
+# ---------------------------- converter ---------------------------
+
+# Outside CI: the converter bench at the locked corners, and at the
+# crossing corners of signoff/crossings.toml (results/cim_converter.md)
+converter-corners:
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt,ss,ff --samples 0 -j $(JOBS) --out build/signoff/conv_corners
+	$(SIGNOFF) sim $(CROSSINGS) converter --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot \
+		--samples 0 -j $(JOBS) --out build/signoff/conv_crossings
+
+# Outside CI: every count from 0 to 16, for the converter's INL and DNL
+converter-linearity:
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt,ss,ff --samples 0 --at count_stride=1 \
+		-j $(JOBS) --out build/signoff/conv_full
+
+# Outside CI: the converter over 40 samples at tt
+converter-spread:
+	$(SIGNOFF) sim signoff/converter_spread.toml converter --corner tt --samples 40 \
+		-j $(JOBS) --out build/signoff/conv_spread
 
 # ------------------------------ test ------------------------------
 

@@ -23,20 +23,7 @@ namespace eval write_settle {
 # Rows of {time wwl q1 qb1 q0 qb0 vdd} of the wrdata file
 proc write_settle::read_trace {path} {
     variable columns
-    set width [llength $columns]
-    set text [spice::read_text $path write_settle]
-    set lines [split [string trimright $text] \n]
-
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "write_settle: $path: header is '[join $header]', expected '[join $columns]'"
-    }
-
-    set rows [spice::rising_rows [lrange $lines 1 end] 2 $width $path write_settle]
-    if {[llength $rows] < 2} {
-        error "write_settle: $path holds [llength $rows] samples, fewer than 2"
-    }
-    return $rows
+    return [spice::read_wrdata $path write_settle $columns]
 }
 
 # ------------------------------ timing ----------------------------

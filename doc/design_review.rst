@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The findings below come from three rounds: the first review of the plan (DR), a second reading of the plan (SR) and the reviews of the bitcell and the engine after they landed (R). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
+The findings below come from four rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R) and the review of the converter plan (CV). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,31 @@ The findings below come from three rounds: the first review of the plan (DR), a 
      - high
      - cell_static writes each value with the column's 20 us WWL pulse and prints write_settle_us, and own rows hold it at 50 us at every corner and in 40 samples. The engine characterises gate and drain capacitances in its per-corner deck, predicts the settling by stepping Q and QB through the fitted device equations with the wiring of the layout, and ``size`` holds it with the same 25% guard as the margins. The characterised grid gained lengths of 0.23 to 0.28 um and a width of 3.00 um, because no sizing on the earlier grid met the guarded write margin and the guarded settling at once. The cell was re-sized to pull-ups of 0.42/0.25 um and write devices of 3.00/1.00 um.
      - Own rows write_settle and write_settle_mc of ``signoff run``. tests/test_write_settle.py on generated traces, and the committed cell at tt. tests/test_predict.py (the settling against a second integration and a hand calculation, the guarded limits). tests/test_engine.py (the capacitances against charging by a constant current). The accuracy report.
+   * - CV-1
+     - The skewed-inverter comparator cannot follow the ramp. An inverter with a 0.42/0.50 um pfet (13 pA) tripped 42.6 us (count 0) and 28.8 us (count 16) after RBL crossed its DC threshold, which gives 3.34 LSB of INL with no mismatch.
+     - high
+     - The comparator is a pfet of 0.84/0.15 um with RBL on its gate, loaded by one unit stack, followed by the NOR that stops the ring. Its delay is 366 to 435 ns at tt, 470 to 548 ns at ss and 205 to 234 ns at ff at counts 0, 8 and 16, a spread of 0.0013 to 0.0020 count.
+     - Own row comparator_delay of ``signoff run`` at tt, ss and ff. make converter-linearity (all 17 counts, 0.0028 count at most) and make converter-spread (0.0031 count at most over 40 samples), results/cim_converter.md.
+   * - CV-2
+     - A 90 ns ring period is out of reach at 0.4 V, and a starved ring whose pull-up is weak runs at the pull-up's pace, so a ramp of one unit on 30 fF gives about 0.12 codes per count.
+     - high
+     - Each ring stage pulls down through one unit stack and up through a pfet mirror of one. The ring runs at 9.66 us (tt), 18.52 us (ss) and 5.06 us (ff), and doubling the stacks of each stage showed that they set 60 to 63% of the period. The ramp is eight unit stacks in series, and RBL (475 fF) and the charge per count (7.13 fC) were chosen from the measured ring for 3.5 codes per count at tt. The gain is 3.25 (ss) and 3.875 (ff).
+     - Own row converter_gain of ``signoff run`` at tt, ss and ff. tests/test_converter.py (test_gain_against_hand_calculation, the gain against the ramp current, ring period and RBL capacitance). results/cim_converter.md, sections 3 and 4.
+   * - CV-3
+     - One ramp unit takes the gain out of range under mismatch, because one unit stack spreads by 7.6% over 40 draws.
+     - high
+     - The ramp is a string of eight units in series, which spreads by 2.7% over 40 samples at tt. The gain spreads by 9.7%, from 2.69 to 4.06 codes per count, because the ring period spreads by 9.8%. The least sample is 0.19 above the lower bound.
+     - make converter-spread (40 samples at tt, outside CI), results/cim_converter.md, section 7. The gain_mc row of the linearity bench holds it in CI once the column exists (pending).
+   * - CV-4
+     - A pedestal planned at its worst-case spread leaves the worst sample with no code.
+     - medium
+     - The pedestal (the preset less the code of count 16) is 19 codes at tt. The worst of 40 samples lies 8 codes below the mean, and the comparator's threshold moves up by 35.5 mV from tt to ff, which costs another 8, so ff reads 11 codes and the least sample at tt 11.
+     - Own row converter_pedestal of ``signoff run`` at tt, ss and ff. make converter-spread. The pedestal_mc row of the linearity bench (pending).
+   * - CV-5
+     - The linearity run does not fit its budget. At p = 7, s = 2 and g = 3.5 a run is 629 ring cycles, about 67 s at 0.1 s a cycle.
+     - high
+     - The converter bench measured 0.10 to 0.16 s a ring cycle with the counter on the schematic. At the pedestal and gain of this design a linearity run is about 800 ring cycles, near 95 s against the 70 s of the budget table. The counter's 154 devices raise the Newton iterations of each time point from 3.3 to 9.6, and no integration setting that was tried ran faster than the default.
+     - results/ci-time.md. The first extracted linearity run is timed when the column exists.
 
 2 Listed test misses
 ====================

@@ -151,6 +151,24 @@ proc spice::rising_rows {lines first width path owner {scale time}} {
     return $rows
 }
 
+# Rows of a wrdata file written with wr_vecnames, whose header must be
+# 'columns' and which must hold at least two samples
+proc spice::read_wrdata {path owner columns} {
+    set text [read_text $path $owner]
+    set lines [split [string trimright $text] \n]
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $columns} {
+        error "$owner: $path: header is '[join $header]', expected '[join $columns]'"
+    }
+
+    set rows [rising_rows [lrange $lines 1 end] 2 [llength $columns] $path $owner]
+    if {[llength $rows] < 2} {
+        error "$owner: $path holds [llength $rows] samples, fewer than 2"
+    }
+    return $rows
+}
+
 # Figures of a finished run
 proc spice::collect {folder} {
     set log [file join $folder run.log]

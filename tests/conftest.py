@@ -27,6 +27,7 @@ set jobs [lindex $argv 2]
 source [file join $root benches write_trip.tcl]
 source [file join $root benches leak_devices.tcl]
 source [file join $root benches write_settle.tcl]
+source [file join $root benches converter.tcl]
 
 set cell [file join $root cells bitcell9t.spice]
 set sizes_path [file join $root cells bitcell9t.sizes.tcl]
@@ -60,6 +61,9 @@ foreach {run case} {static_tail_longest_ss sizes_tail_longest.tcl static_tail_ou
     netlist::write $tail [netlist::read_sizes [file join $cases $case]]
     dict set folders $run [spice::prepare [file join $build $run] $static ss includes [list $tail]]
 }
+# converter at tt, held levels of counts 0, 8 and 16
+set converter [file join $root cells cim_converter.spice]
+dict set folders converter_tt [spice::prepare [file join $build converter_tt] [spice::body [file join $root benches converter.sp]] tt includes [list $converter]]
 foreach order {first last} {
     set resistor [file join $cases resistor_worst_$order.spice]
     dict set folders static_resistor_$order [spice::prepare [file join $build static_resistor_$order] $static tt includes [list $resistor]]
@@ -87,6 +91,13 @@ dict for {run folder} $folders {
             continue
         }
         set figures [dict merge $figures $settle]
+    }
+    if {$run eq "converter_tt"} {
+        if {[catch {converter::measure [file join $folder converter.txt]} codes]} {
+            puts "failed $run [string map {\n { }} $codes]"
+            continue
+        }
+        set figures [dict merge $figures $codes]
     }
     puts "folder $run $folder"
     dict for {name value} $figures {

@@ -1,0 +1,54 @@
+* counter   down-counter of cim_converter clocked from the bench through every state
+* ------------------------------------------------------------------
+* counter.sp   128 falling CK edges into the counter of cim_converter
+* ------------------------------------------------------------------
+* CONV is held low, so the ring rests and the CK source overrides its
+* few nA of pull-up. START presets 127, and each falling CK edge after
+* it takes one off, down to 0 and round to 127 again.
+*
+* Trapezoidal integration with the default chgtol of 1e-14 C, far
+* above the charge of a 2 fF node at 0.4 V, read 97 of the 129 codes
+* wrong at ff on a counter that counts correctly, and lifts flip-flop
+* outputs over the supply. Gear with chgtol at 1e-18 C reads every
+* code right at tt, ss and ff, with delays within 15% of a run at a
+* twentieth of the step and reltol 1e-4.
+
+.param vdd=0.4
+* half a period is 1.5 times the 19.9 us ripple from CK to D6 at ss
+.param period=60u
+.param edge=50n
+.param preset=10u
+.csparam stop={preset + period / 2 + 128 * period}
+.csparam grid={period / 40}
+.csparam largest={period / 20}
+
+.option method=gear chgtol=1e-18
+
+* ---------------------------- sources -----------------------------
+
+vsup   vdd    0  {vdd}
+vrbl   rbl    0  {vdd}
+vstart start  0  pulse(0 {vdd} {edge} {edge} {edge} {preset - 2 * edge} 1)
+vck    ck     0  pulse({vdd} 0 {preset + period / 2} {edge} {edge} {period / 2 - edge} {period})
+
+* ---------------------------- converter ---------------------------
+
+xdut rbl 0 start 0 ck trip d0 d1 d2 d3 d4 d5 d6 vdd 0 cim_converter
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* --------------------------- transient ----------------------------
+
+tran $&grid $&stop 0 $&largest
+
+* ----------------------------- traces -----------------------------
+* on the grid of the tran step, so that time always rises in the file
+
+linearize v(ck) v(start) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd)
+wrdata counter.txt v(ck) v(start) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,143 @@
+* ------------------------------------------------------------------
+* cim_converter.spice   single-slope converter of the CIM column
+* ------------------------------------------------------------------
+* Hand-written. Every current of the ramp, the comparator load and the
+* ring is set by cim_unit, an exact copy of the bitcell's read stack
+* (M9 over M8, both nfet 1.26/1.00), because a stack of another width
+* or length does not keep its ratio to the cell over the corners.
+
+* ---------------------------- unit stack --------------------------
+
+.subckt cim_unit TOP BOTTOM DATA SELECT VSS
+XM9  TOP  DATA    Y       VSS  sky130_fd_pr__nfet_01v8 w=1.260 l=1.000
+XM8  Y    SELECT  BOTTOM  VSS  sky130_fd_pr__nfet_01v8 w=1.260 l=1.000
+.ends cim_unit
+
+* ---------------------------- comparator --------------------------
+
+* Trips when RBL falls far enough for the pfet to carry more than one
+* unit stack. The load stays on, so TRIP holds low while RBL is high.
+.subckt cim_comparator RBL TRIP FTR VDD VSS
+XP     TRIP  RBL  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.840 l=0.150
+xload  TRIP  FTR  VDD  VDD  VSS  cim_unit
+.ends cim_comparator
+
+* --------------------------- ring stages --------------------------
+
+* Pull-down through one unit stack, pull-up through a pfet that mirrors
+* one (gate PB), and a kit nfet as added load on the output.
+.subckt cim_ring_inv IN OUT PB FTR VDD VSS
+XPM    U    PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.000 l=0.150
+XP     OUT  IN   U    VDD  sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XN     OUT  IN   D    VSS  sky130_fd_pr__nfet_01v8 w=1.260 l=0.300
+xstack D    FTR  VDD  VDD  VSS  cim_unit
+XC     VSS  OUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+.ends cim_ring_inv
+
+* RUN low holds OUT high, which stops the ring with CK high.
+.subckt cim_ring_nand IN RUN OUT PB FTR VDD VSS
+XPM    U    PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.000 l=0.150
+XP1    OUT  IN   U    VDD  sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XP2    OUT  RUN  U    VDD  sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XN1    OUT  IN   E    VSS  sky130_fd_pr__nfet_01v8 w=1.260 l=0.300
+XN2    E    RUN  D    VSS  sky130_fd_pr__nfet_01v8 w=1.260 l=0.300
+xstack D    FTR  VDD  VDD  VSS  cim_unit
+XC     VSS  OUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+.ends cim_ring_nand
+
+* ------------------------------ counter ---------------------------
+
+* Each bit is a static master-slave flip-flop of transmission gates
+* that toggles on the falling edge of its clock.
+* START drives a NOR in each latch loop, which holds MB and QB low
+* and so Q high in both latches while START is high, whatever the
+* clock does.
+*
+* At 0.4 V the pfet 0.42/0.15 carries about twice the current of the
+* nfet 0.42/0.30. The nfets that switch on the way from CK to QB and
+* back through the master are 0.55/0.25, which carry 1.6 times as much
+* at ss for about the same gate area. The pfets of the clock inverter
+* and of both NORs are 0.84/0.15, so that CKB, S and QB rise before
+* the slave feedback can fight them for long.
+
+.subckt cim_toggle CK START Q QB VDD VSS
+
+* clock complement
+XC1  CKB   CK     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XC2  CKB   CK     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+
+* master, open while CK is high
+XT1  QB    CK     M     VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XT2  QB    CKB    M     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1  MB    M      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XN2  MB    START  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XN3  MB    M      PM    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN4  PM    START  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XI1  MF    MB     VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XI2  MF    MB     VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XT3  MF    CKB    M     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XT4  MF    CK     M     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* slave, open while CK is low
+XT5  MB    CKB    S     VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XT6  MB    CK     S     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XI3  Q     S      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XI4  Q     S      VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XA1  QB    Q      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XA2  QB    START  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.25
+XA3  QB    Q      PS    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XA4  PS    START  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XT7  QB    CK     S     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30
+XT8  QB    CKB    S     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends cim_toggle
+
+* Each bit above bit 0 is clocked by QB of the bit below, so it
+* toggles when that bit rises from 0 to 1 (the borrow).
+.subckt cim_counter CK START D0 D1 D2 D3 D4 D5 D6 VDD VSS
+XB0  CK    START D0    B0    VDD   VSS  cim_toggle
+XB1  B0    START D1    B1    VDD   VSS  cim_toggle
+XB2  B1    START D2    B2    VDD   VSS  cim_toggle
+XB3  B2    START D3    B3    VDD   VSS  cim_toggle
+XB4  B3    START D4    B4    VDD   VSS  cim_toggle
+XB5  B4    START D5    B5    VDD   VSS  cim_toggle
+XB6  B5    START D6    B6    VDD   VSS  cim_toggle
+.ends cim_counter
+
+* ----------------------------- converter --------------------------
+
+.subckt cim_converter RBL FTR START CONV CK TRIP D0 D1 D2 D3 D4 D5 D6 VDD VSS
+
+* ramp: eight unit stacks in series, on while CONV is high
+xramp1 RBL    ramp1  VDD  CONV  VSS  cim_unit
+xramp2 ramp1  ramp2  VDD  CONV  VSS  cim_unit
+xramp3 ramp2  ramp3  VDD  CONV  VSS  cim_unit
+xramp4 ramp3  ramp4  VDD  CONV  VSS  cim_unit
+xramp5 ramp4  ramp5  VDD  CONV  VSS  cim_unit
+xramp6 ramp5  ramp6  VDD  CONV  VSS  cim_unit
+xramp7 ramp6  ramp7  VDD  CONV  VSS  cim_unit
+xramp8 ramp7  FTR    VDD  CONV  VSS  cim_unit
+
+* comparator
+xcomp  RBL  TRIP  FTR  VDD  VSS  cim_comparator
+
+* ring enable, RUN = CONV and not TRIP
+XCI1   CONVB  CONV   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XCI2   CONVB  CONV   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.420 l=0.150
+XRN1   RUN    TRIP   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XRN2   RUN    CONVB  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.420 l=0.300
+XRP1   RUNP   TRIP   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.840 l=0.150
+XRP2   RUN    CONVB  RUNP   VDD  sky130_fd_pr__pfet_01v8 w=0.840 l=0.150
+
+* The mirror reference stays on, so a stopped ring holds CK high
+* through its pull-ups instead of floating.
+XREF   PB  PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=2.000 l=0.150
+xrefs  PB  FTR  VDD  VDD  VSS  cim_unit
+
+* ring
+xring1 CK     RUN    ring1  PB  FTR  VDD  VSS  cim_ring_nand
+xring2 ring1  ring2  PB     FTR VDD  VSS  cim_ring_inv
+xring3 ring2  CK     PB     FTR VDD  VSS  cim_ring_inv
+
+* counter
+xcount CK  START  D0  D1  D2  D3  D4  D5  D6  VDD  VSS  cim_counter
+.ends cim_converter

@@ -6,7 +6,9 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The column, the converter, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The converter (cim_converter) is built on its schematic and tested alone, and the rest of the column, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+
+The converter discharges RBL through a ramp of eight read-stack copies in series after the window, and counts the cycles of a ring starved by read-stack copies until a pfet comparator trips. A static seven-bit counter counts down from 127, so the code rises with the count. Its bench converts the held levels of counts 0, 8 and 16 on a 475 fF capacitor that stands in for RBL, and a second bench clocks the counter through all 128 states. On the schematic the gain is 3.50, 3.25 and 3.875 codes per count at tt, ss and ff, with the ring at 9.66, 18.52 and 5.06 us (results/cim_converter.md, from `make converter-corners` on 2026-12-24). The converter misses at the skewed sections sf and fs and at the designer's extremes of temperature, a miss listed in signoff/pending.
 
 A written weight must reach its read level before the column reads it, so write settling is a figure of the cell. cell_static writes each value with the column's write pulse (20 us at half the supply, 1 us edges) and prints write_settle_us, the time from the rise of WWL until the node that rises stays within 10 mV of VDD. The engine sizes the cell for it beside the static margins. The pull-ups are 0.42/0.25 um and the write devices 3.00/1.00 um, so the cell is larger than the cell sized for static margins alone (pull-ups 0.42/0.50 um, write devices 0.84/0.22 um, 41.0 um2), which took about 0.7 ms at ss to settle.
 
@@ -41,6 +43,9 @@ The commands are given in the following table.
 | `make accuracy` | outside CI, after `make signoff`: the predictions against cell_static on the schematic and the extracted cell, with each miss put in signoff/pending |
 | `make butterfly` | after `make signoff`: doc/butterfly.svg, the hold and standby butterflies of its cell_static runs at tt, ss and ff with the largest square of each lobe |
 | `make drv-knobs` | outside CI: DRV against one sizing knob at a time on the schematic at tt, and the DRV of each retention criterion (results/bitcell9t.md) |
+| `make converter-corners` | outside CI: the converter bench at tt, ss and ff and at the crossing corners (results/cim_converter.md) |
+| `make converter-linearity` | outside CI: the converter bench with all 17 counts, for its INL and DNL |
+| `make converter-spread` | outside CI: the converter bench over 40 samples at tt (signoff/converter_spread.toml) |
 | `make crossings` | outside CI: cell_static and the n and p strength of the extracted cell at the crossing corners of signoff/crossings.toml, with `signoff sim` only |
 | `make wiring-bounds` | outside CI: cell_static with the extracted wiring removed at ss and doubled at ff, which stands in for the R and C crossings |
 
