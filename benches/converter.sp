@@ -37,8 +37,10 @@ xdut rbl 0 start conv ck trip d0 d1 d2 d3 d4 d5 d6 vdd 0 cim_converter
 
 * A copy of the comparator on its own supply, with its input ramped
 * at about half the converter's ramp at tt, gives the threshold and the
-* crowbar current. A .dc sweep of the whole bench
-* took a minute, because the counter's latches slowed every point.
+* crowbar current. A .dc sweep of the whole bench took a minute,
+* because the counter's latches slowed every point. In a mismatch
+* sample the copy has mismatch of its own, so there only the spread of
+* the delays means anything.
 vcopy_vdd copy_vdd 0 {vdd}
 vcopy copy_in 0 pwl(0 0.2 800u 0)
 xcopy copy_in copy_trip 0 copy_vdd 0 cim_comparator

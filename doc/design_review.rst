@@ -153,7 +153,7 @@ The findings below come from four rounds: the first review of the plan (DR), a s
    * - CV-5
      - The linearity run does not fit its budget. At p = 7, s = 2 and g = 3.5 a run is 629 ring cycles, about 67 s at 0.1 s a cycle.
      - high
-     - The converter bench measured 0.10 to 0.16 s a ring cycle with the counter on the schematic. At the pedestal and gain of this design a linearity run is about 800 ring cycles, near 95 s against the 70 s of the budget table. The counter's 154 devices raise the Newton iterations of each time point from 3.3 to 9.6, and no integration setting that was tried ran faster than the default.
+     - The converter bench measured 0.10 to 0.16 s a ring cycle with the counter on the schematic. At the pedestal and gain of this design a linearity run is 799 ring cycles at tt and 714 at ff, about 88 s and 117 s of analysis against the 70 s of the budget table. The counter's 154 devices raise the Newton iterations of each time point from 3.3 to 9.6, and no integration setting that was tried ran faster than the default.
      - results/ci-time.md. The first extracted linearity run is timed when the column exists.
 
 2 Listed test misses

@@ -1,17 +1,34 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main, with the change that sizes bitcell9t for write settling (the write-settling transient of cell_static, the capacitance section of the characterisation, the settling prediction of the engine and the re-sized cell). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), and it ended green with SIGNOFF OPEN. Other work of the session ran on the remaining cores at the same time.
+The time below is that of `bash .ci/run` on a fresh clone of main, with the change that builds cim_converter (the converter and counter benches at tt, ss and ff, the counter_stuck_bit fault, and a converter run and a counter run in pytest). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), and it ended green with SIGNOFF OPEN. No other simulation ran on the machine at the same time.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 749 s |
+| Wall time of .ci/run | 1001 s |
 | Cores | 2 |
-| pytest | 202 s, 294 passed, 4 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static and 43 half_select runs) | 474 s |
-| faults check of `signoff run` (4 faults) | 39 s |
+| pytest | 285 s, 357 passed, 4 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 3 converter and 3 counter runs) | 578 s |
+| faults check of `signoff run` (5 faults) | 104 s |
 
-A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core with the new deck, timed alone twice with `taskset`, against 11.2 and 14.5 s for the deck before this change on the same cell. The write-settling transient therefore adds about 4 s a run. The deck before this change took 6.3 s on the earlier cell, so the larger cell costs about 5 s of the rest. `signoff sim signoff/cim_column.toml cell_static --corner tt --samples 0` took 13.6 and 16.0 s, extraction and the post script included. A run is now about twice the 8 s of the budget table, so the 43 cell_static runs take about 5.5 minutes of the two cores against the 3 minutes of that table, which widens the planned overrun of the two-core total by about 2.5 minutes.
+The run before this change took 749 s (pytest 202 s, spec 474 s, faults 39 s), so the converter adds about 4.5 minutes on two cores.
 
-The characterisation deck of one corner now drives 1820 devices in its sweep and 390 in its capacitance transient, and took 66 s at tt on one core, against about 11 s before. It runs once in pytest. The engine's sizing took 31 s on one core and runs in `make` and again in one pytest case.
+## 1 Converter and counter benches
 
-A half_select run took about 10 s on one core when it was last timed alone, against 20 s per run in the budget table, and was not timed again here. The accuracy comparison, the characterisation, the DRV knobs, the crossings and the wiring bounds run outside CI.
+Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --corner C --samples 0 -j 1`, one corner a core, on 2026-12-24. The times include the model load of about 3.5 s and the post script. The budget table allows 20 s a run for both benches.
+
+| Bench | tt | ss | ff | Ring cycles converted |
+|---|---|---|---|---|
+| converter (counts 16, 8, 0) | 18.9 s | 19.2 s | 24.3 s | 141, 150, 127 |
+| counter (128 bench clocks) | 26.5 s | 23.4 s | 32.6 s | |
+
+The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget.
+
+## 2 Seconds per ring cycle and the linearity run
+
+The converter bench with its counter on the schematic runs at (18.9 - 3.5) / 141 = 0.109 s a ring cycle at tt, 0.105 s at ss and 0.164 s at ff, with the largest step a twentieth of the ring period. The counter's 154 devices are most of the work. The same bench without the counter ran in 5.1 s against 23.1 s, at 3.3 Newton iterations a time point against 9.6.
+
+With the pedestal p counted as the preset less the code of count 16 (start-up cycles included), a linearity run of 17 counts takes 17 p + 136 g ring cycles. At the design point (p = 19, g = 3.5 at tt, and p = 11, g = 3.875 at ff) that is 799 cycles at tt and 714 at ff, about 88 s and 117 s of analysis, plus the model load and 17 windows. The run does not fit the 70 s of the budget table. The levers tried were gear integration, trtol = 2, vntol at 1e-5 V and abstol at 1e-11 A, none of which ran faster than the default, and the stop of each count from the measured ring, which saved under 10%. Levers left are a pedestal nearer its least safe value (the ff corner and the comparator's spread of 16.1 mV set it now), a gain nearer 2.5, which the ring's 9.8% spread over 40 samples leaves little room for, and fewer counter devices. At 43 linearity runs of about 100 s the two-core total would be about 36 minutes for that row alone, against its 25 minutes.
+
+## 3 Other items
+
+A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest, and the engine's sizing 31 s. The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) run outside CI.
