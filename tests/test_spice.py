@@ -86,3 +86,28 @@ def test_rising_rows_read():
 def test_rising_rows_bad(lines, message):
     result = rising_rows(lines)
     assert result.returncode != 0 and message in result.stderr
+
+
+def read_wrdata(path):
+    return tcl("source sizing/spice.tcl\n"
+               f"puts [spice::read_wrdata {{{path}}} owner {{time v(a)}}]\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(b)\n 0.0 1.0\n 1.0 2.0\n", "header is 'time v(b)', expected 'time v(a)'"),
+    (" time v(a)\n 0.0 1.0\n", "holds 1 samples, fewer than 2"),
+    (" time v(a)\n", "holds 0 samples, fewer than 2"),
+])
+def test_read_wrdata_bad(tmp_path, text, message):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    result = read_wrdata(path)
+    assert result.returncode != 0 and message in result.stderr
+
+
+def test_read_wrdata_rows(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1.0 2.0\n")
+    result = read_wrdata(path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["{0.0", "1.0}", "{1.0", "2.0}"]
