@@ -16,10 +16,10 @@ export PDK_ROOT
 ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
-.PHONY: all sizes netlist layout test pytest signoff pending characterisation predictions accuracy \
-	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread clean
+.PHONY: all sizes netlist array layout test pytest signoff pending characterisation predictions accuracy \
+	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread clean
 
-all: sizes netlist layout
+all: sizes netlist array layout
 
 # ------------------------------ cell ------------------------------
 
@@ -28,6 +28,11 @@ sizes:
 
 netlist:
 	tclsh sizing/netlist.tcl cells/bitcell9t.sizes.tcl cells/bitcell9t.spice
+
+# cim_array and the decks of its benches, typed out by their scripts
+array:
+	tclsh cells/cim_array.tcl cells/cim_array.spice
+	tclsh benches/array_decks.tcl benches
 
 layout:
 	mkdir -p build/gds build/layout
@@ -104,6 +109,17 @@ converter-linearity:
 converter-spread:
 	$(SIGNOFF) sim signoff/converter_spread.toml converter --corner tt --samples 40 \
 		-j $(JOBS) --out build/signoff/conv_spread
+
+# ------------------------------ array -----------------------------
+
+# Outside CI: the array benches at the locked corners, and the pattern
+# bench over 40 samples at tt (results/cim_array.md)
+array-corners:
+	$(SIGNOFF) sim $(CONFIG) pattern standby_wake --corner tt,ss,ff --samples 0 -j $(JOBS) \
+		--out build/signoff/array_corners
+
+array-spread:
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --samples 40 -j $(JOBS) --out build/signoff/array_spread
 
 # ------------------------------ test ------------------------------
 

@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The findings below come from four rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R) and the review of the converter plan (CV). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
+The findings below come from five rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R), the review of the column plan (CR) and the review of the converter plan (CV). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +93,13 @@ The findings below come from four rounds: the first review of the plan (DR), a s
    * - SR-3
      - Nothing tells the column standby from hold, so the footers never rise, or rise during a write.
      - medium
-     - A STANDBY input and a stated wake time.
-     - Pending rows euclase:cells:standby and euclase:bench:standby_wake.
+     - cim_array has a STANDBY input. While it is high both footers sit at VDD, the write clock is blocked and the precharge is held on. The stated wake time is 20 us. The window latch that refuses START in standby comes with cim_replica (pending row euclase:cells:standby_start).
+     - Own rows standby_weights and wake_time of the standby_wake bench on the schematic (layout pending).
    * - SR-4
      - The WWL of rows 5 and 6 swapped passes LVS and the linearity bench.
      - high
-     - A write-and-read pattern test through the column's ports, gated.
-     - Pending row euclase:bench:pattern.
+     - The pattern bench writes the four bit planes of the row number and their complements through the ports of cim_array, and reads each with the inputs equal to the weights and to their complement.
+     - Own rows pattern and pattern_mc on the schematic (layout pending). The swapped_wwl fault run of ``signoff run``, which fails spec:pattern.
    * - SR-5
      - A WWL that never rises leaves the half-select flips at 0, so the row passes with nothing written.
      - medium
@@ -155,6 +155,31 @@ The findings below come from four rounds: the first review of the plan (DR), a s
      - high
      - The converter bench measured 0.10 to 0.16 s a ring cycle with the counter on the schematic. At the pedestal and gain of this design a linearity run is 799 ring cycles at tt and 714 at ff, about 88 s and 117 s of analysis against the 70 s of the budget table. The counter's 154 devices raise the Newton iterations of each time point from 3.3 to 9.6, and no integration setting that was tried ran faster than the default.
      - results/ci-time.md. The first extracted linearity run is timed when the column exists.
+   * - CR-1
+     - Node Y of every row with weight one follows RBL through M9, so a count 0 taken with every weight zero sees 16 fewer Y nodes than counts 1 to 16 with every weight one.
+     - high
+     - Count 0 is taken with every input zero and the same weights, and the code is taken relative to that reference. On a falling RBL, M9 has its source on RBL, so Y follows a slow ramp only in part. On the schematic the 16 Y nodes add 0.8 to 3.5 fF to a 475 fF RBL, which puts weight_offset_counts near 0.05 to 0.13 count (an estimate; the schematic has no junction capacitance on Y).
+     - The pattern bench, whose reads are taken relative to count-0 reads with the same weights. The RBL capacitance probe and the weight_offset_counts estimate in results/cim_array.md, section 7. weight_offset_counts itself is measured by the front_end bench of cim_replica (pending).
+   * - CR-2
+     - The ramp cannot be a whole replica stack at the parasitic RBL.
+     - high
+     - RBL carries 475 fF, built in cim_array from pfets in accumulation, and the converter's ramp is a string of eight unit stacks in series.
+     - The converter bench (own rows converter_gain and converter_pedestal). The RBL capacitance in results/cim_array.md.
+   * - CR-3
+     - A logic gate per row scatters the window.
+     - high
+     - Every RWL edge comes from one shared WIN buffer through one transmission gate per row selected by the static IN[i]. A row with IN low passes WINBUF to a copy of the RWL load, so the buffer's edges do not change with the count. rwl_skew_ns reads 49 to 136 ns over 40 samples at tt, against 47 ns (2% of the 2.33 us window at ff), so the bound is not met yet (pending row euclase:budget:rwl_skew).
+     - rwl_skew_ns of the pattern bench over 40 samples (make array-spread), results/cim_array.md.
+   * - CR-4
+     - The CI budget undercounted the linearity run and left out benches.
+     - high
+     - The pattern bench reads held RBL without a conversion. It runs 39 to 48 s, against 20 s in the budget table.
+     - results/ci-time.md.
+   * - CR-5
+     - Six bits leave no room for the pedestal.
+     - high
+     - Seven-bit counter and a pedestal from the worst-of-40 spread.
+     - The converter bench (own row converter_pedestal), make converter-spread.
 
 2 Listed test misses
 ====================

@@ -1,0 +1,536 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# array_decks.tcl   writes the pattern and standby_wake decks
+# ------------------------------------------------------------------
+
+# Usage: tclsh benches/array_decks.tcl ?FOLDER?
+# Both decks drive cim_array through its ports with piecewise-linear
+# sources built from one schedule of writes and reads, so the times of
+# every edge are kept here and typed out into the decks.
+
+namespace eval decks {
+    variable rows 16
+
+    # Times in us. PRE is high except from just before a window to the
+    # sample of its read. A write holds WCLK high for write_high and takes
+    # write_period in all. WWL falls through the row driver's 0.84/0.15
+    # nfet, which takes about 30 us at ss, so D and the row selects only
+    # change at the start of a period. A read starts no sooner than
+    # write_wait after the rise of the last write's WCLK, the stated
+    # write-to-read wait, which covers the cell's 50 us settling bound.
+    variable timing {
+        edge          0.1
+        write_setup   2
+        write_high    25
+        write_period  60
+        write_wait    60
+        precharge     9
+        window_start  10
+        sample        32
+        read_period   34
+        settle_wait   400
+        standby       200
+        standby_settle 20
+        wake          20
+    }
+
+    variable signals {}
+    variable levels {}
+    variable reads {}
+    variable now 0.0
+    variable last_write -1e9
+}
+
+proc decks::span {name} {
+    variable timing
+    return [dict get $timing $name]
+}
+
+# ----------------------------- schedule ---------------------------
+
+proc decks::reset {names} {
+    variable signals
+    variable levels
+    variable reads
+    variable now
+    variable last_write
+    set signals {}
+    set levels {}
+    set reads {}
+    set now 1.0
+    set last_write -1e9
+    foreach name $names {
+        set level [expr {$name eq "PRE"}]
+        dict set signals $name [list 0 $level]
+        dict set levels $name $level
+    }
+}
+
+# A step of one signal at time t (us) to level 0 or 1
+proc decks::set_level {name t level} {
+    variable signals
+    variable levels
+    if {[dict get $levels $name] == $level} {
+        return
+    }
+    set old [dict get $levels $name]
+    if {[string is double -strict $t]} {
+        set end [expr {$t + [span edge]}]
+    } else {
+        set end "$t+[span edge]u"
+    }
+    dict lappend signals $name $t $old $end $level
+    dict set levels $name $level
+}
+
+proc decks::bits {word} {
+    variable rows
+    set result {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend result [expr {($word >> $i) & 1}]
+    }
+    return $result
+}
+
+# Write data to every row whose bit is set in rowmask
+proc decks::write {data rowmask} {
+    variable now
+    variable last_write
+    set start $now
+    set_level D $start $data
+    set i 0
+    foreach bit [bits $rowmask] {
+        set_level ROW$i $start $bit
+        incr i
+    }
+    set rise [expr {$start + [span write_setup]}]
+    set_level WCLK $rise 1
+    set_level WCLK [expr {$rise + [span write_high]}] 0
+    set last_write $rise
+    set now [expr {$start + [span write_period]}]
+}
+
+# One read with the inputs of inmask, sampled at the end of its period
+proc decks::sense {name inmask {expected ""} {mask ""}} {
+    variable now
+    variable last_write
+    variable reads
+    set earliest [expr {$last_write + [span write_wait]}]
+    if {$now < $earliest} {
+        set now $earliest
+    }
+    set start $now
+    set i 0
+    foreach bit [bits $inmask] {
+        set_level IN$i $start $bit
+        incr i
+    }
+    set_level PRE [expr {$start + [span precharge]}] 0
+    set window [expr {$start + [span window_start]}]
+    set_level WIN $window 1
+    set_level WIN "$window+window" 0
+    set sample [expr {$start + [span sample]}]
+    set_level PRE [expr {$sample + 0.5}] 1
+    lappend reads [list $name $sample $window $expected $mask]
+    set now [expr {$start + [span read_period]}]
+}
+
+proc decks::wait {span} {
+    variable now
+    set now [expr {$now + $span}]
+}
+
+# A signal as a pwl source, levels 0 and 1 scaled to vdd
+proc decks::pwl {name} {
+    variable signals
+    set points {}
+    foreach {t level} [dict get $signals $name] {
+        if {[string is double -strict $t]} {
+            set t [format %.3fu $t]
+        } else {
+            regexp {^([^+]+)\+(.*)$} $t -> base extra
+            set t "{[format %.3fu $base]+$extra}"
+        }
+        lappend points $t [expr {$level ? "{vdd}" : "0"}]
+    }
+    set lines [list "v[string tolower $name] [string tolower $name] 0 pwl("]
+    foreach {t v} $points {
+        lappend lines "+ $t $v"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+proc decks::sources {names} {
+    set result {}
+    foreach name $names {
+        lappend result [pwl $name]
+    }
+    return [join $result \n]
+}
+
+proc decks::port_names {} {
+    variable rows
+    set names {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend names IN$i
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend names ROW$i
+    }
+    return [concat $names {D WCLK PRE WIN STANDBY}]
+}
+
+proc decks::instance {} {
+    set nets [lmap name [port_names] {string tolower $name}]
+    return "xdut rbl ftrr winbuf [join $nets] vdd 0 cim_array"
+}
+
+# Every cell starts at weight zero (Q high)
+proc decks::initial {} {
+    variable rows
+    set lines {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend lines ".ic v(xdut.q$i)={vdd} v(xdut.qb$i)=0"
+    }
+    return [join $lines \n]
+}
+
+# A copy of the cell's read stack, M9 over M8 at the sizes of the
+# sizes file, with both gates at VDD
+proc decks::unit_stack {} {
+    set path [file join [file dirname [file normalize [info script]]] .. cells bitcell9t.sizes.tcl]
+    set interp [interp create -safe]
+    set channel [open $path r]
+    $interp eval [read $channel]
+    close $channel
+    set sizes [$interp eval {set bitcell9t_sizes}]
+    interp delete $interp
+    set lines {}
+    foreach {device drain source} {M9 unit_top unit_mid M8 unit_mid 0} {
+        set size [dict get $sizes $device]
+        lappend lines [format "xunit_%s %s vdd %s 0 sky130_fd_pr__nfet_01v8 w=%.3f l=%.3f" \
+            [string tolower $device] $drain $source [dict get $size w] [dict get $size l]]
+    }
+    return $lines
+}
+
+proc decks::banner {file words} {
+    set rule "* [string repeat - 66]"
+    return [join [list $rule [format "* %-18s %s" $file $words] $rule \
+        "* Generated by benches/array_decks.tcl. Run it again rather than" \
+        "* editing this file."] \n]
+}
+
+# Measures of the drops of every read, echoed to a file as name = volts
+proc decks::read_measures {file} {
+    variable reads
+    set lines {}
+    lappend lines "echo \"* held RBL drops, V\" > $file"
+    lappend lines "let precharge_error_mv = 0"
+    foreach read $reads {
+        lassign $read name sample window expected mask
+        lappend lines "meas tran start_$name find v(rbl) at=[format %.3fu $window]"
+        lappend lines "let error = (supply - start_$name) * 1000"
+        lappend lines "if error > precharge_error_mv" "  let precharge_error_mv = error" "end"
+        lappend lines "meas tran level_$name find v(rbl) at=[format %.3fu $sample]"
+        lappend lines "let drop_$name = supply - level_$name"
+        lappend lines "echo \"drop_$name = \$&drop_$name\" >> $file"
+        if {$expected ne ""} {
+            lappend lines "echo \"expect_$name = $expected\" >> $file"
+            lappend lines "echo \"mask_$name = $mask\" >> $file"
+        }
+    }
+    lappend lines "print precharge_error_mv"
+    return [join $lines \n]
+}
+
+proc decks::read_window {name} {
+    variable reads
+    foreach read $reads {
+        if {[lindex $read 0] eq $name} {
+            return [lindex $read 2]
+        }
+    }
+    error "decks: no read $name"
+}
+
+# Edge times of every RWL in one read, at half the supply
+proc decks::skew_measures {name} {
+    variable rows
+    set window [format %.3fu [read_window $name]]
+    set lines {}
+    lappend lines "let first_rise = 1"
+    lappend lines "let last_rise = 0"
+    lappend lines "let first_fall = 1"
+    lappend lines "let last_fall = 0"
+    lappend lines "let least_width = 1"
+    lappend lines "let most_width = 0"
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend lines "meas tran rise_$i when v(xdut.rwl$i)=\$&half rise=1 td=$window"
+        lappend lines "meas tran fall_$i when v(xdut.rwl$i)=\$&half fall=1 td=$window"
+        lappend lines "let width_$i = fall_$i - rise_$i"
+        foreach {edge limit test} {rise first_rise < rise last_rise > fall first_fall < fall last_fall >} {
+            lappend lines "if ${edge}_$i $test $limit" "  let $limit = ${edge}_$i" "end"
+        }
+        lappend lines "if width_$i < least_width" "  let least_width = width_$i" "end"
+        lappend lines "if width_$i > most_width" "  let most_width = width_$i" "end"
+    }
+    lappend lines "let rwl_rise_skew_ns = (last_rise - first_rise) * 1e9"
+    lappend lines "let rwl_fall_skew_ns = (last_fall - first_fall) * 1e9"
+    lappend lines "let rwl_skew_ns = rwl_rise_skew_ns"
+    lappend lines "if rwl_fall_skew_ns > rwl_skew_ns" "  let rwl_skew_ns = rwl_fall_skew_ns" "end"
+    lappend lines "let rwl_width_skew_ns = (most_width - least_width) * 1e9"
+    lappend lines "let rwl_width_ns = (most_width + least_width) / 2 * 1e9"
+    lappend lines "print rwl_rise_skew_ns rwl_fall_skew_ns rwl_skew_ns rwl_width_skew_ns rwl_width_ns"
+    return [join $lines \n]
+}
+
+# Parameters, sources, the array and the unit stack that sets the
+# window, up to the transient
+proc decks::head {} {
+    set names [port_names]
+    return [list \
+        "" \
+        ".param vdd=0.4" \
+        ".param count_charge=7.13f" \
+        ".param window=4u" \
+        ".csparam supply={vdd} count_charge={count_charge}" \
+        "" \
+        "* ---------------------------- sources -----------------------------" \
+        "" \
+        "vvdd vdd 0 {vdd}" \
+        [sources $names] \
+        "" \
+        "* ------------------------------ array -----------------------------" \
+        "" \
+        [instance] \
+        [initial] \
+        "" \
+        "* A unit stack of the bench sets the window, so that one count takes" \
+        "* about count_charge from RBL at every corner, as the replica window" \
+        "* of the column will. A fixed window that suits ff is lost in the WIN" \
+        "* buffer at ss." \
+        "vunit unit_top 0 {vdd}" \
+        {*}[unit_stack] \
+        "" \
+        "* ---------------------------- analysis ----------------------------" \
+        "" \
+        ".control" \
+        "set noaskquit" \
+        "let half = supply / 2" \
+        "op" \
+        "let unit_na = -i(vunit) * 1e9" \
+        "let window_length = count_charge / (unit_na * 1e-9)" \
+        "let window_ns = window_length * 1e9" \
+        "print unit_na window_ns" \
+        "alterparam window = \$&window_length" \
+        "reset" \
+    ]
+}
+
+# ------------------------------ pattern ---------------------------
+
+# Four bit planes of the row number and their complements give every
+# row a sequence of eight values that no other row has. A read with the
+# inputs equal to the weights must find every one, and a read with the
+# complement must find none, so a cell with the wrong value moves one
+# of the two by a whole count whichever way it is wrong.
+proc decks::pattern_schedule {} {
+    variable rows
+    reset [port_names]
+    set all [expr {(1 << $rows) - 1}]
+
+    # Rows alone, every weight one. The first reads wait settle_wait
+    # after the write, because for about 500 us a read reads more than
+    # later ones (3.5% at ss), the same for every row in the order read.
+    write 1 $all
+    wait [span settle_wait]
+    sense ref 0
+    for {set i 0} {$i < $rows} {incr i} {
+        sense row_$i [expr {1 << $i}]
+    }
+    sense full $all
+
+    # zeros written over ones
+    write 0 $all
+    sense zero_idle 0
+    sense zero_all $all
+
+    set index 0
+    for {set plane 0} {$plane < 4} {incr plane} {
+        set word 0
+        for {set i 0} {$i < $rows} {incr i} {
+            if {($i >> $plane) & 1} {
+                set word [expr {$word | (1 << $i)}]
+            }
+        }
+        foreach weights [list $word [expr {$all ^ $word}]] {
+            write 1 $weights
+            write 0 [expr {$all ^ $weights}]
+            if {$index == 0} {
+                sense pattern_idle 0
+            }
+            set ones [llength [lsearch -all [bits $weights] 1]]
+            sense set_$index $weights $ones $weights
+            sense clear_$index [expr {$all ^ $weights}] 0 0
+            incr index
+        }
+    }
+}
+
+proc decks::pattern_deck {{largest_step 0.5u}} {
+    variable now
+    pattern_schedule
+    set stop [format %.3fu $now]
+    set names [port_names]
+    set deck [list \
+        "* pattern testbench" \
+        [banner pattern.sp "write-and-read patterns through cim_array"] \
+        {*}[head] \
+        "tran 0.1u $stop 0 $largest_step" \
+        "" \
+        "* drops of every read" \
+        [read_measures pattern.txt] \
+        "" \
+        "* RWL edges with every input one" \
+        [skew_measures full] \
+        "" \
+        "* Footer with sixteen rows reading, in the middle of the window of" \
+        "* row 15, after the Y nodes have discharged and while RBL is still" \
+        "* above 0.25 V at every corner." \
+        "let footer_time = (rise_15 + fall_15) / 2" \
+        "meas tran footer_level find v(ftrr) at=\$&footer_time" \
+        "meas tran footer_rbl find v(rbl) at=\$&footer_time" \
+        "let footer_drop_mv = footer_level * 1000" \
+        "print footer_drop_mv footer_rbl" \
+        ".endc" \
+        "" \
+        ".end"]
+    return [join $deck \n]\n
+}
+
+# ------------------------------ standby ---------------------------
+
+# A written pattern is read, the column goes into standby, a write of
+# the complement and a window are tried there, and after the stated
+# wake time the pattern is read again.
+proc decks::standby_schedule {} {
+    variable rows
+    variable now
+    variable standby
+    reset [port_names]
+    set all [expr {(1 << $rows) - 1}]
+    set word 0
+    for {set i 1} {$i < $rows} {incr i 2} {
+        set word [expr {$word | (1 << $i)}]
+    }
+    set ones [llength [lsearch -all [bits $word] 1]]
+
+    write 1 $word
+    write 0 [expr {$all ^ $word}]
+    sense before_idle 0
+    sense before_set $word $ones $word
+
+    set start $now
+    set_level STANDBY $start 1
+    set now [expr {$start + [span standby_settle]}]
+    write 1 [expr {$all ^ $word}]
+    write 0 $word
+    foreach bit [bits $all] i [lseq_rows] {
+        set_level IN$i $now $bit
+    }
+    set_level WIN [expr {$now + 2}] 1
+    set_level WIN [expr {$now + 12}] 0
+    set fall [expr {$start + [span standby]}]
+    set_level STANDBY $fall 0
+    set now [expr {$fall + [span wake]}]
+    sense after_set $word $ones $word
+    set now [expr {$now + [span write_period]}]
+    dict set standby start $start
+    dict set standby fall $fall
+    dict set standby word $word
+}
+
+proc decks::lseq_rows {} {
+    variable rows
+    set result {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
+proc decks::standby_deck {largest_step} {
+    variable now
+    variable standby
+    variable rows
+    standby_schedule
+    set stop [format %.3fu $now]
+    set start [dict get $standby start]
+    set fall [dict get $standby fall]
+    set word [dict get $standby word]
+    set settled [format %.3fu [expr {$start + [span standby_settle]}]]
+    set lost {}
+    foreach bit [bits $word] i [lseq_rows] {
+        lappend lost "meas tran state_$i find v(xdut.qb$i) at=[format %.3fu [expr {$now - 1}]]"
+        if {$bit} {
+            lappend lost "if state_$i < half" "  let weights_lost = weights_lost + 1" "end"
+        } else {
+            lappend lost "if state_$i > half" "  let weights_lost = weights_lost + 1" "end"
+        }
+    }
+    set names [port_names]
+    set deck [list \
+        "* standby_wake testbench" \
+        [banner standby_wake.sp "standby, wake and a read of cim_array"] \
+        {*}[head] \
+        "tran 0.1u $stop 0 $largest_step" \
+        "" \
+        "* drops of every read" \
+        [read_measures standby_wake.txt] \
+        "" \
+        "* footers in standby, after their rise" \
+        "meas tran ftrr_least min v(ftrr) from=$settled to=[format %.3fu $fall]" \
+        "meas tran ftrw_least min v(xdut.ftrw) from=$settled to=[format %.3fu $fall]" \
+        "let footer_high_mv = ftrr_least * 1000" \
+        "if ftrw_least < ftrr_least" "  let footer_high_mv = ftrw_least * 1000" "end" \
+        "meas tran rwl_standby max v(xdut.rwl0) from=$settled to=[format %.3fu $fall]" \
+        "meas tran wwl_standby max v(xdut.wwl0) from=$settled to=[format %.3fu $fall]" \
+        "let rwl_standby_mv = rwl_standby * 1000" \
+        "let wwl_standby_mv = wwl_standby * 1000" \
+        "" \
+        "* wake, from the fall of STANDBY to both footers within 1 mV of VSS" \
+        "meas tran standby_fall when v(standby)=\$&half fall=1 td=[format %.3fu $start]" \
+        "meas tran ftrr_low when v(ftrr)=1m fall=1 td=[format %.3fu $fall]" \
+        "meas tran ftrw_low when v(xdut.ftrw)=1m fall=1 td=[format %.3fu $fall]" \
+        "let wake_ns = (ftrr_low - standby_fall) * 1e9" \
+        "if ftrw_low > ftrr_low" "  let wake_ns = (ftrw_low - standby_fall) * 1e9" "end" \
+        "" \
+        "* cells whose weight differs from the one written" \
+        "let weights_lost = 0" \
+        {*}$lost \
+        "print footer_high_mv rwl_standby_mv wwl_standby_mv wake_ns weights_lost" \
+        ".endc" \
+        "" \
+        ".end"]
+    return [join $deck \n]\n
+}
+
+# ------------------------------- main -----------------------------
+
+set folder [file dirname [file normalize [info script]]]
+if {$argc > 2} {
+    puts stderr "usage: tclsh array_decks.tcl ?FOLDER? ?LARGEST_STEP?"
+    exit 2
+}
+if {$argc >= 1} {
+    set folder [lindex $argv 0]
+}
+set step [expr {$argc == 2 ? [lindex $argv 1] : "0.5u"}]
+set channel [open [file join $folder pattern.sp] w]
+puts -nonewline $channel [decks::pattern_deck $step]
+close $channel
+set channel [open [file join $folder standby_wake.sp] w]
+puts -nonewline $channel [decks::standby_deck $step]
+close $channel

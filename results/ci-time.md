@@ -12,7 +12,18 @@ The time below is that of `bash .ci/run` on a fresh clone of main, with the chan
 
 The run before this change took 749 s (pytest 202 s, spec 474 s, faults 39 s), so the converter adds about 4.5 minutes on two cores.
 
-## 1 Converter and counter benches
+## 1 Array benches
+
+Each array bench was timed with `signoff sim signoff/cim_column.toml BENCH --corner C --samples 0 -j 1` on 2026-12-24, one corner a core with six such runs at once. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
+
+| Bench | tt | ss | ff | Simulated time |
+|---|---|---|---|---|
+| pattern (18 writes, 37 reads) | 35.7 s | 42.6 s | 41.8 s | 2.8 ms |
+| standby_wake (4 writes, 3 reads, 200 us of standby) | 7.0 s | 12.0 s | 8.2 s | 0.7 ms |
+
+Two pattern runs alone on the machine took 31.1 s (tt) and 32.1 s (ss). The pattern run is 1.6 to 2.1 times its budget. Its 43 runs in CI (3 corners and 40 samples) take about 15 minutes on two cores, against 7 minutes in the budget table. The largest time step is 0.5 us. Against runs at 0.2 us (61.1 s at tt and 56.9 s at ss), the drop of one count moved by 3.9% at tt and 1.0% at ss, while read_gain moved by 0.5%, weight_spread by 0.0001 count, pattern_worst_counts by 0.002 count and zero_share_counts by 0.01 count, because the figures are ratios of drops taken with the same steps. The array's faults swapped_wwl and halved_read_buffer_weights each run the pattern bench at three corners in the faults check.
+
+## 2 Converter and counter benches
 
 Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --corner C --samples 0 -j 1`, one corner a core, on 2026-12-24. The times include the model load of about 3.5 s and the post script. The budget table allows 20 s a run for both benches.
 
@@ -23,12 +34,12 @@ Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --cor
 
 The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget.
 
-## 2 Seconds per ring cycle and the linearity run
+## 3 Seconds per ring cycle and the linearity run
 
 The converter bench with its counter on the schematic runs at (18.9 - 3.5) / 141 = 0.109 s a ring cycle at tt, 0.105 s at ss and 0.164 s at ff, with the largest step a twentieth of the ring period. The counter's 154 devices are most of the work. The same bench without the counter ran in 5.1 s against 23.1 s, at 3.3 Newton iterations a time point against 9.6.
 
 With the pedestal p counted as the preset less the code of count 16 (start-up cycles included), a linearity run of 17 counts takes 17 p + 136 g ring cycles. At the design point (p = 19, g = 3.5 at tt, and p = 11, g = 3.875 at ff) that is 799 cycles at tt and 714 at ff, about 88 s and 117 s of analysis, plus the model load and 17 windows. The run does not fit the 70 s of the budget table. The levers tried were gear integration, trtol = 2, vntol at 1e-5 V and abstol at 1e-11 A, none of which ran faster than the default, and the stop of each count from the measured ring, which saved under 10%. Levers left are a pedestal nearer its least safe value (the ff corner and the comparator's spread of 16.1 mV set it now), a gain nearer 2.5, which the ring's 9.8% spread over 40 samples leaves little room for, and fewer counter devices. At 43 linearity runs of about 100 s the two-core total would be about 36 minutes for that row alone, against its 25 minutes.
 
-## 3 Other items
+## 4 Other items
 
 A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest, and the engine's sizing 31 s. The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) run outside CI.

@@ -1,0 +1,174 @@
+# cim_array report
+
+cim_array is the storage and read front end of the compute-in-memory column. It holds 16 rows of bitcell9t between two dummy rows, the write path, the RBL precharge and load, one RWL switch for each row fed from a shared WIN buffer, and the FTRR and FTRW footer drivers with STANDBY. The replica window and the converter are separate cells, so in this report the window is timed by the bench. The netlist cells/cim_array.spice is typed out by cells/cim_array.tcl and holds only nfet_01v8 and pfet_01v8 of the kit. It has no layout yet.
+
+Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S and one thread for each ngspice run. The runs are listed in the following table.
+
+| Run | Command |
+|---|---|
+| A | `make array-corners JOBS=6`: `signoff sim signoff/cim_column.toml pattern standby_wake --corner tt,ss,ff --samples 0` |
+| B | `make array-spread JOBS=8`: `signoff sim signoff/cim_column.toml pattern --corner tt --samples 40` |
+| C | `signoff sim signoff/crossings.toml pattern standby_wake --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0` |
+| D | ngspice probes of single devices, of the RWL switch and WIN buffer, of the RBL load and of the precharge, in scratch folders outside the repository (sections 2, 6, 7 and 8) |
+| E | the two array faults, each patch applied to a copy of the cells and the pattern bench run at tt, ss and ff with ngspice (section 9) |
+
+## 1 Ports
+
+The ports of cim_array are given in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| RBL | inout | read bitline, precharged to VDD |
+| FTRR | output | read footer, the return of every read stack, for the replica stacks and the converter |
+| WINBUF | output | the shared WIN buffer's output, for the replica's switches |
+| IN0 to IN15 | input | one-bit inputs, static from before the window to the end of the read |
+| ROW0 to ROW15 | input | row selects of the write, several may be high at once |
+| D | input | write data, changed only while WCLK is low |
+| WCLK | input | write strobe |
+| PRE | input | high precharges RBL |
+| WIN | input | evaluation window, from the bench here and from the window latch of cim_replica later |
+| STANDBY | input | high raises both footers to VDD, holds the precharge on and blocks the write strobe |
+| VDD, VSS | supply | 0.4 V and ground |
+
+## 2 Circuit
+
+The 16 rows are bitcell9t instances that share WBL, WBLB, RBL, FTRR and FTRW. One dummy row lies above them and one below, with WWL and RWL at VSS, so they are never written or read, and with their Q tied to VDD and QB to VSS. A dummy row therefore holds weight zero for certain, its M9 stays off and its node Y never joins RBL, and every shared line sees 18 identical cells, as it will in the tiled layout.
+
+The write path has one wwl_driver for each row (the project's NAND and inverter, unchanged), clocked by WCLK gated with the complement of STANDBY. WBL and WBLB come from cim_write_driver, which is one column of the logic of write_mux4 with pull-ups of 12/0.15 um in series and pull-downs of 8/0.30 um. The 0.84 um devices of write_mux4 charged the 18 M6 gates of the column to only 0.23 V in the 25 us write strobe at ss (run D), so the weight one was never written there. The array can write several rows at once, which the benches use to write a pattern in two strokes.
+
+RBL is precharged by a pfet of 96/0.18 um whose gate is the NOR of PRE and STANDBY. At L = 0.15 um the kit's pfet is strong, but its off current at ff (0.21 nA at RBL = 0.16 V for 24 um, run D) equals the converter's ramp, and it let RBL creep up by several millivolts while a read was held at ff. At 0.18 um the on current at ss is 7 times lower for the same width, and the off current at ff 146 times lower (6.3 pA for 96 um). RBL carries four pfets of 4.00/4.00 um in accumulation, each with its gate on RBL and its source, drain and n-well at VSS. Their capacitance stays near that of the oxide over the range of RBL, 306 fF between 0.15 and 0.25 V and 344 fF between 0.25 and 0.35 V for 50 um2 at tt (run D). With the 18 rows and the precharge device, RBL reads 474 to 483 fF (section 7), against the 475 fF of the converter's operating point.
+
+Every RWL edge comes from WINBUF, the output of two inverters (nfet 32/0.30 and pfet 20/0.15 um, then nfet 96/0.30 and pfet 78/0.15 um). The part of the path that belongs to one row is a transmission gate (nfet 6.00/0.30 and pfet 8.00/0.15 um) selected by IN[i], and a row with IN low holds its RWL at VSS through an nfet of 0.42/0.15 um. A row with IN low also passes WINBUF through an equal transmission gate to a copy of the RWL load, the gate of an nfet of the size of M8. WINBUF therefore carries one RWL load for every row at every count. Without the copy, a read of 16 rows took 26% less charge a row than a read of one row at tt in a first version of the array (run D), because the buffer's edges slowed with the load and RWL rose above VDD by a different amount at the end of the window.
+
+Each footer driver is an nfet of 26 instances of 8.00/0.50 um (208 um), which carries the most current for its width at 0.4 V, and a pull-up pfet of 16/0.15 um. Their gate ACT is driven from STANDBY through three inverters, the last of nfet 32/0.30 and pfet 48/0.15 um. Both footers use the same driver. In the kit's nfet_01v8 at 0.4 V the current rises with length up to about 0.5 um, so the logic nfets are at 0.30 um and the footer nfets at 0.50 um.
+
+## 3 Operation
+
+A write holds D and the row selects from the start of its 60 us period, and WCLK high from 2 us to 27 us of it. WWL falls through the row driver's 0.84/0.15 um nfet, which takes about 30 us at ss, so D and the selects change only at the start of a period. A read starts no sooner than 60 us after the rise of the last write's WCLK, which covers the cell's write settling bound of 50 us. PRE stays high except from 1 us before a window to the end of its read. Section 8 gives a further wait that the benches keep before reading row weights after a write.
+
+The stated wake time of the column is 20 us. A bench that raises STANDBY waits 20 us after its fall before the first window. While STANDBY is high both footers sit at VDD and a write strobe reaches no WWL. A window given in standby reaches RWL, but with FTRR at VDD no read stack draws current. START is not refused in standby yet, because the window latch that takes it comes with cim_replica (pending row euclase:cells:standby_start).
+
+## 4 Benches
+
+Both decks are typed out by benches/array_decks.tcl from one schedule of writes and reads, and drive cim_array through its ports. The window of every read is set from a unit stack of the bench (M9 over M8 at the sizes of the sizes file, both gates at VDD), as 7.13 fC over its current, which is the charge per count of the converter's operating point (results/cim_converter.md, section 4). A fixed window that suited ff was lost in the WIN buffer at ss. A drop is VDD less RBL 22 us after the window, by which time every RWL is low at ss.
+
+The pattern bench writes every weight one, waits 400 us, and reads with every input zero (ref), with each row alone (row_0 to row_15) and with every input one (full). It then writes zeros over the ones and reads with every input zero and every input one, which gives zero_share_counts. Last it writes the four bit planes of the row number and their complements, each in two strokes (the rows of ones, then the rows of zeros). Each pattern is read with the inputs equal to the weights, which must find every one, and with their complement, which must find none, so a cell with the wrong value moves one of the two reads by a whole count whichever way it is wrong. The first pattern is also read with every input zero, as its count-0 reference. benches/pattern.tcl then gives the figures in the following table.
+
+| Figure | Definition |
+|---|---|
+| weight_i | drop of row i alone less the drop of ref, over the mean of the 16 |
+| weight_spread | largest weight less smallest |
+| zero_share_counts | drop with every input one less drop with every input zero, every weight zero, over the mean single-row drop |
+| pattern_errors | pattern reads whose count differs from the sum of the weights of the rows that must read one by more than 0.5 |
+| pattern_worst_counts | the largest such difference |
+| read_gain | the full read less ref over 16, against the mean single-row drop |
+
+The counts of the pattern reads are taken in units of the full read over 16, the per-count drop of a read with every row active. The rows alone and the full read differed by up to 5.7% at ff before the precharge device was lengthened, and by 2% to 2.6% after it (run A), and the pattern reads follow the full read.
+
+The standby_wake bench writes the odd rows one and the even rows zero, reads them, raises STANDBY for 200 us, tries a write of the complement of every row and a window with every input one while in standby, lowers STANDBY, waits the stated 20 us and reads the same pattern again. It prints footer_high_mv (the least level of either footer from 20 us after the rise of STANDBY to its fall), wake_ns (from the fall of STANDBY until both footers are within 1 mV of VSS), weights_lost (cells whose QB at the end differs from the weight written), the highest RWL and WWL in standby, and, through benches/standby_wake.tcl, wake_read_error_counts (the first read after wake less the read before standby, in counts of that read).
+
+## 5 Figures at the corners
+
+The figures of both benches at the locked corners (run A) are given in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Unit stack (nA) | 1.760 | 1.002 | 3.057 |
+| Window, WIN high (us) | 4.05 | 7.12 | 2.33 |
+| RWL high, at half the supply (us) | 4.44 | 8.68 | 2.33 |
+| Drop of one count, rows alone (mV) | 12.10 | 13.27 | 11.32 |
+| read_gain | 0.981 | 0.981 | 0.974 |
+| weight_spread (counts) | 0.0063 | 0.0073 | 0.0073 |
+| pattern_errors | 0 | 0 | 0 |
+| pattern_worst_counts | 0.043 | 0.068 | 0.068 |
+| zero_share_counts | 0.024 | -0.001 | 0.085 |
+| FTRR with 16 rows reading (mV) | 1.16 | 1.11 | 1.45 |
+| footer_high_mv | 398.4 | 396.3 | 398.5 |
+| wake_ns | 4905 | 10868 | 2635 |
+| weights_lost | 0 | 0 | 0 |
+| wake_read_error_counts | -0.036 | -0.032 | -0.031 |
+| Highest WWL in standby (mV) | 0.5 | 1.3 | 1.4 |
+
+The footer level is read in the middle of the window of row 15 during the full read, after the Y nodes have discharged and while RBL is still above 0.25 V, and it stays below the 2 mV bound at every corner. The first read after wake differs from the read before standby by less than 0.05 count, so the first read after the stated wake time needs no discard.
+
+## 6 Mismatch and the RWL edges
+
+Over 40 samples at tt (run B) the figures spread as given in the following table.
+
+| Figure | Least | Mean | Largest |
+|---|---|---|---|
+| Unit stack of the bench (nA) | 1.442 | 1.779 | 2.086 |
+| Drop of one count, rows alone (mV) | 9.94 | 12.09 | 14.76 |
+| weight_i, all 640 | 0.790 | 1.000 | 1.205 |
+| weight_spread (counts) | 0.152 | 0.252 | 0.371 |
+| pattern_errors | 0 | 0 | 0 |
+| pattern_worst_counts | 0.033 | 0.056 | 0.116 |
+| zero_share_counts | 0.020 | 0.025 | 0.033 |
+| read_gain | 0.970 | 0.980 | 0.995 |
+| FTRR with 16 rows reading (mV) | 1.04 | 1.15 | 1.24 |
+| rwl_skew_ns | 49 | 81 | 136 |
+| Rising scatter (ns) | 49 | 80 | 136 |
+| Falling scatter (ns) | 23 | 54 | 95 |
+| Scatter of the RWL high time (ns) | 50 | 84 | 127 |
+
+No sample read a wrong pattern, and the largest weight spread lies 0.029 count inside the 0.4 count bound. The cell's read current has a sigma of about 7.4%, so the range of 16 rows is near 0.26 count on average and reaches about 0.4 in the worst of 40.
+
+rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edges between the 16 rows, at half the supply, in the full read. Against the window at ff of 2.33 us with the 475 fF RBL, its largest value over 40 samples (136 ns) is 5.8% of that window and its mean (81 ns) 3.5%. At the parasitic RBL of about 25 fF the window at ff would be about 130 ns, shorter than the scatter itself. The bound of 2% of the ff window (47 ns) is not met (pending row euclase:budget:rwl_skew). The rising edge scatters more than the falling one. While M8 turns on and pulls its node Y to FTRR, RWL stalls near 0.1 V, and the pfet of the transmission gate conducts little until WINBUF is near VDD, so the time at which each row leaves the stall follows the thresholds of its own M8 and switch. The attempts are given in the following table (run D, the full read of 16 rows at tt, six samples unless stated).
+
+| WIN buffer | RWL switch, nfet and pfet (um) | Copy of the RWL load | Rising scatter (ns) | Falling scatter (ns) |
+|---|---|---|---|---|
+| four inverters, last 40/0.30 and 16/0.15 | 4.00/0.30, 2.00/0.15 | no | 85 to 241 (five samples) | 34 to 101 |
+| four inverters, last 128/0.30 and 64/0.15 | 12.00/0.30, 6.00/0.15 | no | 41 to 93 (five samples) | 13 to 43 |
+| four inverters, last 64/0.30 and 64/0.15 | 6.00/0.30, 8.00/0.15 | no | 38 to 78 | 17 to 53 |
+| four inverters, tapered by 2.7, last 64/0.30 and 26/0.15 | 6.00/0.30, 8.00/0.15 | yes | 68 to 128 (five samples) | 33 to 52 |
+| two inverters, last 64/0.30 and 26/0.15 | 6.00/0.30, 8.00/0.15 | yes | 84 to 110 in total (the pattern bench) | |
+| two inverters, last 96/0.30 and 78/0.15 (as built) | 6.00/0.30, 8.00/0.15 | yes | 43 to 57 | 32 to 44 |
+
+The buffers without the copy of the RWL load changed their edges with the count (section 2), and the four-inverter buffers lost a window of 7 us at ss. A larger RBL lengthens the window and relaxes the bound. The RBL capacitance is fixed with the replica window of cim_replica.
+
+## 7 RBL capacitance and node Y
+
+The RBL capacitance was read in run D by pulling a constant current from RBL after the precharge, with every input zero, between 0.38 and 0.25 V. The results are given in the following table.
+
+| Corner | Pull (nA) | Every weight zero (fF) | Every weight one (fF) | Difference (fF) |
+|---|---|---|---|---|
+| tt | 1.0 | 477.9 | 479.1 | 1.2 |
+| tt | 0.2 | 478.2 | 480.3 | 2.1 |
+| ss | 1.0 | 482.3 | 483.1 | 0.8 |
+| ss | 0.2 | 481.8 | 482.9 | 1.1 |
+| ff | 1.0 | 473.9 | 475.6 | 1.7 |
+| ff | 0.2 | 479.0 | 482.5 | 3.5 |
+
+With every weight one, node Y of each row is joined to RBL through M9, but on a falling RBL M9 has its source on RBL and only the difference of RBL from VDD on its gate, so Y follows a slow ramp only in part. The 16 Y nodes add 0.8 to 3.5 fF to RBL, against 18 to 24 fF if they followed fully (1.1 to 1.5 fF each, as the column review assumed). CR-1's weight_offset_counts is the count-0 code with every weight one less that with every weight zero. From the difference at the pull nearest the converter's ramp of 0.21 nA and the ramp from VDD to the comparator threshold of 97.6 mV at tt, it is estimated at 2.1 fF times 0.302 V over 7.13 fC, 0.09 count at tt, and in the same way at 0.05 count at ss and 0.13 count at ff. The schematic has no junction or wiring capacitance on Y, so the extracted column will read more. weight_offset_counts itself is measured with the converter in the column's front end.
+
+## 8 Reads soon after a write
+
+For about 500 us after a write, every read takes more charge than later ones. In a first version of the pattern bench, which read the rows alone 60 us after writing every weight one, the drop fell by 3.5% at ss and 1.5% at tt from the first read to the sixteenth, 480 us later. Reading the rows in the reverse order gave the same drops in the same order of time, so the excess belongs to the time after the write and not to a row. The node Y of every row that was just written one charges from RBL through M9, whose gate drive falls as Y rises, so that current dies away slowly. The pattern bench therefore reads the rows alone 400 us after the write, and the spread of the weights at the corners fell from 0.035 to below 0.01 count. The column's count-0 reference must be taken at the same time after a write as the counts that it serves (pending row euclase:bench:read_after_write).
+
+## 9 Faults
+
+The two faults of the array are signoff fault entries, so CI applies each patch to a copy and runs its row at tt, ss and ff. Run E applied them to the cells and ran the pattern bench at each corner, with the results in the following table.
+
+| Fault | Patch | Row | tt | ss | ff |
+|---|---|---|---|---|---|
+| swapped_wwl | the WWL of rows 5 and 6 swapped in the array's netlist | pattern | 8 wrong reads | 8 wrong reads | 8 wrong reads |
+| halved_read_buffer_weights | M8 and M9 of row 0 at 0.63/1.00 um | weight_spread | 0.404 (weight_0 0.623) | 0.455 (weight_0 0.575) | 0.345 (weight_0 0.678) |
+
+The halved row carries 0.58 to 0.68 of the mean row, not half, because the kit's narrow-width effect moves a 0.63 um stack closer to a 1.26 um one than the width ratio, most at ff. The row fails at tt by 0.004 count and at ss by 0.055, and holds at ff, so the fault is caught at two of the three corners.
+
+## 10 Crossings
+
+The crossings that the specification allows, ss with low R and C and ff with high R and C, hold every row of both benches (run C). The skewed sections and the designer's extremes of temperature give the results in the following table.
+
+| Crossing | Unit stack (nA) | Window (us) | Result |
+|---|---|---|---|
+| sf | 4.42 | 1.61 | 3 wrong reads of 16. The pfets of the WIN buffer and of the RWL switches are slow against the cells, so RWL is high for only part of the window and one count drops RBL by 2.1 mV. The first read after wake is 2.5 counts off. No weight is lost and the footers wake in 10.8 us |
+| fs | 0.681 | 10.5 | the cell does not write (results/bitcell9t.md, section 3), 16 wrong reads and 8 weights lost |
+| ss_cold | 0.052 | 136 | the window is longer than the 34 us read of the bench, so RWL is still high at the sample and no figure is read |
+| ff_hot | 26.5 | 0.27 | the window is shorter than the WIN buffer's delay and is lost in it, 8 wrong reads |
+
+These stand in signoff/pending (euclase:crossings:array).
+
+## 11 Run time
+
+A pattern run took 35.7, 42.6 and 41.8 s and a standby_wake run 7.0, 12.0 and 8.2 s at tt, ss and ff, each on one core with `signoff sim ... -j 1` and six such runs at once, against 20 s and 30 s in the budget table (results/ci-time.md). Two pattern runs alone on the machine took 31.1 s (tt) and 32.1 s (ss).
