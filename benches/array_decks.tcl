@@ -3,7 +3,7 @@
 # array_decks.tcl   writes the pattern and standby_wake decks
 # ------------------------------------------------------------------
 
-# Usage: tclsh benches/array_decks.tcl ?FOLDER?
+# Usage: tclsh benches/array_decks.tcl ?FOLDER? ?LARGEST_STEP?
 # Both decks drive cim_array through its ports with piecewise-linear
 # sources built from one schedule of writes and reads, so the times of
 # every edge are kept here and typed out into the decks.
@@ -437,7 +437,7 @@ proc decks::standby_schedule {} {
     set now [expr {$start + [span standby_settle]}]
     write 1 [expr {$all ^ $word}]
     write 0 $word
-    foreach bit [bits $all] i [lseq_rows] {
+    foreach bit [bits $all] i [row_numbers] {
         set_level IN$i $now $bit
     }
     set_level WIN [expr {$now + 2}] 1
@@ -452,7 +452,7 @@ proc decks::standby_schedule {} {
     dict set standby word $word
 }
 
-proc decks::lseq_rows {} {
+proc decks::row_numbers {} {
     variable rows
     set result {}
     for {set i 0} {$i < $rows} {incr i} {
@@ -472,7 +472,7 @@ proc decks::standby_deck {largest_step} {
     set word [dict get $standby word]
     set settled [format %.3fu [expr {$start + [span standby_settle]}]]
     set lost {}
-    foreach bit [bits $word] i [lseq_rows] {
+    foreach bit [bits $word] i [row_numbers] {
         lappend lost "meas tran state_$i find v(xdut.qb$i) at=[format %.3fu [expr {$now - 1}]]"
         if {$bit} {
             lappend lost "if state_$i < half" "  let weights_lost = weights_lost + 1" "end"

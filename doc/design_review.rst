@@ -173,7 +173,7 @@ The findings below come from five rounds: the first review of the plan (DR), a s
    * - CR-4
      - The CI budget undercounted the linearity run and left out benches.
      - high
-     - The pattern bench reads held RBL without a conversion. It runs 39 to 48 s, against 20 s in the budget table.
+     - The pattern bench reads held RBL without a conversion. It runs 31 to 43 s, against 20 s in the budget table, and its 43 runs take about 15 minutes of CI on two cores.
      - results/ci-time.md.
    * - CR-5
      - Six bits leave no room for the pedestal.

@@ -1,16 +1,16 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main, with the change that builds cim_converter (the converter and counter benches at tt, ss and ff, the counter_stuck_bit fault, and a converter run and a counter run in pytest). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), and it ended green with SIGNOFF OPEN. No other simulation ran on the machine at the same time.
+The time below is that of `bash .ci/run` on a fresh clone of main, with the change that builds cim_array (the pattern bench at tt, ss and ff and over 40 samples, the standby_wake bench at tt, ss and ff, and the swapped_wwl and halved_read_buffer_weights faults). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), and it ended green with SIGNOFF OPEN. No other simulation ran on the machine at the same time.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 1001 s |
+| Wall time of .ci/run | 1895 s |
 | Cores | 2 |
-| pytest | 285 s, 357 passed, 4 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static, 43 half_select, 3 converter and 3 counter runs) | 578 s |
-| faults check of `signoff run` (5 faults) | 104 s |
+| pytest | 283 s, 451 passed, 4 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 1387 s |
+| faults check of `signoff run` (7 faults) | 191 s |
 
-The run before this change took 749 s (pytest 202 s, spec 474 s, faults 39 s), so the converter adds about 4.5 minutes on two cores.
+The run before this change took 1001 s (pytest 285 s, spec 578 s, faults 104 s), so the array adds about 15 minutes on two cores, most of it the 43 pattern runs. The total is 32 minutes against the 60 minutes that CI may take. With the front-end bench and the linearity bench of the budget table still to come (7 and 25 minutes on two cores), the two-core total would pass 60 minutes unless the pattern and front-end benches become one deck, as the budget table plans, and the linearity run comes near its budget.
 
 ## 1 Array benches
 

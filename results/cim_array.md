@@ -36,11 +36,11 @@ The 16 rows are bitcell9t instances that share WBL, WBLB, RBL, FTRR and FTRW. On
 
 The write path has one wwl_driver for each row (the project's NAND and inverter, unchanged), clocked by WCLK gated with the complement of STANDBY. WBL and WBLB come from cim_write_driver, which is one column of the logic of write_mux4 with pull-ups of 12/0.15 um in series and pull-downs of 8/0.30 um. The 0.84 um devices of write_mux4 charged the 18 M6 gates of the column to only 0.23 V in the 25 us write strobe at ss (run D), so the weight one was never written there. The array can write several rows at once, which the benches use to write a pattern in two strokes.
 
-RBL is precharged by a pfet of 96/0.18 um whose gate is the NOR of PRE and STANDBY. At L = 0.15 um the kit's pfet is strong, but its off current at ff (0.21 nA at RBL = 0.16 V for 24 um, run D) equals the converter's ramp, and it let RBL creep up by several millivolts while a read was held at ff. At 0.18 um the on current at ss is 7 times lower for the same width, and the off current at ff 146 times lower (6.3 pA for 96 um). RBL carries four pfets of 4.00/4.00 um in accumulation, each with its gate on RBL and its source, drain and n-well at VSS. Their capacitance stays near that of the oxide over the range of RBL, 306 fF between 0.15 and 0.25 V and 344 fF between 0.25 and 0.35 V for 50 um2 at tt (run D). With the 18 rows and the precharge device, RBL reads 474 to 483 fF (section 7), against the 475 fF of the converter's operating point.
+RBL is precharged by a pfet of 96/0.18 um whose gate is the NOR of PRE and STANDBY. At L = 0.15 um the kit's pfet is strong, but its off current at ff (0.21 nA at RBL = 0.16 V for 24 um, run D) equals the converter's ramp, and over the 22 us from the opening of a window to its sample it alone would lift a held RBL by 6 to 10 mV at ff. At 0.18 um the on current at ss is 7 times lower for the same width, and the off current at ff 146 times lower (6.3 pA for 96 um). RBL carries four pfets of 4.00/4.00 um in accumulation, each with its gate on RBL and its source, drain and n-well at VSS. Their capacitance stays near that of the oxide over the range of RBL, 306 fF between 0.15 and 0.25 V and 344 fF between 0.25 and 0.35 V for 50 um2 at tt (run D). With the 18 rows and the precharge device, RBL reads 474 to 483 fF (section 7), against the 475 fF of the converter's operating point.
 
 Every RWL edge comes from WINBUF, the output of two inverters (nfet 32/0.30 and pfet 20/0.15 um, then nfet 96/0.30 and pfet 78/0.15 um). The part of the path that belongs to one row is a transmission gate (nfet 6.00/0.30 and pfet 8.00/0.15 um) selected by IN[i], and a row with IN low holds its RWL at VSS through an nfet of 0.42/0.15 um. A row with IN low also passes WINBUF through an equal transmission gate to a copy of the RWL load, the gate of an nfet of the size of M8. WINBUF therefore carries one RWL load for every row at every count. Without the copy, a read of 16 rows took 26% less charge a row than a read of one row at tt in a first version of the array (run D), because the buffer's edges slowed with the load and RWL rose above VDD by a different amount at the end of the window.
 
-Each footer driver is an nfet of 26 instances of 8.00/0.50 um (208 um), which carries the most current for its width at 0.4 V, and a pull-up pfet of 16/0.15 um. Their gate ACT is driven from STANDBY through three inverters, the last of nfet 32/0.30 and pfet 48/0.15 um. Both footers use the same driver. In the kit's nfet_01v8 at 0.4 V the current rises with length up to about 0.5 um, so the logic nfets are at 0.30 um and the footer nfets at 0.50 um.
+Each footer driver is an nfet of 26 instances of 8.00/0.50 um (208 um) and a pull-up pfet of 16/0.15 um. Their gate ACT is driven from STANDBY through three inverters, the last of nfet 32/0.30 and pfet 48/0.15 um. Both footers use the same driver. At ss the kit's nfet_01v8 carries 1.09 nA/um at L = 0.30 um and 1.44 nA/um at 0.50 um with 0.4 V on gate and drain, against 0.43 nA/um at 0.15 um (run D), so the logic nfets are at 0.30 um and the footer nfets at 0.50 um.
 
 ## 3 Operation
 
@@ -50,7 +50,7 @@ The stated wake time of the column is 20 us. A bench that raises STANDBY waits 2
 
 ## 4 Benches
 
-Both decks are typed out by benches/array_decks.tcl from one schedule of writes and reads, and drive cim_array through its ports. The window of every read is set from a unit stack of the bench (M9 over M8 at the sizes of the sizes file, both gates at VDD), as 7.13 fC over its current, which is the charge per count of the converter's operating point (results/cim_converter.md, section 4). A fixed window that suited ff was lost in the WIN buffer at ss. A drop is VDD less RBL 22 us after the window, by which time every RWL is low at ss.
+Both decks are typed out by benches/array_decks.tcl from one schedule of writes and reads, and drive cim_array through its ports. The window of every read is set from a unit stack of the bench (M9 over M8 at the sizes of the sizes file, both gates at VDD), as 7.13 fC over its current, which is the charge per count of the converter's operating point (results/cim_converter.md, section 4). A fixed window that suited ff was lost in the WIN buffer at ss. A drop is VDD less RBL 22 us after the window opens, by which time every RWL is low at ss.
 
 The pattern bench writes every weight one, waits 400 us, and reads with every input zero (ref), with each row alone (row_0 to row_15) and with every input one (full). It then writes zeros over the ones and reads with every input zero and every input one, which gives zero_share_counts. Last it writes the four bit planes of the row number and their complements, each in two strokes (the rows of ones, then the rows of zeros). Each pattern is read with the inputs equal to the weights, which must find every one, and with their complement, which must find none, so a cell with the wrong value moves one of the two reads by a whole count whichever way it is wrong. The first pattern is also read with every input zero, as its count-0 reference. benches/pattern.tcl then gives the figures in the following table.
 
@@ -63,7 +63,7 @@ The pattern bench writes every weight one, waits 400 us, and reads with every in
 | pattern_worst_counts | the largest such difference |
 | read_gain | the full read less ref over 16, against the mean single-row drop |
 
-The counts of the pattern reads are taken in units of the full read over 16, the per-count drop of a read with every row active. The rows alone and the full read differed by up to 5.7% at ff before the precharge device was lengthened, and by 2% to 2.6% after it (run A), and the pattern reads follow the full read.
+The counts of the pattern reads are taken in units of the full read over 16, the per-count drop of a read with every row active. The rows alone and the full read differed by up to 5.7% at ff in earlier versions of the array, whose precharge pfet at L = 0.15 um leaked into the held RBL, and by 1.9% to 2.6% as built (run A). The pattern reads follow the full read.
 
 The standby_wake bench writes the odd rows one and the even rows zero, reads them, raises STANDBY for 200 us, tries a write of the complement of every row and a window with every input one while in standby, lowers STANDBY, waits the stated 20 us and reads the same pattern again. It prints footer_high_mv (the least level of either footer from 20 us after the rise of STANDBY to its fall), wake_ns (from the fall of STANDBY until both footers are within 1 mV of VSS), weights_lost (cells whose QB at the end differs from the weight written), the highest RWL and WWL in standby, and, through benches/standby_wake.tcl, wake_read_error_counts (the first read after wake less the read before standby, in counts of that read).
 
@@ -111,7 +111,7 @@ Over 40 samples at tt (run B) the figures spread as given in the following table
 | Falling scatter (ns) | 23 | 54 | 95 |
 | Scatter of the RWL high time (ns) | 50 | 84 | 127 |
 
-No sample read a wrong pattern, and the largest weight spread lies 0.029 count inside the 0.4 count bound. The cell's read current has a sigma of about 7.4%, so the range of 16 rows is near 0.26 count on average and reaches about 0.4 in the worst of 40.
+No sample read a wrong pattern, and the largest weight spread lies 0.029 count inside the 0.4 count bound. The cell's read current has a sigma of about 7.4%, so the range of 16 rows is expected near 0.26 count on average (3.5 sigma), and the worst of 40 samples comes close to the bound.
 
 rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edges between the 16 rows, at half the supply, in the full read. Against the window at ff of 2.33 us with the 475 fF RBL, its largest value over 40 samples (136 ns) is 5.8% of that window and its mean (81 ns) 3.5%. At the parasitic RBL of about 25 fF the window at ff would be about 130 ns, shorter than the scatter itself. The bound of 2% of the ff window (47 ns) is not met (pending row euclase:budget:rwl_skew). The rising edge scatters more than the falling one. While M8 turns on and pulls its node Y to FTRR, RWL stalls near 0.1 V, and the pfet of the transmission gate conducts little until WINBUF is near VDD, so the time at which each row leaves the stall follows the thresholds of its own M8 and switch. The attempts are given in the following table (run D, the full read of 16 rows at tt, six samples unless stated).
 
@@ -124,7 +124,7 @@ rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edge
 | two inverters, last 64/0.30 and 26/0.15 | 6.00/0.30, 8.00/0.15 | yes | 84 to 110 in total (the pattern bench) | |
 | two inverters, last 96/0.30 and 78/0.15 (as built) | 6.00/0.30, 8.00/0.15 | yes | 43 to 57 | 32 to 44 |
 
-The buffers without the copy of the RWL load changed their edges with the count (section 2), and the four-inverter buffers lost a window of 7 us at ss. A larger RBL lengthens the window and relaxes the bound. The RBL capacitance is fixed with the replica window of cim_replica.
+The buffers without the copy of the RWL load changed their edges with the count (section 2). The first four-inverter buffer lost a window of 3 us at ss in its third stage, and the tapered one delayed WINBUF by 8.0 us at ss, against 2.2 us for the buffer as built. A larger RBL lengthens the window and relaxes the bound. The RBL capacitance is fixed with the replica window of cim_replica.
 
 ## 7 RBL capacitance and node Y
 
@@ -143,7 +143,7 @@ With every weight one, node Y of each row is joined to RBL through M9, but on a 
 
 ## 8 Reads soon after a write
 
-For about 500 us after a write, every read takes more charge than later ones. In a first version of the pattern bench, which read the rows alone 60 us after writing every weight one, the drop fell by 3.5% at ss and 1.5% at tt from the first read to the sixteenth, 480 us later. Reading the rows in the reverse order gave the same drops in the same order of time, so the excess belongs to the time after the write and not to a row. The node Y of every row that was just written one charges from RBL through M9, whose gate drive falls as Y rises, so that current dies away slowly. The pattern bench therefore reads the rows alone 400 us after the write, and the spread of the weights at the corners fell from 0.035 to below 0.01 count. The column's count-0 reference must be taken at the same time after a write as the counts that it serves (pending row euclase:bench:read_after_write).
+For about 500 us after a write, every read takes more charge than later ones. In a first version of the pattern bench, which read the rows alone 60 us after writing every weight one, the drop fell by 3.5% at ss and 2.0% at tt from the first read to the sixteenth, 450 us later. Reading the rows in the reverse order gave the same drops in the same order of time, so the excess belongs to the time after the write and not to a row. A likely cause, not probed further, is node Y of every row just written one, which charges from RBL through M9 whose gate drive falls as Y rises, so that its current dies away slowly. The pattern bench therefore reads the rows alone 400 us after the write. The spread of the weights at the corners, 0.016 to 0.035 count without the wait, is 0.006 to 0.007 count as built (run A). The column's count-0 reference must be taken at the same time after a write as the counts that it serves (pending row euclase:bench:read_after_write).
 
 ## 9 Faults
 
@@ -154,7 +154,7 @@ The two faults of the array are signoff fault entries, so CI applies each patch 
 | swapped_wwl | the WWL of rows 5 and 6 swapped in the array's netlist | pattern | 8 wrong reads | 8 wrong reads | 8 wrong reads |
 | halved_read_buffer_weights | M8 and M9 of row 0 at 0.63/1.00 um | weight_spread | 0.404 (weight_0 0.623) | 0.455 (weight_0 0.575) | 0.345 (weight_0 0.678) |
 
-The halved row carries 0.58 to 0.68 of the mean row, not half, because the kit's narrow-width effect moves a 0.63 um stack closer to a 1.26 um one than the width ratio, most at ff. The row fails at tt by 0.004 count and at ss by 0.055, and holds at ff, so the fault is caught at two of the three corners.
+The halved row reads 0.58 to 0.68 of the mean row, not half, because in this kit a narrower stack carries more than its share of width, most at ff. The row fails at tt by 0.004 count and at ss by 0.055, and holds at ff, so the fault is caught at two of the three corners.
 
 ## 10 Crossings
 
@@ -162,10 +162,10 @@ The crossings that the specification allows, ss with low R and C and ff with hig
 
 | Crossing | Unit stack (nA) | Window (us) | Result |
 |---|---|---|---|
-| sf | 4.42 | 1.61 | 3 wrong reads of 16. The pfets of the WIN buffer and of the RWL switches are slow against the cells, so RWL is high for only part of the window and one count drops RBL by 2.1 mV. The first read after wake is 2.5 counts off. No weight is lost and the footers wake in 10.8 us |
+| sf | 4.42 | 1.61 | 3 wrong reads of 16. One count drops RBL by only 2.1 mV, FTRR carries 0.17 mV with 16 rows reading against 1.16 mV at tt, and RBL rises by 5.5 mV over a read with no input while the precharge pfet's gate rises. The first read after wake is 2.5 counts off. No weight is lost and the footers wake in 10.8 us. The cause of the small drop was not probed further |
 | fs | 0.681 | 10.5 | the cell does not write (results/bitcell9t.md, section 3), 16 wrong reads and 8 weights lost |
 | ss_cold | 0.052 | 136 | the window is longer than the 34 us read of the bench, so RWL is still high at the sample and no figure is read |
-| ff_hot | 26.5 | 0.27 | the window is shorter than the WIN buffer's delay and is lost in it, 8 wrong reads |
+| ff_hot | 26.5 | 0.27 | RWL is high for 0.25 us, but the drop is gone by the sample 22 us later, so 8 reads are wrong. The off current of the precharge pfet at 125 C is the likely cause (not probed) |
 
 These stand in signoff/pending (euclase:crossings:array).
 
