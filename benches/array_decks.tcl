@@ -8,8 +8,11 @@
 # sources built from one schedule of writes and reads, so the times of
 # every edge are kept here and typed out into the decks.
 
+source [file join [file dirname [file normalize [info script]]] .. sizing netlist.tcl]
+
 namespace eval decks {
     variable rows 16
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Times in us. PRE is high except from just before a window to the
     # sample of its read. A write holds WCLK high for write_high and takes
@@ -199,13 +202,8 @@ proc decks::initial {} {
 # A copy of the cell's read stack, M9 over M8 at the sizes of the
 # sizes file, with both gates at VDD
 proc decks::unit_stack {} {
-    set path [file join [file dirname [file normalize [info script]]] .. cells bitcell9t.sizes.tcl]
-    set interp [interp create -safe]
-    set channel [open $path r]
-    $interp eval [read $channel]
-    close $channel
-    set sizes [$interp eval {set bitcell9t_sizes}]
-    interp delete $interp
+    variable root
+    set sizes [netlist::read_sizes [file join $root cells bitcell9t.sizes.tcl]]
     set lines {}
     foreach {device drain source} {M9 unit_top unit_mid M8 unit_mid 0} {
         set size [dict get $sizes $device]

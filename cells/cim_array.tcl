@@ -6,8 +6,11 @@
 # Usage: tclsh cells/cim_array.tcl ?OUTPUT?
 # The default output is cells/cim_array.spice beside this script.
 
+source [file join [file dirname [file normalize [info script]]] .. sizing netlist.tcl]
+
 namespace eval column {
     variable rows 16
+    variable here [file dirname [file normalize [info script]]]
 
     # W/L in um, with the number of repeated instances where there is one
     variable sizes {
@@ -17,13 +20,18 @@ namespace eval column {
         footer_up     {w 16.00 l 0.15}
         switch_n      {w 6.00  l 0.30}
         switch_p      {w 8.00  l 0.15}
-        read          {w 1.26  l 1.00}
     }
 }
 
+# The copy of the RWL load takes M8 from the cell's sizes file
 proc column::size {name} {
     variable sizes
-    set size [dict get $sizes $name]
+    variable here
+    if {$name eq "read"} {
+        set size [dict get [netlist::read_sizes [file join $here bitcell9t.sizes.tcl]] M8]
+    } else {
+        set size [dict get $sizes $name]
+    }
     return "w=[format %.2f [dict get $size w]] l=[format %.2f [dict get $size l]]"
 }
 
@@ -42,8 +50,8 @@ proc column::device {name drain gate source body kind size} {
     return [format "%-9s %-8s %-8s %-8s %-5s %s %s" $name $drain $gate $source $body $model $size]
 }
 
-# nfet and pfet of one inverter, the nfet at L = 0.30 um where the
-# kit's nfet carries the most current at 0.4 V
+# nfet and pfet of one inverter. At ss the kit's nfet at L = 0.30 um
+# carries 2.5 times the current of 0.15 um for twice the gate area.
 proc column::inverter {down up out in wn wp} {
     return [list \
         [device $down $out $in VSS VSS n "w=[format %.2f $wn] l=0.30"] \
