@@ -17,7 +17,7 @@ ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
 .PHONY: all sizes netlist array layout test pytest signoff pending characterisation predictions accuracy \
-	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread clean
+	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread replica-steps inl-draw clean
 
 all: sizes netlist array layout
 
@@ -29,9 +29,11 @@ sizes:
 netlist:
 	tclsh sizing/netlist.tcl cells/bitcell9t.sizes.tcl cells/bitcell9t.spice
 
-# cim_array and the decks of its benches, typed out by their scripts
+# cim_array, cim_replica and the decks of their benches, typed out by
+# their scripts
 array:
 	tclsh cells/cim_array.tcl cells/cim_array.spice
+	tclsh cells/cim_replica.tcl cells/cim_replica.spice
 	tclsh benches/array_decks.tcl benches
 
 layout:
@@ -112,14 +114,28 @@ converter-spread:
 
 # ------------------------------ array -----------------------------
 
-# Outside CI: the array benches at the locked corners, and the pattern
-# bench over 40 samples at tt (results/cim_array.md)
+# Outside CI: the array benches at the locked corners and the crossing
+# corners, and the pattern bench over 40 samples at tt (results/cim_array.md)
 array-corners:
 	$(SIGNOFF) sim $(CONFIG) pattern standby_wake --corner tt,ss,ff --samples 0 -j $(JOBS) \
 		--out build/signoff/array_corners
+	$(SIGNOFF) sim $(CROSSINGS) pattern standby_wake --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot \
+		--samples 0 -j $(JOBS) --out build/signoff/array_crossings
 
 array-spread:
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --samples 40 -j $(JOBS) --out build/signoff/array_spread
+
+# Outside CI: the pattern bench with its largest step halved, against
+# the corner runs of array-corners (results/cim_replica.md)
+replica-steps:
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt,ss,ff --samples 0 --at largest_step=0.25u -j $(JOBS) \
+		--out build/signoff/replica_steps
+
+# Outside CI: the mismatch draw of the front-end INL, without bow and
+# with the steps of tests/cases/front_steps_tt.txt (results/cim_replica.md)
+inl-draw:
+	tclsh benches/inl_draw.tcl 0.0753 2000
+	tclsh benches/inl_draw.tcl 0.0753 2000 tests/cases/front_steps_tt.txt
 
 # ------------------------------ test ------------------------------
 

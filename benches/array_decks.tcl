@@ -14,28 +14,45 @@ namespace eval decks {
     variable rows 16
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Times in us. PRE is high except from just before a window to the
-    # sample of its read. A write holds WCLK high for write_high and takes
+    # Times in us at tt, each multiplied by pace in the deck (below).
+    # PRE is high except from just after the start of a read to its
+    # sample. A write holds WCLK high for write_high and takes
     # write_period in all. WWL falls through the row driver's 0.84/0.15
     # nfet, which takes about 30 us at ss, so D and the row selects only
     # change at the start of a period. A read starts no sooner than
     # write_wait after the rise of the last write's WCLK, the stated
     # write-to-read wait, which covers the cell's 50 us settling bound.
+    # START rises start_at into a read and is held start_width, longer
+    # than the replica latch takes to set at ss. The window then ends on
+    # its own, before the sample at every corner. A read with a ramp
+    # sinks ramp_amps from RBL for ramp after its sample, and the read
+    # after it gets ramp_precharge more, as RBL starts near VSS.
     variable timing {
         edge          0.1
         write_setup   2
         write_high    25
         write_period  60
         write_wait    60
-        precharge     9
-        window_start  10
+        precharge     2
+        start_at      7
+        start_width   10
         sample        32
-        read_period   34
+        read_period   39
+        ramp          30
+        ramp_precharge 10
         settle_wait   400
         standby       200
         standby_settle 20
         wake          20
     }
+
+    # The schedule is written for the bench's unit stack at tt, which
+    # carries pace_na. The deck multiplies every time by pace, the
+    # larger of one and pace_na over the unit current that it measures,
+    # so that a slow corner keeps the same schedule on a longer scale.
+    # At ss the pfets of the latch and precharge are slower than the
+    # cell by much more than at tt, which the times above allow for.
+    variable pace_na 1.82
 
     variable signals {}
     variable levels {}
@@ -62,7 +79,7 @@ proc decks::reset {names} {
     set reads {}
     set now 1.0
     set last_write -1e9
-    foreach name $names {
+    foreach name [concat $names RAMP] {
         set level [expr {$name eq "PRE"}]
         dict set signals $name [list 0 $level]
         dict set levels $name $level
@@ -77,11 +94,7 @@ proc decks::set_level {name t level} {
         return
     }
     set old [dict get $levels $name]
-    if {[string is double -strict $t]} {
-        set end [expr {$t + [span edge]}]
-    } else {
-        set end "$t+[span edge]u"
-    }
+    set end [expr {$t + [span edge]}]
     dict lappend signals $name $t $old $end $level
     dict set levels $name $level
 }
@@ -113,8 +126,10 @@ proc decks::write {data rowmask} {
     set now [expr {$start + [span write_period]}]
 }
 
-# One read with the inputs of inmask, sampled at the end of its period
-proc decks::sense {name inmask {expected ""} {mask ""}} {
+# One read with the inputs of inmask, sampled at the end of its window.
+# With ramp 1 the bench then sinks ramp_amps from RBL for the time ramp
+# before the precharge.
+proc decks::sense {name inmask {expected ""} {mask ""} {ramp 0}} {
     variable now
     variable last_write
     variable reads
@@ -129,13 +144,29 @@ proc decks::sense {name inmask {expected ""} {mask ""}} {
         incr i
     }
     set_level PRE [expr {$start + [span precharge]}] 0
-    set window [expr {$start + [span window_start]}]
-    set_level WIN $window 1
-    set_level WIN "$window+window" 0
+    set window [expr {$start + [span start_at]}]
+    set_level START $window 1
+    set_level START [expr {$window + [span start_width]}] 0
     set sample [expr {$start + [span sample]}]
-    set_level PRE [expr {$sample + 0.5}] 1
+    set tail 0
+    set extra 0
+    if {$ramp} {
+        set_level RAMP $sample 1
+        set tail [span ramp]
+        set extra [span ramp_precharge]
+        set_level RAMP [expr {$sample + $tail}] 0
+    }
+    set_level PRE [expr {$sample + $tail + 0.5}] 1
     lappend reads [list $name $sample $window $expected $mask]
-    set now [expr {$start + [span read_period]}]
+    set now [expr {$start + [span read_period] + $tail + $extra}]
+}
+
+# Time from the rise of the last write's WCLK to the start of the next
+# read
+proc decks::since_write {} {
+    variable now
+    variable last_write
+    return [expr {$now - $last_write}]
 }
 
 proc decks::wait {span} {
@@ -143,20 +174,20 @@ proc decks::wait {span} {
     set now [expr {$now + $span}]
 }
 
-# A signal as a pwl source, levels 0 and 1 scaled to vdd
+# A signal as a pwl source, its times multiplied by pace, levels 0 and 1
+# scaled to vdd, or for RAMP a current source of 0 and ramp_amps
 proc decks::pwl {name} {
     variable signals
+    set high [expr {$name eq "RAMP" ? "{ramp_amps}" : "{vdd}"}]
     set points {}
     foreach {t level} [dict get $signals $name] {
-        if {[string is double -strict $t]} {
-            set t [format %.3fu $t]
-        } else {
-            regexp {^([^+]+)\+(.*)$} $t -> base extra
-            set t "{[format %.3fu $base]+$extra}"
-        }
-        lappend points $t [expr {$level ? "{vdd}" : "0"}]
+        lappend points [format "{%.3fu*pace}" $t] [expr {$level ? $high : "0"}]
     }
-    set lines [list "v[string tolower $name] [string tolower $name] 0 pwl("]
+    if {$name eq "RAMP"} {
+        set lines [list "iramp rbl 0 pwl("]
+    } else {
+        set lines [list "v[string tolower $name] [string tolower $name] 0 pwl("]
+    }
     foreach {t v} $points {
         lappend lines "+ $t $v"
     }
@@ -181,12 +212,16 @@ proc decks::port_names {} {
     for {set i 0} {$i < $rows} {incr i} {
         lappend names ROW$i
     }
-    return [concat $names {D WCLK PRE WIN STANDBY}]
+    return [concat $names {D WCLK PRE START STANDBY}]
 }
 
+# The array, and the replica whose window drives its switches
 proc decks::instance {} {
     set nets [lmap name [port_names] {string tolower $name}]
-    return "xdut rbl ftrr winbuf [join $nets] vdd 0 cim_array"
+    set nets [lsearch -all -inline -not -exact $nets start]
+    return [join [list \
+        "xdut rbl ftrr winbuf [join $nets] vdd 0 cim_array" \
+        "xrep start pre standby winbuf ftrr vdd 0 cim_replica"] \n]
 }
 
 # Every cell starts at weight zero (Q high)
@@ -220,6 +255,12 @@ proc decks::banner {file words} {
         "* editing this file."] \n]
 }
 
+# A time of the schedule (us at tt) as a control-script vector named
+# 'name', in seconds on the deck's pace
+proc decks::timed {name t} {
+    return "let $name = [format %.3f $t]e-6 * \$pace"
+}
+
 # Measures of the drops of every read, echoed to a file as name = volts
 proc decks::read_measures {file} {
     variable reads
@@ -228,10 +269,12 @@ proc decks::read_measures {file} {
     lappend lines "let precharge_error_mv = 0"
     foreach read $reads {
         lassign $read name sample window expected mask
-        lappend lines "meas tran start_$name find v(rbl) at=[format %.3fu $window]"
+        lappend lines [timed at_start $window]
+        lappend lines "meas tran start_$name find v(rbl) at=\$&at_start"
         lappend lines "let error = (supply - start_$name) * 1000"
         lappend lines "if error > precharge_error_mv" "  let precharge_error_mv = error" "end"
-        lappend lines "meas tran level_$name find v(rbl) at=[format %.3fu $sample]"
+        lappend lines [timed at_sample $sample]
+        lappend lines "meas tran level_$name find v(rbl) at=\$&at_sample"
         lappend lines "let drop_$name = supply - level_$name"
         lappend lines "echo \"drop_$name = \$&drop_$name\" >> $file"
         if {$expected ne ""} {
@@ -243,11 +286,11 @@ proc decks::read_measures {file} {
     return [join $lines \n]
 }
 
-proc decks::read_window {name} {
+proc decks::read_field {name index} {
     variable reads
     foreach read $reads {
         if {[lindex $read 0] eq $name} {
-            return [lindex $read 2]
+            return [lindex $read $index]
         }
     }
     error "decks: no read $name"
@@ -256,8 +299,8 @@ proc decks::read_window {name} {
 # Edge times of every RWL in one read, at half the supply
 proc decks::skew_measures {name} {
     variable rows
-    set window [format %.3fu [read_window $name]]
     set lines {}
+    lappend lines [timed at_start [read_field $name 2]]
     lappend lines "let first_rise = 1"
     lappend lines "let last_rise = 0"
     lappend lines "let first_fall = 1"
@@ -265,8 +308,8 @@ proc decks::skew_measures {name} {
     lappend lines "let least_width = 1"
     lappend lines "let most_width = 0"
     for {set i 0} {$i < $rows} {incr i} {
-        lappend lines "meas tran rise_$i when v(xdut.rwl$i)=\$&half rise=1 td=$window"
-        lappend lines "meas tran fall_$i when v(xdut.rwl$i)=\$&half fall=1 td=$window"
+        lappend lines "meas tran rise_$i when v(xdut.rwl$i)=\$&half rise=1 td=\$&at_start"
+        lappend lines "meas tran fall_$i when v(xdut.rwl$i)=\$&half fall=1 td=\$&at_start"
         lappend lines "let width_$i = fall_$i - rise_$i"
         foreach {edge limit test} {rise first_rise < rise last_rise > fall first_fall < fall last_fall >} {
             lappend lines "if ${edge}_$i $test $limit" "  let $limit = ${edge}_$i" "end"
@@ -284,31 +327,87 @@ proc decks::skew_measures {name} {
     return [join $lines \n]
 }
 
-# Parameters, sources, the array and the unit stack that sets the
-# window, up to the transient
-proc decks::head {} {
-    set names [port_names]
+# Window and loop of every read whose name starts with 'prefix', from
+# the replica's first RWL and the detector output DET. The window runs
+# from the rise to the fall of that RWL at half the supply, and the
+# loop from the fall of DET at half the supply to the fall of RWL.
+# The loop is taken a second time between other levels (DET at 0.3 V,
+# RWL at 0.1 V), as a check of the first.
+proc decks::loop_measures {file prefix} {
+    variable reads
+    set lines {}
+    foreach read $reads {
+        set name [lindex $read 0]
+        if {![string match $prefix* $name]} {
+            continue
+        }
+        lappend lines [timed at_start [lindex $read 2]]
+        lappend lines "meas tran rep_rise_$name when v(xrep.rwlr1)=\$&half rise=1 td=\$&at_start"
+        lappend lines "meas tran rep_fall_$name when v(xrep.rwlr1)=\$&half fall=1 td=\$&at_start"
+        lappend lines "meas tran det_fall_$name when v(xrep.det)=\$&half fall=1 td=\$&at_start"
+        lappend lines "meas tran rep_low_$name when v(xrep.rwlr1)=0.1 fall=1 td=\$&at_start"
+        lappend lines "meas tran det_high_$name when v(xrep.det)=0.3 fall=1 td=\$&at_start"
+        lappend lines "let window_$name = rep_fall_$name - rep_rise_$name"
+        lappend lines "let loop_$name = rep_fall_$name - det_fall_$name"
+        lappend lines "let loop_other_$name = rep_low_$name - det_high_$name"
+        foreach kind {window loop loop_other} {
+            lappend lines "echo \"${kind}_$name = \$&${kind}_$name\" >> $file"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Times from the middle of the ramp's rising edge after a read: in the
+# reads 'names' to RBL at 0.085 V, the comparator's threshold at tt,
+# and after the read 'base' to the level that each read of 'levels'
+# held, which gives the charge above that level
+proc decks::ramp_measures {file names base levels} {
+    set lines {}
+    lappend lines "echo \"ramp_amps = \$&ramp_amps\" >> $file"
+    lappend lines "echo \"count_charge = \$&count_charge\" >> $file"
+    set half_edge [expr {[span edge] / 2}]
+    foreach name $names {
+        lappend lines [timed at_ramp [expr {[read_field $name 1] + $half_edge}]]
+        lappend lines "meas tran ramp_end_$name when v(rbl)=0.085 fall=1 td=\$&at_ramp"
+        lappend lines "let ramp_$name = ramp_end_$name - at_ramp"
+        lappend lines "echo \"ramp_$name = \$&ramp_$name\" >> $file"
+    }
+    lappend lines [timed at_ramp [expr {[read_field $base 1] + $half_edge}]]
+    foreach name $levels {
+        lappend lines "meas tran ramp_end_$name when v(rbl)=\$&level_$name fall=1 td=\$&at_ramp"
+        lappend lines "let ramp_$name = ramp_end_$name - at_ramp"
+        lappend lines "echo \"ramp_$name = \$&ramp_$name\" >> $file"
+    }
+    return [join $lines \n]
+}
+
+# Parameters, sources, the array, the replica and the unit stack that
+# sets the pace, up to the transient of length 'stop' (us at tt). The
+# largest time step is a parameter, so that a run can halve it.
+proc decks::head {stop largest_step} {
+    variable pace_na
+    set names [concat [port_names] RAMP]
     return [list \
         "" \
         ".param vdd=0.4" \
-        ".param count_charge=7.13f" \
-        ".param window=4u" \
-        ".csparam supply={vdd} count_charge={count_charge}" \
+        ".param pace=1" \
+        ".param ramp_amps=20n" \
+        ".param count_charge=22.9f" \
+        ".param largest_step=$largest_step" \
+        ".csparam supply={vdd} ramp_amps={ramp_amps} count_charge={count_charge}" \
+        ".csparam largest_step={largest_step}" \
         "" \
         "* ---------------------------- sources -----------------------------" \
         "" \
         "vvdd vdd 0 {vdd}" \
         [sources $names] \
         "" \
-        "* ------------------------------ array -----------------------------" \
+        "* ------------------------------ cells -----------------------------" \
         "" \
         [instance] \
         [initial] \
         "" \
-        "* A unit stack of the bench sets the window, so that one count takes" \
-        "* about count_charge from RBL at every corner, as the replica window" \
-        "* of the column will. A fixed window that suits ff is lost in the WIN" \
-        "* buffer at ss." \
+        "* A unit stack of the bench sets the pace of the schedule." \
         "vunit unit_top 0 {vdd}" \
         {*}[unit_stack] \
         "" \
@@ -319,11 +418,13 @@ proc decks::head {} {
         "let half = supply / 2" \
         "op" \
         "let unit_na = -i(vunit) * 1e9" \
-        "let window_length = count_charge / (unit_na * 1e-9)" \
-        "let window_ns = window_length * 1e9" \
-        "print unit_na window_ns" \
-        "alterparam window = \$&window_length" \
+        "let pace_value = $pace_na / unit_na" \
+        "if pace_value < 1" "  let pace_value = 1" "end" \
+        "print unit_na pace_value" \
+        "alterparam pace = \$&pace_value" \
+        "set pace = \"\$&pace_value\"" \
         "reset" \
+        [timed stop_time $stop] \
     ]
 }
 
@@ -342,18 +443,33 @@ proc decks::pattern_schedule {} {
     # Rows alone, every weight one. The first reads wait settle_wait
     # after the write, because for about 500 us a read reads more than
     # later ones (3.5% at ss), the same for every row in the order read.
+    # The first is a count 0 with a ramp, for the weight offset.
     write 1 $all
     wait [span settle_wait]
+    set delay [since_write]
+    sense offset_one 0 "" "" 1
     sense ref 0
     for {set i 0} {$i < $rows} {incr i} {
         sense row_$i [expr {1 << $i}]
     }
     sense full $all
 
-    # zeros written over ones
+    # Front end: count k with the inputs of rows 0 to k - 1, every
+    # weight one, from 0 to 16 in order, all read more than 1 ms after
+    # the write. The ramp after count 0 gives the charge that takes RBL
+    # down to the level of each count.
+    sense fe_0 0 "" "" 1
+    for {set k 1} {$k <= $rows} {incr k} {
+        sense fe_$k [expr {(1 << $k) - 1}]
+    }
+
+    # zeros written over ones, then a count 0 with a ramp at the same
+    # time after the write as the one with every weight one
     write 0 $all
     sense zero_idle 0
     sense zero_all $all
+    wait [expr {$delay - [since_write]}]
+    sense offset_zero 0 "" "" 1
 
     set index 0
     for {set plane 0} {$plane < 4} {incr plane} {
@@ -377,19 +493,30 @@ proc decks::pattern_schedule {} {
     }
 }
 
-proc decks::pattern_deck {{largest_step 0.5u}} {
+proc decks::pattern_deck {largest_step} {
     variable now
     pattern_schedule
-    set stop [format %.3fu $now]
-    set names [port_names]
     set deck [list \
         "* pattern testbench" \
-        [banner pattern.sp "write-and-read patterns through cim_array"] \
-        {*}[head] \
-        "tran 0.1u $stop 0 $largest_step" \
+        [banner pattern.sp "write-and-read patterns and the front end of the column"] \
+        {*}[head $now $largest_step] \
+        "tran 0.1u \$&stop_time 0 \$&largest_step" \
         "" \
         "* drops of every read" \
         [read_measures pattern.txt] \
+        "" \
+        "* window and loop of the front-end reads" \
+        [loop_measures pattern.txt fe_] \
+        "" \
+        "* Share of the window of count 16 from its start to the rise of the" \
+        "* detector's sense node DN through half the supply" \
+        [timed at_start [read_field fe_16 2]] \
+        "meas tran sense_rise when v(xrep.dn)=\$&half rise=1 td=\$&at_start" \
+        "let replica_share = (sense_rise - rep_rise_fe_16) / window_fe_16" \
+        "print replica_share" \
+        "" \
+        "* ramps after the reads of count 0" \
+        [ramp_measures pattern.txt {offset_one offset_zero} fe_0 [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {set k fe_$k}]] \
         "" \
         "* RWL edges with every input one" \
         [skew_measures full] \
@@ -411,7 +538,7 @@ proc decks::pattern_deck {{largest_step 0.5u}} {
 # ------------------------------ standby ---------------------------
 
 # A written pattern is read, the column goes into standby, a write of
-# the complement and a window are tried there, and after the stated
+# the complement and a START are tried there, and after the stated
 # wake time the pattern is read again.
 proc decks::standby_schedule {} {
     variable rows
@@ -438,8 +565,8 @@ proc decks::standby_schedule {} {
     foreach bit [bits $all] i [row_numbers] {
         set_level IN$i $now $bit
     }
-    set_level WIN [expr {$now + 2}] 1
-    set_level WIN [expr {$now + 12}] 0
+    set_level START [expr {$now + 2}] 1
+    set_level START [expr {$now + 2 + [span start_width]}] 0
     set fall [expr {$start + [span standby]}]
     set_level STANDBY $fall 0
     set now [expr {$fall + [span wake]}]
@@ -464,51 +591,53 @@ proc decks::standby_deck {largest_step} {
     variable standby
     variable rows
     standby_schedule
-    set stop [format %.3fu $now]
     set start [dict get $standby start]
     set fall [dict get $standby fall]
     set word [dict get $standby word]
-    set settled [format %.3fu [expr {$start + [span standby_settle]}]]
-    set lost {}
+    set lost [list [timed at_end [expr {$now - 1}]]]
     foreach bit [bits $word] i [row_numbers] {
-        lappend lost "meas tran state_$i find v(xdut.qb$i) at=[format %.3fu [expr {$now - 1}]]"
+        lappend lost "meas tran state_$i find v(xdut.qb$i) at=\$&at_end"
         if {$bit} {
             lappend lost "if state_$i < half" "  let weights_lost = weights_lost + 1" "end"
         } else {
             lappend lost "if state_$i > half" "  let weights_lost = weights_lost + 1" "end"
         }
     }
-    set names [port_names]
     set deck [list \
         "* standby_wake testbench" \
         [banner standby_wake.sp "standby, wake and a read of cim_array"] \
-        {*}[head] \
-        "tran 0.1u $stop 0 $largest_step" \
+        {*}[head $now $largest_step] \
+        "tran 0.1u \$&stop_time 0 \$&largest_step" \
         "" \
         "* drops of every read" \
         [read_measures standby_wake.txt] \
         "" \
-        "* footers in standby, after their rise" \
-        "meas tran ftrr_least min v(ftrr) from=$settled to=[format %.3fu $fall]" \
-        "meas tran ftrw_least min v(xdut.ftrw) from=$settled to=[format %.3fu $fall]" \
+        "* footers, RWL, WWL and WINBUF in standby, after the footers rise" \
+        [timed at_settled [expr {$start + [span standby_settle]}]] \
+        [timed at_fall $fall] \
+        [timed at_start $start] \
+        "meas tran ftrr_least min v(ftrr) from=\$&at_settled to=\$&at_fall" \
+        "meas tran ftrw_least min v(xdut.ftrw) from=\$&at_settled to=\$&at_fall" \
         "let footer_high_mv = ftrr_least * 1000" \
         "if ftrw_least < ftrr_least" "  let footer_high_mv = ftrw_least * 1000" "end" \
-        "meas tran rwl_standby max v(xdut.rwl0) from=$settled to=[format %.3fu $fall]" \
-        "meas tran wwl_standby max v(xdut.wwl0) from=$settled to=[format %.3fu $fall]" \
+        "meas tran rwl_standby max v(xdut.rwl0) from=\$&at_settled to=\$&at_fall" \
+        "meas tran wwl_standby max v(xdut.wwl0) from=\$&at_settled to=\$&at_fall" \
+        "meas tran winbuf_standby max v(winbuf) from=\$&at_settled to=\$&at_fall" \
         "let rwl_standby_mv = rwl_standby * 1000" \
         "let wwl_standby_mv = wwl_standby * 1000" \
+        "let winbuf_standby_mv = winbuf_standby * 1000" \
         "" \
         "* wake, from the fall of STANDBY to both footers within 1 mV of VSS" \
-        "meas tran standby_fall when v(standby)=\$&half fall=1 td=[format %.3fu $start]" \
-        "meas tran ftrr_low when v(ftrr)=1m fall=1 td=[format %.3fu $fall]" \
-        "meas tran ftrw_low when v(xdut.ftrw)=1m fall=1 td=[format %.3fu $fall]" \
+        "meas tran standby_fall when v(standby)=\$&half fall=1 td=\$&at_start" \
+        "meas tran ftrr_low when v(ftrr)=1m fall=1 td=\$&at_fall" \
+        "meas tran ftrw_low when v(xdut.ftrw)=1m fall=1 td=\$&at_fall" \
         "let wake_ns = (ftrr_low - standby_fall) * 1e9" \
         "if ftrw_low > ftrr_low" "  let wake_ns = (ftrw_low - standby_fall) * 1e9" "end" \
         "" \
         "* cells whose weight differs from the one written" \
         "let weights_lost = 0" \
         {*}$lost \
-        "print footer_high_mv rwl_standby_mv wwl_standby_mv wake_ns weights_lost" \
+        "print footer_high_mv rwl_standby_mv wwl_standby_mv winbuf_standby_mv wake_ns weights_lost" \
         ".endc" \
         "" \
         ".end"]

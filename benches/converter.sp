@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------
 
 .param vdd=0.4
-.param crbl=475f
+.param crbl=1.5p
 .param count_step=15m
 
 * Counts 0, 8 and 16 in CI; count_stride=1 converts all 17 counts.
@@ -36,7 +36,7 @@ vconv conv 0 pwl(0 0 20u 0 21u {vdd})
 xdut rbl 0 start conv ck trip d0 d1 d2 d3 d4 d5 d6 vdd 0 cim_converter
 
 * A copy of the comparator on its own supply, with its input ramped
-* at about half the converter's ramp at tt, gives the threshold and the
+* at about 0.6 of the converter's ramp at tt, gives the threshold and the
 * crowbar current. A .dc sweep of the whole bench took a minute,
 * because the counter's latches slowed every point. In a mismatch
 * sample the copy has mismatch of its own, so there only the spread of

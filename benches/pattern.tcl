@@ -10,6 +10,11 @@
 # sixteen active rows drops RBL by up to 6% more than a row alone (ff),
 # and the full read, with every row active, carries the same gain. The
 # reader is shared with standby_wake.tcl.
+#
+# The front-end figures take the charge of a count from the ramp after
+# fe_0: a bench current of ramp_amps for ramp_fe_k takes RBL from the
+# level of count 0 down to the level of count k, and counts 0 and 16
+# are the end points of the straight line the other counts are held to.
 
 source [file join [file dirname [file normalize [info script]]] .. sizing spice.tcl]
 
@@ -30,12 +35,29 @@ proc pattern::names {} {
     for {set i 0} {$i < $rows} {incr i} {
         lappend reads row_$i
     }
-    lappend reads full zero_idle zero_all pattern_idle
+    lappend reads full zero_idle zero_all pattern_idle offset_one offset_zero
+    for {set k 0} {$k <= $rows} {incr k} {
+        lappend reads fe_$k
+    }
     set counted {}
     for {set k 0} {$k < $sets} {incr k} {
         lappend counted set_$k clear_$k
     }
     return [list [concat $reads $counted] $counted]
+}
+
+# Lines of the front end that are neither drops nor counts
+proc pattern::front_names {} {
+    variable rows
+    set names {}
+    for {set k 0} {$k <= $rows} {incr k} {
+        lappend names window_fe_$k loop_fe_$k loop_other_fe_$k
+    }
+    lappend names ramp_amps count_charge ramp_offset_one ramp_offset_zero
+    for {set k 1} {$k <= $rows} {incr k} {
+        lappend names ramp_fe_$k
+    }
+    return $names
 }
 
 # ------------------------------ input -----------------------------
@@ -69,8 +91,9 @@ proc pattern::ones {mask} {
 }
 
 # Drops of 'reads', with the expected count and mask of each read in
-# 'counted', from a file whose first line is the title
-proc pattern::read {path owner reads counted} {
+# 'counted' and the finite number of each line in 'others', from a file
+# whose first line is the title
+proc pattern::read {path owner reads counted {others {}}} {
     variable title
     variable rows
     set text [spice::read_text $path $owner]
@@ -85,6 +108,7 @@ proc pattern::read {path owner reads counted} {
     set drops {}
     set expects {}
     set masks {}
+    set values {}
     set index 1
     foreach line [lrange $lines 1 end] {
         incr index
@@ -114,6 +138,8 @@ proc pattern::read {path owner reads counted} {
                 error "$owner: $where: $name $mask sets bit $bit, beyond row [expr {$rows - 1}]"
             }
             dict set masks $read $mask
+        } elseif {$name in $others} {
+            dict set values $name [volts $field $where $owner]
         } else {
             error "$owner: $where: unknown name $name"
         }
@@ -123,6 +149,11 @@ proc pattern::read {path owner reads counted} {
     foreach read $reads {
         if {![dict exists $drops $read]} {
             error "$owner: $path holds no drop_$read"
+        }
+    }
+    foreach name $others {
+        if {![dict exists $values $name]} {
+            error "$owner: $path holds no $name"
         }
     }
     foreach read $counted {
@@ -139,7 +170,7 @@ proc pattern::read {path owner reads counted} {
         }
     }
 
-    return [dict create drops $drops expects $expects masks $masks lines $seen]
+    return [dict create drops $drops expects $expects masks $masks values $values lines $seen]
 }
 
 # ---------------------------- figures -----------------------------
@@ -148,7 +179,7 @@ proc pattern::measure {path} {
     variable rows
     variable limit
     lassign [names] reads counted
-    set input [read $path pattern $reads $counted]
+    set input [read $path pattern $reads $counted [front_names]]
     set drops [dict get $input drops]
 
     # row weights
@@ -199,6 +230,80 @@ proc pattern::measure {path} {
     dict set figures zero_share_counts    [format %.4f $share]
     dict set figures pattern_errors       $errors
     dict set figures pattern_worst_counts [format %.4f $worst]
+    return [dict merge $figures [front $path $input]]
+}
+
+# Value of one line that must be above zero
+proc pattern::positive {path input name} {
+    set value [dict get $input values $name]
+    if {$value <= 0} {
+        error "pattern: $path line [dict get $input lines $name]: $name $value is not above zero"
+    }
+    return $value
+}
+
+# Charge, loop, offset and drift figures of the front end
+proc pattern::front {path input} {
+    variable rows
+    set drops [dict get $input drops]
+    set values [dict get $input values]
+    set lines [dict get $input lines]
+
+    # charge of each count
+    set amps [positive $path $input ramp_amps]
+    set design [positive $path $input count_charge]
+    set charges {0.0}
+    for {set k 1} {$k <= $rows} {incr k} {
+        lappend charges [expr {$amps * [dict get $values ramp_fe_$k]}]
+    }
+    set count [expr {[lindex $charges end] / double($rows)}]
+    if {$count <= 0} {
+        error "pattern: $path line [dict get $lines ramp_fe_$rows]: charge to count $rows of [format %.4f [expr {$count * $rows * 1e15}]] fC is not above zero"
+    }
+    set inl 0.0
+    for {set k 0} {$k <= $rows} {incr k} {
+        set inl [expr {max($inl, abs([lindex $charges $k] - $k * $count) / $count)}]
+    }
+
+    # loop delay against the window, read by read
+    set share -1.0
+    for {set k 0} {$k <= $rows} {incr k} {
+        set window [positive $path $input window_fe_$k]
+        foreach name [list loop_fe_$k loop_other_fe_$k] {
+            set loop [dict get $values $name]
+            set where "$path line [dict get $lines $name]"
+            if {$loop < 0} {
+                error "pattern: $where: $name of [format %.3f [expr {$loop * 1e9}]] ns is negative"
+            }
+            if {$loop >= $window} {
+                error "pattern: $where: $name of [format %.3f [expr {$loop * 1e9}]] ns is not shorter than window_fe_$k of [format %.3f [expr {$window * 1e9}]] ns"
+            }
+        }
+        set ratio [expr {[dict get $values loop_fe_$k] / $window}]
+        if {$ratio > $share} {
+            set share $ratio
+            set worst $k
+        }
+    }
+
+    # weight offset and drift of one row
+    set offset [expr {$amps * ([dict get $values ramp_offset_one] - [dict get $values ramp_offset_zero]) / $count}]
+    set step [expr {[dict get $drops fe_1] - [dict get $drops fe_0]}]
+    if {$step <= 0} {
+        error "pattern: $path: drop_fe_1 less drop_fe_0 of [format %.4f [expr {$step * 1e3}]] mV is not above zero"
+    }
+    set drift [expr {([dict get $drops row_0] - [dict get $drops ref]) / $step - 1}]
+
+    set figures [dict create]
+    dict set figures charge_fc            [format %.4f [expr {$count * 1e15}]]
+    dict set figures charge_ratio         [format %.4f [expr {$count / $design}]]
+    dict set figures front_inl_counts     [format %.4f $inl]
+    dict set figures loop_share           [format %.4f $share]
+    dict set figures loop_ns              [format %.3f [expr {[dict get $values loop_fe_$worst] * 1e9}]]
+    dict set figures loop_other_ns        [format %.3f [expr {[dict get $values loop_other_fe_$worst] * 1e9}]]
+    dict set figures window_ns            [format %.3f [expr {[dict get $values window_fe_$worst] * 1e9}]]
+    dict set figures weight_offset_counts [format %.4f $offset]
+    dict set figures read_drift           [format %.4f $drift]
     return $figures
 }
 

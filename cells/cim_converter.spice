@@ -107,15 +107,35 @@ XB6  B5    START D6    B6    VDD   VSS  cim_toggle
 
 .subckt cim_converter RBL FTR START CONV CK TRIP D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ramp: eight unit stacks in series, on while CONV is high
-xramp1 RBL    ramp1  VDD  CONV  VSS  cim_unit
-xramp2 ramp1  ramp2  VDD  CONV  VSS  cim_unit
-xramp3 ramp2  ramp3  VDD  CONV  VSS  cim_unit
-xramp4 ramp3  ramp4  VDD  CONV  VSS  cim_unit
-xramp5 ramp4  ramp5  VDD  CONV  VSS  cim_unit
-xramp6 ramp5  ramp6  VDD  CONV  VSS  cim_unit
-xramp7 ramp6  ramp7  VDD  CONV  VSS  cim_unit
-xramp8 ramp7  FTR    VDD  CONV  VSS  cim_unit
+* ramp: three parallel strings of eight unit stacks, on while CONV is high
+* The ramp grows with RBL by whole strings of eight, whose ratio to one
+* unit stack holds within 1% over the corners.
+xrampa1 RBL    rampa1 VDD  CONV  VSS  cim_unit
+xrampa2 rampa1 rampa2 VDD  CONV  VSS  cim_unit
+xrampa3 rampa2 rampa3 VDD  CONV  VSS  cim_unit
+xrampa4 rampa3 rampa4 VDD  CONV  VSS  cim_unit
+xrampa5 rampa4 rampa5 VDD  CONV  VSS  cim_unit
+xrampa6 rampa5 rampa6 VDD  CONV  VSS  cim_unit
+xrampa7 rampa6 rampa7 VDD  CONV  VSS  cim_unit
+xrampa8 rampa7 FTR    VDD  CONV  VSS  cim_unit
+
+xrampb1 RBL    rampb1 VDD  CONV  VSS  cim_unit
+xrampb2 rampb1 rampb2 VDD  CONV  VSS  cim_unit
+xrampb3 rampb2 rampb3 VDD  CONV  VSS  cim_unit
+xrampb4 rampb3 rampb4 VDD  CONV  VSS  cim_unit
+xrampb5 rampb4 rampb5 VDD  CONV  VSS  cim_unit
+xrampb6 rampb5 rampb6 VDD  CONV  VSS  cim_unit
+xrampb7 rampb6 rampb7 VDD  CONV  VSS  cim_unit
+xrampb8 rampb7 FTR    VDD  CONV  VSS  cim_unit
+
+xrampc1 RBL    rampc1 VDD  CONV  VSS  cim_unit
+xrampc2 rampc1 rampc2 VDD  CONV  VSS  cim_unit
+xrampc3 rampc2 rampc3 VDD  CONV  VSS  cim_unit
+xrampc4 rampc3 rampc4 VDD  CONV  VSS  cim_unit
+xrampc5 rampc4 rampc5 VDD  CONV  VSS  cim_unit
+xrampc6 rampc5 rampc6 VDD  CONV  VSS  cim_unit
+xrampc7 rampc6 rampc7 VDD  CONV  VSS  cim_unit
+xrampc8 rampc7 FTR    VDD  CONV  VSS  cim_unit
 
 * comparator
 xcomp  RBL  TRIP  FTR  VDD  VSS  cim_comparator

@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The findings below come from five rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R), the review of the column plan (CR) and the review of the converter plan (CV). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
+The findings below come from six rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R), the review of the column plan (CR), the review of the converter plan (CV) and the review of the replica and column work (RW). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,31 @@ The findings below come from five rounds: the first review of the plan (DR), a s
      - high
      - Seven-bit counter and a pedestal from the worst-of-40 spread.
      - The converter bench (own row converter_pedestal), make converter-spread.
+   * - RW-1
+     - The window at 475 fF is shorter than the logic that ends it. The first replica probe took about 5 us at tt from the trip through the latch and the WIN buffer to the fall of WINBUF, against a window of 4.05 us at tt.
+     - high
+     - RBL grew to 14 pfets of 4/4 um in accumulation, 1.58 pF on average between VDD and the level of count 16, with three precharge pfets of 96/0.18 um. The WIN buffer moved into cim_replica as one stage behind a NAND whose window-ending edge is the only pfet edge of the loop. The loop takes 1.33, 2.52 and 0.77 us at tt, ss and ff against windows of 14.9, 28.2 and 8.0 us, a share of 0.090 to 0.097. The converter's ramp became three strings of eight unit stacks.
+     - Own rows loop_share and loop_share_mc of the pattern bench. The choice of the RBL capacitance in results/cim_replica.md, section 7.
+   * - RW-2
+     - The RWL edge scatter is 2.9 times its budget at 475 fF.
+     - medium
+     - The scatter is a term of the INL budget at 1.58 pF, where the window at ff is 3.4 times longer than at 475 fF.
+     - rwl_skew_ns of the pattern bench over 40 samples (make array-spread) and the INL budget table of results/cim_replica.md.
+   * - RW-3
+     - The charge per count must track the cell, which no row held.
+     - high
+     - The detector compares 16 read stacks on RRBL with one read stack at VDD, mirrored, so its level is a ratio of like devices, and the replica stacks share FTRR and the rows' switch. The charge per count moves by +7.9% at ss and -7.8% at ff from tt against a threefold spread of the cell current.
+     - Own row front_charge at ss and ff, and the fault short_replica (results/cim_replica.md, section 12).
+   * - RW-4
+     - A front_inl_mc bound of 0.5 count fails about one fixed seed in three on cell mismatch alone.
+     - medium
+     - front_inl_mc is bounded at 0.65 count and front_inl keeps 0.5 count at the corners. The chance of passing each bound is drawn from the measured cell sigma and the measured bow of the front end.
+     - make inl-draw (benches/inl_draw.tcl, tests/test_inl_draw.py, which also checks the draw against the review's own). The INL budget of results/cim_replica.md, section 10, and the 40-sample run.
+   * - RW-5
+     - A largest step of 0.5 us in the window moved the drop of one count by 3.9% at tt against 0.2 us.
+     - medium
+     - The charge per count is now read from the charge above each held level, and the pattern bench keeps 0.5 us. Halving it to 0.25 us moves the charge per count by 0.40% at tt and 0.24% at ss, but by 0.92% at ff, past the 0.5% of the plan. A largest step of 0.25 us over the whole deck made a run at tt 30% longer, and a grid of time points every 0.25 us inside the front-end windows 110% longer, more than the CI budget holds, so the miss stands in signoff/pending (euclase:bench:window_step).
+     - make replica-steps, results/cim_replica.md, section 8.
 
 2 Listed test misses
 ====================
@@ -193,6 +218,9 @@ The test cases below fail and stay in the suite as expected failures, which do n
    * - Case
      - Measured
      - Reason
+   * - tests/test_pattern.py, test_run_loops_agree
+     - loop_other_ns longer than loop_ns by 447 to 527 ns at tt in every front-end read of the committed run (make array-corners)
+     - the second measurement is taken between other levels (DET at 0.3 V, RWL at 0.1 V), so it adds part of both edges. The case allowed 300 ns, which was set before the edges were measured
    * - tests/test_cell_static.py, test_gmin_low_enough[write_margin_mv]
      - 152.9 mV at 1e-18 S against 154.5 mV at 1e-15 S before the weight-zero share was moved to a 250 ns window. The case passes since that change (152.889 against 152.890 mV), while writing one still moves by 1 mV.
      - the trip read by the WWL ramp moves with the time steps of the transient, by up to the 1 mV tolerance

@@ -109,9 +109,10 @@ def test_spare_load_matches_the_row(device):
 
 # --------------------------- cross-check --------------------------
 
-# pattern.txt of the pattern bench at tt on the schematic (make
-# array-corners, 2026-12-24). weight_spread and pattern_errors are
-# worked out here from the printed drops, apart from pattern.tcl.
+# pattern.txt of the pattern bench at tt on the schematic of cim_array
+# and cim_replica (signoff spec run, 2026-12-24). weight_spread and
+# pattern_errors are worked out here from the printed drops, apart from
+# pattern.tcl.
 RUN = ROOT / "tests" / "cases" / "array_run_pattern_tt.txt"
 
 
@@ -135,6 +136,7 @@ def test_run_against_hand_calculation(tmp_path):
         expected = sum(weights[i] for i in range(16) if mask >> i & 1)
         misses.append(abs(count - expected))
 
+    text = RUN.read_text()
     result = tclsh(ROOT / "benches" / "pattern.tcl", RUN)
     assert result.returncode == 0, result.stderr
     figures = dict(
@@ -145,9 +147,9 @@ def test_run_against_hand_calculation(tmp_path):
 
     # the same file with set_3 taken one row short, as a swapped WWL
     # leaves it, must give one error
-    short = RUN.read_text().replace(
+    short = text.replace(
         f"drop_set_3 = {drops['set_3']:g}", f"drop_set_3 = {drops['set_3'] - per_count:.6g}")
-    assert short != RUN.read_text()
+    assert short != text
     path = tmp_path / "pattern.txt"
     path.write_text(short)
     result = tclsh(ROOT / "benches" / "pattern.tcl", path)

@@ -231,7 +231,7 @@ def test_bad_file_fails(case, message):
 #
 # with count_step and crbl read from the deck, and the ramp current and
 # ring period that the run measured apart from its codes. At the design
-# point this is 15 mV * 450 fF / (0.209 nA * 9.43 us) = 3.43 codes per
+# point this is 15 mV * 1.5 pF / (0.627 nA * 9.66 us) = 3.71 codes per
 # count. A factor of two or a reversed sense lies far outside 10%.
 
 
@@ -243,7 +243,7 @@ def deck_parameter(name):
             for key, value in re.findall(r"(\w+)=(\S+)", line):
                 values[key] = value
     text = values[name]
-    scale = {"f": 1e-15, "m": 1e-3, "u": 1e-6}
+    scale = {"f": 1e-15, "p": 1e-12, "m": 1e-3, "u": 1e-6}
     if text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]
     return float(text)

@@ -61,12 +61,48 @@ ROWS = 16
 #
 # share_above and share_below put zero_all 1.001 and 0.999 counts above
 # zero_idle.
+#
+# Every file ends with the front end. The ramp is 20 nA and a count
+# takes 21 fC against a count_charge of 20 fC, so ramp_fe_K is
+# K x 1.05 us, with count 5 moved 0.2 count up and count 11 0.3 count
+# down. Every read has a window of 1.5 us and a loop of 0.3 us, except
+# fe_4 with a loop of 0.36 us and fe_9 with 0.40 us in 2.0 us, and
+# every loop_other is 0.2 us longer than its loop. drop_fe_K is
+# 0.4 mV + K x 14.4 mV, and the ramps of the count-0 reads with every
+# weight one and zero take 2.0 and 2.21 us:
+#
+#   charge_fc             20 nA x 16.8 us / 16 = 21 fC
+#   charge_ratio          21 / 20 = 1.05
+#   front_inl_counts      0.3 (count 11)
+#   loop_share            0.36 / 1.5 = 0.24 (fe_4, not fe_9 at 0.2)
+#   weight_offset_counts  20 nA x (2.0 - 2.21) us / 21 fC = -0.2
+#   read_drift            15 mV / 14.4 mV - 1 = 0.041667
+#
+# The front-end cases change one entry of the clean file:
+#
+#   case                 change
+#   charge_low_past      21 fC -> 0.849 x 20 fC
+#   charge_low_inside    21 fC -> 0.851 x 20 fC
+#   charge_high_inside   21 fC -> 1.149 x 20 fC
+#   charge_high_past     21 fC -> 1.151 x 20 fC
+#   inl_past             count 8 up 0.501, no other count off
+#   inl_inside           count 8 down 0.499, no other count off
+#   inl_largest_first    count 1 down 0.4, count 15 up 0.3
+#   inl_largest_last     count 1 up 0.3, count 15 down 0.4
+#   loop_past            fe_7 loop 0.5015 us in 1.5 us, the rest 0.2
+#   loop_inside          fe_7 loop 0.4985 us in 1.5 us, the rest 0.2
+#   loop_largest_first   fe_0 0.45 us in 1.5 us, fe_16 0.50 us in 2.0 us
+#   loop_largest_last    fe_0 0.50 us in 2.0 us, fe_16 0.45 us in 1.5 us
+#   offset_positive      ramps of 2.21 and 2.0 us
+#   drift_negative       drop_fe_K 0.4 mV + K x 15.6 mV
 
 UNIT_MV = (14 * 15.0 + 15.6 + 14.4) / 16
 CLEAN_WORST = (124.4 - 0.5) / 15.0 - (7 + 0.96)
+FRONT = {"charge_fc", "charge_ratio", "front_inl_counts", "loop_share", "loop_ns", "loop_other_ns", "window_ns",
+         "weight_offset_counts", "read_drift"}
 NAMES = {"unit_mv", "read_gain", "weight_spread", "zero_share_counts", "pattern_errors", "pattern_worst_counts"} | {
     f"weight_{i}" for i in range(ROWS)
-}
+} | FRONT
 
 
 def measure(case):
@@ -156,6 +192,72 @@ def test_zero_share_either_side_of_one_count():
     assert below == pytest.approx(0.999, abs=1e-4) and below < 1
 
 
+def test_clean_front_end():
+    figures = measure("clean")
+    assert figures["charge_fc"] == pytest.approx(20e-9 * 16.8e-6 / 16 * 1e15, abs=1e-4)
+    assert figures["charge_ratio"] == pytest.approx(1.05, abs=1e-4)
+    assert figures["front_inl_counts"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["loop_share"] == pytest.approx(0.24, abs=1e-4)
+    assert (figures["loop_ns"], figures["loop_other_ns"], figures["window_ns"]) == pytest.approx((360, 560, 1500), abs=1e-3)
+    assert figures["weight_offset_counts"] == pytest.approx(-0.2, abs=1e-4)
+    assert figures["read_drift"] == pytest.approx(15 / 14.4 - 1, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "case, ratio",
+    [
+        ("charge_low_past", 0.849),
+        ("charge_low_inside", 0.851),
+        ("charge_high_inside", 1.149),
+        ("charge_high_past", 1.151),
+    ],
+)
+def test_charge_ratio_either_side_of_bounds(case, ratio):
+    figures = measure(case)
+    assert figures["charge_ratio"] == pytest.approx(ratio, abs=1e-4)
+    assert figures["charge_fc"] == pytest.approx(ratio * 20, abs=1e-4)
+    assert (0.85 <= figures["charge_ratio"] <= 1.15) == case.endswith("inside")
+
+
+@pytest.mark.parametrize("case, inl", [("inl_past", 0.501), ("inl_inside", 0.499)])
+def test_front_inl_either_side_of_half_count(case, inl):
+    figures = measure(case)
+    assert figures["front_inl_counts"] == pytest.approx(inl, abs=1e-4)
+    assert (figures["front_inl_counts"] > 0.5) == case.endswith("past")
+    assert figures["charge_fc"] == pytest.approx(21, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["inl_largest_first", "inl_largest_last"])
+def test_front_inl_worst_count_in_any_order(case):
+    figures = measure(case)
+    assert figures["front_inl_counts"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["charge_fc"] == pytest.approx(21, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, share, loop", [("loop_past", 0.5015 / 1.5, 501.5), ("loop_inside", 0.4985 / 1.5, 498.5)])
+def test_loop_share_either_side_of_a_third(case, share, loop):
+    figures = measure(case)
+    assert figures["loop_share"] == pytest.approx(share, abs=1e-4)
+    assert (figures["loop_share"] > 1 / 3) == case.endswith("past")
+    assert (figures["loop_ns"], figures["loop_other_ns"], figures["window_ns"]) == pytest.approx(
+        (loop, loop + 200, 1500), abs=1e-3)
+
+
+# The runner-up has the longer loop (0.50 us in 2.0 us), so a pick by
+# loop rather than by share prints loop_ns 500
+@pytest.mark.parametrize("case", ["loop_largest_first", "loop_largest_last"])
+def test_loop_share_worst_read_in_any_order(case):
+    figures = measure(case)
+    assert figures["loop_share"] == pytest.approx(0.3, abs=1e-4)
+    assert (figures["loop_ns"], figures["loop_other_ns"], figures["window_ns"]) == pytest.approx(
+        (450, 650, 1500), abs=1e-3)
+
+
+def test_weight_offset_and_drift_signs():
+    assert measure("offset_positive")["weight_offset_counts"] == pytest.approx(0.2, abs=1e-4)
+    assert measure("drift_negative")["read_drift"] == pytest.approx(15 / 15.6 - 1, abs=1e-4)
+
+
 def test_file_from_signoff_dir(tmp_path):
     shutil.copy(CASES / "pattern_set_past.txt", tmp_path / "pattern.txt")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -177,7 +279,7 @@ def test_file_from_signoff_dir(tmp_path):
         ("comment_line", "line 3: not a line 'name = value': * rows alone"),
         ("unparsed", "line 5: not a line 'name = value': drop_row_2 0.0138"),
         ("name_twice", "line 7: drop_row_3 given twice, first on line 6"),
-        ("unknown_name", "line 71: unknown name drop_row_16"),
+        ("unknown_name", "line 161: unknown name drop_row_16"),
         ("unknown_expect", "line 23: unknown name expect_pattern_idle"),
         ("not_a_number", "line 7: not a number: 0.0l38"),
         ("nan", "line 8: not a number: nan"),
@@ -206,6 +308,45 @@ def test_file_from_signoff_dir(tmp_path):
         ("unit_zero", "mean single-row drop of 0.0000 mV is not above zero"),
         ("unit_negative", "mean single-row drop of -15.0000 mV is not above zero"),
         ("full_at_ref", "full read less ref of 0.0000 mV is not above zero"),
+        ("missing_drop_offset_one", "holds no drop_offset_one"),
+        ("missing_drop_offset_zero", "holds no drop_offset_zero"),
+        ("missing_drop_fe_0", "holds no drop_fe_0"),
+        ("missing_drop_fe_16", "holds no drop_fe_16"),
+        ("missing_window_fe_0", "holds no window_fe_0"),
+        ("missing_loop_fe_16", "holds no loop_fe_16"),
+        ("missing_loop_other_fe_8", "holds no loop_other_fe_8"),
+        ("missing_ramp_amps", "holds no ramp_amps"),
+        ("missing_count_charge", "holds no count_charge"),
+        ("missing_ramp_offset_one", "holds no ramp_offset_one"),
+        ("missing_ramp_offset_zero", "holds no ramp_offset_zero"),
+        ("missing_ramp_fe_1", "holds no ramp_fe_1"),
+        ("missing_ramp_fe_16", "holds no ramp_fe_16"),
+        ("ramp_twice", "line 148: ramp_fe_3 given twice, first on line 147"),
+        ("window_twice", "line 106: window_fe_5 given twice, first on line 105"),
+        ("count_charge_twice", "line 161: count_charge given twice, first on line 142"),
+        ("ramp_fe_0", "line 145: unknown name ramp_fe_0"),
+        ("window_fe_17", "line 161: unknown name window_fe_17"),
+        ("ramp_suffix", "line 151: not a number: 7.35u"),
+        ("ramp_empty", "line 160: not a line 'name = value': ramp_fe_16 ="),
+        ("loop_nan", "line 97: not a number: nan"),
+        ("ramp_amps_nan", "line 141: not a number: NaN"),
+        ("ramp_inf", "line 160: not a number: inf"),
+        ("count_charge_overflow", "line 142: value out of range: 1e999"),
+        ("ramp_amps_zero", "line 141: ramp_amps 0.0 is not above zero"),
+        ("ramp_amps_negative", "line 141: ramp_amps -2e-8 is not above zero"),
+        ("count_charge_zero", "line 142: count_charge 0.0 is not above zero"),
+        ("count_charge_negative", "line 142: count_charge -2e-14 is not above zero"),
+        ("window_zero", "line 108: window_fe_6 0.0 is not above zero"),
+        ("window_negative", "line 108: window_fe_6 -1.5e-6 is not above zero"),
+        ("charge_zero", "line 160: charge to count 16 of 0.0000 fC is not above zero"),
+        ("charge_negative", "line 160: charge to count 16 of -336.0000 fC is not above zero"),
+        ("loop_negative", "line 121: loop_fe_10 of -10.000 ns is negative"),
+        ("loop_other_negative", "line 122: loop_other_fe_10 of -10.000 ns is negative"),
+        ("loop_at_window", "line 100: loop_fe_3 of 1500.000 ns is not shorter than window_fe_3 of 1500.000 ns"),
+        ("loop_beyond_window", "line 100: loop_fe_3 of 1600.000 ns is not shorter than window_fe_3 of 1500.000 ns"),
+        ("loop_other_beyond_window",
+         "line 128: loop_other_fe_12 of 1600.000 ns is not shorter than window_fe_12 of 1500.000 ns"),
+        ("fe_step_zero", "drop_fe_1 less drop_fe_0 of 0.0000 mV is not above zero"),
     ],
 )
 def test_bad_file_fails(case, message):
@@ -216,6 +357,70 @@ def test_bad_file_fails(case, message):
     assert result.stdout == ""
     assert result.stderr.startswith("pattern: ") and str(path) in result.stderr
     assert message in result.stderr
+
+
+# ------------------------------ real run --------------------------
+# pattern.txt of the pattern bench at tt (array_run_pattern_tt.txt, also
+# read by test_array), from make array-corners on 2026-12-24
+
+RUN = CASES / "array_run_pattern_tt.txt"
+LOOP_AGREE_NS = 300
+
+
+def run_values():
+    values = {}
+    for line in RUN.read_text().splitlines()[1:]:
+        name, value = (word.strip() for word in line.split("="))
+        values[name] = float(value)
+    return values
+
+
+@pytest.fixture
+def run_figures():
+    result = tclsh(SCRIPT, RUN)
+    assert result.returncode == 0, result.stderr
+    return figures_of(result.stdout)
+
+
+# The end-point error is worked out here from the printed ramp times,
+# apart from pattern.tcl. At tt a count takes 20 nA x 18.3138 us / 16 =
+# 22.892 fC, and count 10 lies furthest off the line: 20 nA x 11.6638 us
+# = 233.28 fC against 10 x 22.892 = 228.92 fC, 0.190 count.
+def test_run_front_inl_against_hand_calculation(run_figures):
+    values = run_values()
+    amps = values["ramp_amps"]
+    charges = [0.0] + [amps * values[f"ramp_fe_{k}"] for k in range(1, ROWS + 1)]
+    count = charges[ROWS] / ROWS
+    errors = [abs(charges[k] - k * count) / count for k in range(ROWS + 1)]
+    assert errors.index(max(errors)) == 10
+    assert errors[10] == pytest.approx((233.276 - 228.9225) / 22.89225, abs=1e-4)
+    assert run_figures["front_inl_counts"] == pytest.approx(errors[10], abs=1e-4)
+    assert run_figures["charge_fc"] == pytest.approx(count * 1e15, abs=1e-4)
+
+
+# loop_fe_K runs from DET at half supply to RWL at half supply, and
+# loop_other_fe_K from DET at 0.3 V to RWL at 0.1 V on the same traces.
+# Both levels are past the half-supply ones on falling edges, so
+# loop_other must be the longer in every read, by the time DET takes
+# from 0.3 to 0.2 V and RWL from 0.2 to 0.1 V.
+def test_run_loop_other_is_longer(run_figures):
+    values = run_values()
+    for k in range(ROWS + 1):
+        assert values[f"loop_other_fe_{k}"] > values[f"loop_fe_{k}"], k
+    assert run_figures["loop_other_ns"] > run_figures["loop_ns"]
+
+
+# The two loops should agree within LOOP_AGREE_NS in every read at tt
+@pytest.mark.xfail(
+    strict=True,
+    reason="at tt loop_other exceeds loop by 447 to 527 ns in every front-end read, "
+    "the edges of DET from 0.3 to 0.2 V and of RWL from 0.2 to 0.1 V at 0.4 V")
+def test_run_loops_agree(run_figures):
+    values = run_values()
+    for k in range(ROWS + 1):
+        gap = (values[f"loop_other_fe_{k}"] - values[f"loop_fe_{k}"]) * 1e9
+        assert gap <= LOOP_AGREE_NS, f"fe_{k}: loop_other {gap:.0f} ns longer than loop"
+    assert run_figures["loop_other_ns"] - run_figures["loop_ns"] <= LOOP_AGREE_NS
 
 
 def test_committed_cases_are_current(tmp_path):

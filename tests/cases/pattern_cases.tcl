@@ -19,6 +19,24 @@ namespace eval cases {
     variable unit       0.015
     variable zero_idle  -0.0011
     variable idle       0.0005
+
+    # Front end of the clean file: a count takes 21 fC against a design
+    # value of 20 fC, counts 5 and 11 lie off the line, reads fe_4 and
+    # fe_9 have the longest loops, and each count of the front-end reads
+    # drops RBL by 14.4 mV. Times in us.
+    variable front {
+        amps        20e-9
+        design      20e-15
+        charge      21e-15
+        bows        {5 0.2 11 -0.3}
+        window      1.5
+        loop        0.3
+        other       0.2
+        loops       {4 {0.36 1.5} 9 {0.40 2.0}}
+        offsets     {2.0 2.21}
+        fe_idle     0.0004
+        fe_step     0.0144
+    }
 }
 
 # ----------------------------- drops ------------------------------
@@ -40,7 +58,8 @@ proc cases::volts {value} {
 # counts from the count it expects, 'share' is the count that zero_all
 # lies above zero_idle, 'scale' multiplies the single-row drop and
 # 'gain' the drop of one count in the full, set and clear reads.
-proc cases::lines {weights offsets share {scale 1.0} {gain 1.0}} {
+# 'changes' replaces entries of the front end.
+proc cases::lines {weights offsets share {scale 1.0} {gain 1.0} {changes {}}} {
     variable rows
     variable title
     variable masks
@@ -76,6 +95,45 @@ proc cases::lines {weights offsets share {scale 1.0} {gain 1.0}} {
             lappend lines "mask_$read = $bits"
         }
         incr index
+    }
+    return [concat $lines [front_lines $changes]]
+}
+
+# Lines of the front end after the other reads. 'bows' moves the level
+# of count K by that many counts, and 'loops' gives the loop and window
+# of read fe_K in place of 'loop' and 'window'.
+proc cases::front_lines {changes} {
+    variable rows
+    variable front
+    set settings [dict merge $front $changes]
+    dict with settings {}
+
+    set lines {}
+    lappend lines "drop_offset_one = [volts 0.0006]"
+    lappend lines "drop_offset_zero = [volts 0.0003]"
+    for {set k 0} {$k <= $rows} {incr k} {
+        lappend lines "drop_fe_$k = [volts [expr {$fe_idle + $k * $fe_step}]]"
+    }
+
+    for {set k 0} {$k <= $rows} {incr k} {
+        set held $loop
+        set span $window
+        if {[dict exists $loops $k]} {
+            lassign [dict get $loops $k] held span
+        }
+        lappend lines "window_fe_$k = [volts [expr {$span * 1e-6}]]"
+        lappend lines "loop_fe_$k = [volts [expr {$held * 1e-6}]]"
+        lappend lines "loop_other_fe_$k = [volts [expr {($held + $other) * 1e-6}]]"
+    }
+
+    lappend lines "ramp_amps = [volts $amps]"
+    lappend lines "count_charge = [volts $design]"
+    lassign $offsets one zero
+    lappend lines "ramp_offset_one = [volts [expr {$one * 1e-6}]]"
+    lappend lines "ramp_offset_zero = [volts [expr {$zero * 1e-6}]]"
+    for {set k 1} {$k <= $rows} {incr k} {
+        set bow [expr {[dict exists $bows $k] ? [dict get $bows $k] : 0.0}]
+        lappend lines "ramp_fe_$k = [volts [expr {($k + $bow) * $charge / $amps}]]"
     }
     return $lines
 }
@@ -154,6 +212,62 @@ proc cases::main {folder} {
     write $folder set_without_mask [remove $clean mask_set_3]
     write $folder clear_without_expect [remove $clean expect_clear_3]
     write $folder clear_without_mask [remove $clean mask_clear_3]
+
+    # charge of a count either side of 0.85 and 1.15 of the design value
+    foreach {case ratio} {charge_low_past 0.849 charge_low_inside 0.851 charge_high_inside 1.149 charge_high_past 1.151} {
+        write $folder $case [lines $weights {} 0.2 1.0 1.0 [list charge [expr {$ratio * 20e-15}]]]
+    }
+
+    # end-point error either side of half a count, and the worst count
+    # first and last
+    write $folder inl_past [lines $weights {} 0.2 1.0 1.0 {bows {8 0.501}}]
+    write $folder inl_inside [lines $weights {} 0.2 1.0 1.0 {bows {8 -0.499}}]
+    write $folder inl_largest_first [lines $weights {} 0.2 1.0 1.0 {bows {1 -0.4 15 0.3}}]
+    write $folder inl_largest_last [lines $weights {} 0.2 1.0 1.0 {bows {1 0.3 15 -0.4}}]
+
+    # loop share either side of a third, and the worst read first and last
+    write $folder loop_past [lines $weights {} 0.2 1.0 1.0 {loops {7 {0.5015 1.5}}}]
+    write $folder loop_inside [lines $weights {} 0.2 1.0 1.0 {loops {7 {0.4985 1.5}}}]
+    write $folder loop_largest_first [lines $weights {} 0.2 1.0 1.0 {loops {0 {0.45 1.5} 16 {0.50 2.0}}}]
+    write $folder loop_largest_last [lines $weights {} 0.2 1.0 1.0 {loops {0 {0.50 2.0} 16 {0.45 1.5}}}]
+
+    # signs of the weight offset and of the drift
+    write $folder offset_positive [lines $weights {} 0.2 1.0 1.0 {offsets {2.21 2.0}}]
+    write $folder drift_negative [lines $weights {} 0.2 1.0 1.0 {fe_step 0.0156}]
+
+    # front-end lines missing, doubled or garbled
+    foreach name {drop_offset_one drop_offset_zero drop_fe_0 drop_fe_16 window_fe_0 loop_fe_16 loop_other_fe_8
+        ramp_amps count_charge ramp_offset_one ramp_offset_zero ramp_fe_1 ramp_fe_16} {
+        write $folder missing_$name [remove $clean $name]
+    }
+    write $folder ramp_twice [before $clean ramp_fe_4 "ramp_fe_3 = 3.15e-06"]
+    write $folder window_twice [before $clean loop_fe_5 "window_fe_5 = 1.5e-06"]
+    write $folder count_charge_twice [concat $clean [list "count_charge = 2e-14"]]
+    write $folder ramp_fe_0 [before $clean ramp_fe_1 "ramp_fe_0 = 0"]
+    write $folder window_fe_17 [concat $clean [list "window_fe_17 = 1.5e-06"]]
+    write $folder ramp_suffix [value $clean ramp_fe_7 7.35u]
+    write $folder ramp_empty [replace $clean ramp_fe_16 "ramp_fe_16 ="]
+    write $folder loop_nan [value $clean loop_fe_2 nan]
+    write $folder ramp_amps_nan [value $clean ramp_amps NaN]
+    write $folder ramp_inf [value $clean ramp_fe_16 inf]
+    write $folder count_charge_overflow [value $clean count_charge 1e999]
+
+    # front-end values that are not above zero, or loops not inside
+    # their window
+    write $folder ramp_amps_zero [value $clean ramp_amps 0]
+    write $folder ramp_amps_negative [value $clean ramp_amps -2e-08]
+    write $folder count_charge_zero [value $clean count_charge 0]
+    write $folder count_charge_negative [value $clean count_charge -2e-14]
+    write $folder window_zero [value $clean window_fe_6 0]
+    write $folder window_negative [value $clean window_fe_6 -1.5e-06]
+    write $folder charge_zero [value $clean ramp_fe_16 0]
+    write $folder charge_negative [value $clean ramp_fe_16 -1.68e-05]
+    write $folder loop_negative [value $clean loop_fe_10 -1e-08]
+    write $folder loop_other_negative [value $clean loop_other_fe_10 -1e-08]
+    write $folder loop_at_window [value $clean loop_fe_3 1.5e-06]
+    write $folder loop_beyond_window [value $clean loop_fe_3 1.6e-06]
+    write $folder loop_other_beyond_window [value $clean loop_other_fe_12 1.6e-06]
+    write $folder fe_step_zero [value $clean drop_fe_1 [volts [dict get $cases::front fe_idle]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -6,11 +6,12 @@ Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 2
 
 | Run | Command |
 |---|---|
-| A | `make converter-corners JOBS=6`, first part: `signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0` |
-| B | `make converter-corners JOBS=6`, second part: `signoff sim signoff/crossings.toml converter --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0` |
-| C | `make converter-linearity JOBS=6`: the converter bench with `--at count_stride=1`, all 17 counts at tt, ss and ff |
-| D | `make converter-spread JOBS=6`: `signoff sim signoff/converter_spread.toml converter --corner tt --samples 40` |
+| A | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 -j 2 --out /tmp/conv/corners`, the first part of `make converter-corners` |
+| B | `taskset -c 6,7 signoff sim signoff/crossings.toml converter --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0 -j 2 --out /tmp/conv/crossings`, the second part of `make converter-corners` |
+| C | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 --at count_stride=1 -j 2 --out /tmp/conv/full`, as `make converter-linearity`: all 17 counts at tt, ss and ff |
+| D | `taskset -c 6,7 signoff sim signoff/converter_spread.toml converter --corner tt --samples 40 -j 2 --out /tmp/conv/spread`, as `make converter-spread` |
 | E | ngspice probes of the ring, the unit stacks and the comparator devices, in scratch folders outside the repository (sections 3, 7, 8 and 9) |
+| F | `taskset -c 6,7 signoff sim signoff/cim_column.toml counter --corner tt,ss,ff --samples 0 -j 2 --out /tmp/conv/counter` |
 
 ## 1 Ports
 
@@ -29,7 +30,7 @@ The ports of cim_converter are given in the following table.
 
 ## 2 Circuit
 
-The ramp is one string of eight unit stacks in series from RBL to FTR. Every M9 gate is at VDD and every M8 gate at CONV. Eight units in series carry 0.1192 (tt), 0.1185 (ss) and 0.1200 (ff) of one unit stack at RBL = 0.4 V (run E), and 0.2089 nA at tt on the bench's RBL between 0.35 and 0.25 V (run A). Its mismatch averages over sixteen devices, so it spreads by 2.7% over the 40 samples of run D against 7.6% for one stack.
+The ramp is three strings in parallel, each of eight unit stacks in series from RBL to FTR. Every M9 gate is at VDD and every M8 gate at CONV. A string carries 0.1192 (tt), 0.1185 (ss) and 0.1200 (ff) of one unit stack at RBL = 0.4 V (run E), and the three strings carry 0.6271 nA at tt on the bench's RBL between 0.35 and 0.25 V (run A). The ramp is three strings because RBL is about 1.5 pF, a capacitance chosen by the replica window of the column, and the ramp grows with RBL by whole strings so that the gain and the ring cycles of a conversion keep their values. Its mismatch averages over 48 devices, so it spreads by 1.6% over the 40 samples of run D against 7.6% for one stack.
 
 The comparator is a pfet of 0.84/0.15 um with RBL on its gate and its source at VDD, loaded by one unit stack. Its drain is TRIP. A NOR of TRIP and the complement of CONV gives RUN, which enables the ring. The load stays on, so TRIP is held low while RBL is high, and the comparator draws current only from its threshold until the next precharge.
 
@@ -44,53 +45,54 @@ The ring period is measured on the converter bench over ten cycles of count 0 (r
 | Corner | Unit stack (nA) | Ring period, run A (us) | Run E, one stack (us) | Run E, two stacks (us) | Share set by the stacks |
 |---|---|---|---|---|---|
 | tt | 1.760 | 9.66 | 9.42 | 6.50 | 62% |
-| ss | 1.002 | 18.52 | 18.01 | 12.56 | 60% |
+| ss | 1.002 | 18.53 | 18.01 | 12.56 | 60% |
 | ff | 3.057 | 5.06 | 4.97 | 3.41 | 63% |
 
-The share is 2 (T1 - T2) / T1 for a period T = a + b / n of n stacks a stage. The rest of the period is set by the switches while their gates pass through the middle of the supply, which the unit stacks do not track. The product of period and stack current is 17.0 (tt), 18.6 (ss) and 15.5 (ff) fC, and the gain read from the codes moves by -7% at ss and +11% at ff. At 0.4 V a gate edge lasts hundreds of nanoseconds. A probe ring with switches twice as wide (run E, without the counter) ran at 12.4 us at tt with about the same ratios between corners (1.90 at ss and 0.53 at ff, against 1.92 and 0.53), so the design keeps the faster ring.
+The share is 2 (T1 - T2) / T1 for a period T = a + b / n of n stacks a stage. The rest of the period is set by the switches while their gates pass through the middle of the supply, which the unit stacks do not track. The product of period and stack current is 17.0 (tt), 18.6 (ss) and 15.5 (ff) fC, and the gain read from the codes moves by -8% at ss and +8% at ff. At 0.4 V a gate edge lasts hundreds of nanoseconds. A probe ring with switches twice as wide (run E, without the counter) ran at 12.4 us at tt with about the same ratios between corners (1.90 at ss and 0.53 at ff, against 1.92 and 0.53), so the design keeps the faster ring.
 
 ## 4 Operating point
 
-The operating point is chosen from the ring period at tt. The gain in codes per count is the charge that one count takes from RBL over the charge that the ramp takes in one ring period,
+The ramp is chosen from the RBL capacitance and the ring period at tt. The gain in codes per count is the charge that one count takes from RBL over the charge that the ramp takes in one ring period,
 
     g = C_RBL * dV_count / (I_ramp * T_ring)
 
-which is 475 fF * 15 mV / (0.2089 nA * 9.66 us) = 3.53 codes per count at tt, against 3.50 from the codes of run A. The values chosen are given in the following table.
+which is 1.5 pF * 15 mV / (0.6271 nA * 9.66 us) = 3.71 codes per count at tt, against 3.75 from the codes of run A. The values are given in the following table.
 
 | Figure | Value | Reason |
 |---|---|---|
-| Ramp | one string of eight unit stacks in series, 0.119 of a unit | a ratio that holds within 1% over the corners, with a third of the sigma of one stack |
-| RBL capacitance | 475 fF | a gain of 3.5 codes per count at tt with the measured ring and ramp |
+| RBL capacitance | 1.5 pF | chosen by the replica window of the column, measured on the pattern bench at tt between 0.4 and 0.16 V |
+| Ramp | three parallel strings of eight unit stacks in series, 0.358 of a unit | a ratio that holds within 1% over the corners, with about a fifth of the sigma of one stack |
 | Drop per count | 15 mV | the count-16 level at 0.16 V keeps every read stack above 0.15 V |
 | Full-scale drop (count 16) | 0.24 V | 16 counts of 15 mV |
-| Charge per count | 7.13 fC | C_RBL times the drop per count |
-| Window at the cell current of tt, ss, ff | 4.05, 7.1, 2.33 us | the charge per count over one unit-stack current |
-| Window in ring periods | 0.42 (tt), 0.38 (ss), 0.46 (ff) | g times the ramp fraction |
-| Pedestal at tt | 19 codes | the comparator threshold moves up by 35.5 mV from tt to ff, which costs 8 codes, and the worst of 40 samples lies 8 codes below the mean |
+| Charge per count | 22.5 fC | C_RBL times the drop per count |
+| Window at the cell current of tt, ss, ff | 12.8, 22.5, 7.36 us | the charge per count over one unit-stack current |
+| Window in ring periods | 1.34 (tt), 1.22 (ss), 1.46 (ff) | g times the ramp fraction |
+| Pedestal at tt | 19 codes | the comparator threshold moves up by 35.5 mV from tt to ff, which costs 7 codes, and the worst of 40 samples lies 13 codes below the mean |
 
-The pedestal is defined as the preset less the code of count 16, which is the number of ring cycles counted at count 16 with the ring's start-up included. A mean pedestal of the worst-of-40 spread plus two codes would be 10 codes at tt. The threshold's move to ff leaves 11 codes there (run A), so the pedestal at tt is kept at 19 codes. Count 0 then reads 52 (tt), 51 (ss) and 54 (ff), and 37 in the lowest of the 40 samples, which uses 90 of the counter's 127 codes.
+The pedestal is defined as the preset less the code of count 16, which is the number of ring cycles counted at count 16 with the ring's start-up included. A pedestal of two codes in the worst of the 40 samples needs a mean of 15 codes at tt, and the threshold's move to ff leaves 12 codes there (run A). The spread runs at tt only, and a sample as far off as the worst one would leave ff with fewer than two codes. Count 0 reads 48 (tt), 47 (ss) and 50 (ff), and 34 in the lowest of the 40 samples, which uses 93 of the counter's 127 codes.
 
-The replica window of the column is to be built for this RBL capacitance and this charge per count. The window of 2.33 us at ff gives the RWL edge scatter a bound of 47 ns (2% of it). An RBL of 475 fF built from kit MOS devices is estimated at about 100 um2 of gate in subthreshold (not yet probed), against about 1190 um2 for the 18 rows of the array.
+In the array, RBL carries a load of 14 pfets of 4/4 um in accumulation beside the read stacks and the precharge. The window of 7.36 us at ff gives the RWL edge scatter a bound of 147 ns (2% of it).
 
 ## 5 Figures at the corners
 
-The figures of the converter bench at each corner (run A) are given in the following table. The comparator threshold comes from a copy of the comparator in the bench whose input is ramped at 0.25 mV/us, about half the converter's ramp at tt. The crowbar current is the supply current of that copy at its threshold, and the delay runs from RBL crossing the threshold to TRIP crossing half the supply.
+The figures of the converter bench at each corner (run A) and the counter bench (run F) are given in the following table. The comparator threshold comes from a copy of the comparator in the bench whose input is ramped at 0.25 mV/us, about 0.6 of the converter's ramp of 0.42 mV/us at tt. The crowbar current is the supply current of that copy at its threshold, and the delay runs from RBL crossing the threshold to TRIP crossing half the supply.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| code_0, code_8, code_16 | 52, 80, 108 | 51, 77, 103 | 54, 84, 116 |
-| gain_codes (codes per count) | 3.500 | 3.250 | 3.875 |
-| pedestal_codes | 19 | 24 | 11 |
-| ring_period_ns | 9665 | 18520 | 5064 |
-| Ramp current (nA) | 0.2089 | 0.1182 | 0.3653 |
+| code_0, code_8, code_16 | 48, 78, 108 | 47, 75, 102 | 50, 82, 115 |
+| gain_codes (codes per count) | 3.7500 | 3.4375 | 4.0625 |
+| pedestal_codes | 19 | 25 | 12 |
+| ring_period_ns | 9663 | 18530 | 5063 |
+| Ramp current (nA) | 0.6271 | 0.3549 | 1.0969 |
 | Comparator threshold (mV) | 97.6 | 67.6 | 133.1 |
 | comparator_mv, RBL at the trip of count 0 (mV) | 97.4 | 67.5 | 133.0 |
-| Comparator delay at counts 0, 8, 16 (ns) | 435, 380, 366 | 470, 483, 548 | 205, 231, 234 |
-| delay_spread_counts | 0.0020 | 0.0013 | 0.0015 |
+| Comparator delay at counts 0, 8, 16 (ns) | 383, 431, 355 | 602, 541, 457 | 244, 232, 233 |
+| delay_spread_counts | 0.0021 | 0.0023 | 0.0005 |
 | Crowbar current at the threshold (nA) | 1.70 | 0.97 | 2.96 |
-| conversion_us at count 0 | 700 | 1363 | 353 |
+| conversion_us at count 0 | 735 | 1433 | 371 |
+| counter_errors over 128 clocks (run F) | 0 | 0 | 0 |
 
-Every converter row holds with margin: the gain lies within 2.5 to 5, the pedestal is at least 2 codes and the delay spread is under 0.1 count. The delays scatter by up to 80 ns between counts and between integration settings, which is the step of the transient near the trip, and that is under 0.003 count.
+Every converter row holds with margin: the gain lies within 2.5 to 5, the pedestal is at least 2 codes, the delay spread is under 0.1 count and the counter reads every code right. The delays scatter by up to 175 ns between counts (ss, run C), which is within the largest step of the transient near the trip, and that is under 0.003 count.
 
 ## 6 All 17 counts
 
@@ -98,9 +100,9 @@ Run C converts every count from 0 to 16 at each corner. The codes and the figure
 
 | Corner | Codes of counts 16 down to 0 | converter_inl_lsb | converter_dnl_lsb |
 |---|---|---|---|
-| tt | 108 105 101 98 94 91 87 84 80 77 73 69 66 62 59 55 52 | 0.143 | 0.143 |
-| ss | 103 100 97 93 90 87 84 80 77 74 71 67 64 61 58 54 51 | 0.154 | 0.231 |
-| ff | 116 112 108 104 100 96 92 88 84 81 77 73 69 65 61 57 54 | 0.258 | 0.226 |
+| tt | 108 104 100 96 93 89 85 81 78 74 70 67 63 59 55 52 48 | 0.200 | 0.200 |
+| ss | 102 99 95 92 88 85 81 78 75 71 68 64 61 57 54 51 47 | 0.164 | 0.164 |
+| ff | 115 111 107 103 99 95 90 86 82 78 74 70 66 62 58 54 50 | 0.154 | 0.231 |
 
 The converter alone is within quantisation of a straight line at every corner. The delay spread over the 17 counts is 0.0028 count at most.
 
@@ -110,15 +112,15 @@ Run D converts counts 0, 8 and 16 in 40 samples at tt. The spread is given in th
 
 | Figure | Least | Largest | Mean | Sigma |
 |---|---|---|---|---|
-| gain_codes | 2.69 | 4.06 | 3.47 | 9.7% |
-| pedestal_codes | 11 | 29 | 19.1 | 4.65 |
-| comparator_mv | 57.5 | 119.3 | 94.5 | 16.1 mV |
-| delay_spread_counts | 0.0001 | 0.0031 | | |
-| ring_period_ns | 8213 | 12740 | 9906 | 9.8% |
-| Ramp current (nA) | 0.1955 | 0.2204 | 0.2095 | 2.7% |
-| conversion_us at count 0 | 619 | 787 | 706 | 43.8 us |
+| gain_codes | 2.875 | 4.188 | 3.66 | 8.2% |
+| pedestal_codes | 8 | 30 | 20.7 | 4.60 |
+| comparator_mv | 60.8 | 139.7 | 91.9 | 16.1 mV |
+| delay_spread_counts | 0.0002 | 0.0032 | | |
+| ring_period_ns | 8667 | 12579 | 9938 | 8.4% |
+| Ramp current (nA) | 0.6077 | 0.6456 | 0.6247 | 1.6% |
+| conversion_us at count 0 | 645 | 836 | 753 | 42.1 us |
 
-The gain spread is the ring's. The ramp spreads by 2.7%, and the product of ramp current and ring period by 9.7%. The least gain, 2.69 codes per count, is 0.19 above the lower bound. A probe of 20 draws of the ring alone (run E) with the mirror pfets widened to 8.0/0.15 um read a period sigma of 5.1% against 6.4% for the ring as drawn. Twenty draws do not separate two sigmas this close, so the ring was left as it is. The comparator's threshold sigma of 16.1 mV comes from its pfet of 0.84/0.15 um, and it moves only the pedestal. In a sample the bench's copy of the comparator carries mismatch of its own, so each delay is taken from the copy's threshold. Only the spread of the three delays of one sample is meaningful, and that stays under 0.0031 count.
+The gain spread is the ring's. The ramp spreads by 1.6%, and the product of ramp current and ring period by 8.4%. The least gain, 2.875 codes per count, is 0.375 above the lower bound. A probe of 20 draws of the ring alone (run E) with the mirror pfets widened to 8.0/0.15 um read a period sigma of 5.1% against 6.4% for the ring as drawn. Twenty draws do not separate two sigmas this close, so the ring was left as it is. The comparator's threshold sigma of 16.1 mV comes from its pfet of 0.84/0.15 um, and it moves only the pedestal. The least pedestal, 8 codes in sample 21, comes with the highest threshold of the draw (139.7 mV). In a sample the bench's copy of the comparator carries mismatch of its own, so each delay is taken from the copy's threshold. Only the spread of the three delays of one sample is meaningful, and that stays under 0.0032 count.
 
 ## 8 Crossings
 
@@ -136,19 +138,19 @@ In this kit the section named sf has the fast nfet and the slow pfet. The result
 
 | Corner | Result |
 |---|---|
-| ss_low_rc | as ss (gain 3.250, pedestal 24), because the schematic has no wiring for the R and C corners to act on |
-| ff_high_rc | as ff (gain 3.875, pedestal 11), for the same reason |
-| sf | the comparator never trips: its pfet carries less than one unit stack even with RBL at VSS (TRIP reaches 18 mV), and the ring runs until the end of the transient |
+| ss_low_rc | as ss (gain 3.4375, pedestal 25), because the schematic has no wiring for the R and C corners to act on |
+| ff_high_rc | as ff (gain 4.0625, pedestal 12), for the same reason |
+| sf | the comparator never trips: its pfet carries less than one unit stack even with RBL at VSS, and the ring runs until the end of the transient |
 | fs | the comparator has tripped before the ramp starts, its threshold lying above the count-16 level of 0.16 V, so the ring never runs and count 16 reads the preset |
-| ss_cold | the comparator never trips (TRIP reaches 23 mV with RBL at 23 mV), and the ring period is about 775 us |
-| ff_hot | the comparator has tripped before the ramp starts, as at fs |
+| ss_cold | the comparator never trips and count 16 counts one ring cycle in its 600 us, after which counts 8 and 0 abort with a timestep too small, because their stop times rest on the trip of count 16 |
+| ff_hot | the comparator has tripped before the ramp starts, as at fs (RBL at the trip of count 0 is 286 mV), and count 16 reads 124 |
 
 The crossings that the specification allows hold. The skewed sections and the designer's extremes of temperature do not, because the threshold of a pfet against an nfet stack moves by n Vt ln of the ratio of their strengths, which changes by a factor of 12 each way between tt and sf or fs. A threshold that must lie between 0 V and the count-16 level cannot take that. These four cases stand in signoff/pending as euclase:crossings:converter.
 
 ## 9 Integration settings
 
-The bench uses ngspice's default trapezoidal integration, with the largest step at 0.4 us for count 16 and a twentieth of the ring period measured there for the other counts. A run with gear integration, chgtol at 1e-18 C, reltol at 1e-4 and a step ten times smaller gave the same codes at tt (with an RBL of 450 fF, before the final value) and codes within one at ff, and ring periods 0.56% (tt) and 0.54% (ff) below those of the bench (run E). Gear with chgtol at 1e-18 C alone gave ring periods 0.5% longer than trapezoidal integration and ran 7% (tt) and 20% (ff) slower. The counter bench, whose CK edges come from a 50 ns source, reads codes wrong with trapezoidal integration at the default chgtol, so it keeps gear with chgtol at 1e-18 C.
+The bench uses ngspice's default trapezoidal integration, with the largest step at 0.4 us for count 16 and a twentieth of the ring period measured there for the other counts. A run with gear integration, chgtol at 1e-18 C, reltol at 1e-4 and a step ten times smaller gave the same codes at tt (on the converter with one ramp string and an RBL of 450 fF) and codes within one at ff, and ring periods 0.56% (tt) and 0.54% (ff) below those of the bench (run E). Gear with chgtol at 1e-18 C alone gave ring periods 0.5% longer than trapezoidal integration and ran 7% (tt) and 20% (ff) slower. The counter bench, whose CK edges come from a 50 ns source, reads codes wrong with trapezoidal integration at the default chgtol, so it keeps gear with chgtol at 1e-18 C.
 
 ## 10 Open points
 
-When RUN falls in the short span in which the first ring stage is already falling, the NAND is stopped in the middle of an edge and can send a short pulse on CK. In a probe of the counter that dropped CONV while the ring ran, the last CK pulse of about 0.55 us was counted at ff and not at tt. No code in runs A to D was wrong or out of order, but a pulse of a length between those two could leave bit 0 half-toggled. Latching RUN on the low phase of CK would stop the ring only on a whole cycle. The linearity bench over 40 samples will show whether it is needed.
+When RUN falls in the short span in which the first ring stage is already falling, the NAND is stopped in the middle of an edge and can send a short pulse on CK. In a probe of the counter that dropped CONV while the ring ran, the last CK pulse of about 0.55 us was counted at ff and not at tt. No code of runs A, C, D and F was wrong or out of order, but a pulse of a length between those two could leave bit 0 half-toggled. Latching RUN on the low phase of CK would stop the ring only on a whole cycle. The linearity bench over 40 samples will show whether it is needed.
