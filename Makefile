@@ -131,11 +131,12 @@ replica-steps:
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt,ss,ff --samples 0 --at largest_step=0.25u -j $(JOBS) \
 		--out build/signoff/replica_steps
 
-# Outside CI: the mismatch draw of the front-end INL, without bow and
+# Outside CI: the mismatch draw of the front-end INL at the sigma of the
+# row weights of make array-spread (7.74%), without bow and
 # with the steps of tests/cases/front_steps_tt.txt (results/cim_replica.md)
 inl-draw:
-	tclsh benches/inl_draw.tcl 0.0753 2000
-	tclsh benches/inl_draw.tcl 0.0753 2000 tests/cases/front_steps_tt.txt
+	tclsh benches/inl_draw.tcl 0.0774 2000
+	tclsh benches/inl_draw.tcl 0.0774 2000 tests/cases/front_steps_tt.txt
 
 # ------------------------------ test ------------------------------
 

@@ -88,8 +88,8 @@ The findings below come from six rounds: the first review of the plan (DR), a se
    * - SR-2
      - 0.6 LSB of mismatch, 0.24 LSB of footer bow and 0.5 LSB of quantisation exceed 1 LSB.
      - high
-     - A budget of every term is set before the column layout, with a gain of 2.5 to 3.5 codes per count.
-     - Pending row euclase:budget:inl.
+     - The budget of every term is set before the column layout (results/cim_replica.md, section 10). The footer drop stays at 1.48 to 1.59 mV over 40 samples, quantisation is 1/gain (0.246 to 0.291 count at the corners, with gains of 3.44 to 4.06 codes per count), and the worst front end of 40 samples is 0.714 count at tt, so the terms add to 0.97 to 1.00 count, with no room.
+     - The INL budget table, from make array-corners, make array-spread and make converter-corners. Pending row euclase:budget:inl until the linearity runs of the column check it.
    * - SR-3
      - Nothing tells the column standby from hold, so the footers never rise, or rise during a write.
      - medium
@@ -168,7 +168,7 @@ The findings below come from six rounds: the first review of the plan (DR), a se
    * - CR-3
      - A logic gate per row scatters the window.
      - high
-     - Every RWL edge comes from one shared WIN buffer through one transmission gate per row selected by the static IN[i]. A row with IN low passes WINBUF to a copy of the RWL load, so the buffer's edges do not change with the count. rwl_skew_ns reads 49 to 136 ns over 40 samples at tt, against 47 ns (2% of the 2.33 us window at ff), so the bound is not met yet (pending row euclase:budget:rwl_skew).
+     - Every RWL edge comes from one shared WIN buffer through one transmission gate per row selected by the static IN[i]. A row with IN low passes WINBUF to a copy of the RWL load, so the buffer's edges do not change with the count. With RBL at 1.58 pF, rwl_skew_ns reads 37 to 136 ns over 40 samples at tt, at most 1.7% of the 8.04 us window at ff, inside the 2% of the plan. At 475 fF the same scatter was 5.8% of the window at ff.
      - rwl_skew_ns of the pattern bench over 40 samples (make array-spread), results/cim_array.md.
    * - CR-4
      - The CI budget undercounted the linearity run and left out benches.
@@ -188,17 +188,17 @@ The findings below come from six rounds: the first review of the plan (DR), a se
    * - RW-2
      - The RWL edge scatter is 2.9 times its budget at 475 fF.
      - medium
-     - The scatter is a term of the INL budget at 1.58 pF, where the window at ff is 3.4 times longer than at 475 fF.
+     - The scatter is a term of the INL budget at 1.58 pF, where the window at ff is 3.4 times longer than at 475 fF. Its largest value over 40 samples, 136 ns, is 1.7% of the window at ff, and it adds at most 0.135 count to the INL at ff.
      - rwl_skew_ns of the pattern bench over 40 samples (make array-spread) and the INL budget table of results/cim_replica.md.
    * - RW-3
      - The charge per count must track the cell, which no row held.
      - high
-     - The detector compares 16 read stacks on RRBL with one read stack at VDD, mirrored, so its level is a ratio of like devices, and the replica stacks share FTRR and the rows' switch. The charge per count moves by +7.9% at ss and -7.8% at ff from tt against a threefold spread of the cell current.
+     - The detector compares 16 read stacks on RRBL with one read stack at VDD, mirrored, so its level is a ratio of like devices, and the replica stacks share FTRR and the rows' switch. The charge per count moves by +7.9% at ss and -7.8% at ff from tt against a threefold spread of the cell current. The fault short_replica, one replica stack removed, raises the charge per count by 10 to 12% and fails the row at ss only, where the charge already lies 7.9% above tt. At ff it would pass.
      - Own row front_charge at ss and ff, and the fault short_replica (results/cim_replica.md, section 12).
    * - RW-4
      - A front_inl_mc bound of 0.5 count fails about one fixed seed in three on cell mismatch alone.
      - medium
-     - front_inl_mc is bounded at 0.65 count and front_inl keeps 0.5 count at the corners. The chance of passing each bound is drawn from the measured cell sigma and the measured bow of the front end.
+     - front_inl_mc is bounded at 0.65 count and front_inl keeps 0.5 count at the corners. The chance of passing each bound is drawn from the measured sigma of the row weights and the measured bow of the front end: at 7.74% with the bow, 89.4% of seeds pass 0.65 count. The 40 samples of make array-spread read 0.125 to 0.714 count, one sample past the bound, so front_inl_mc stands in signoff/pending as a miss.
      - make inl-draw (benches/inl_draw.tcl, tests/test_inl_draw.py, which also checks the draw against the review's own). The INL budget of results/cim_replica.md, section 10, and the 40-sample run.
    * - RW-5
      - A largest step of 0.5 us in the window moved the drop of one count by 3.9% at tt against 0.2 us.

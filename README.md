@@ -6,11 +6,13 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The converter (cim_converter) and the array (cim_array) are built on their schematics and tested alone, and the replica window, the column, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The converter (cim_converter), the array (cim_array) and the replica window (cim_replica) are built on their schematics. The pattern bench tests the array and the replica window together and the converter's benches test it alone, and the column, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
-The array holds 16 rows of the cell between two dummy rows, with a write driver for each row, the RBL precharge and a 475 fF load of pfets in accumulation, one transmission gate for each row from a shared WIN buffer, and footer drivers that STANDBY raises to VDD. Its pattern bench writes the bit planes of the row number and their complements through the array's ports and reads each with the inputs equal to the weights and to their complement. On the schematic no read of 16 is wrong at tt, ss and ff or in 40 samples at tt, the row weights spread by at most 0.371 count over the 40 samples, and the footers settle within 1 mV of VSS 10.9 us after STANDBY falls at ss, against the stated wake time of 20 us (results/cim_array.md, from `make array-corners` and `make array-spread` on 2026-12-24). The RWL edges scatter by up to 136 ns between rows, more than the 2% of the window at ff that the replica window needs, a miss listed in signoff/pending.
+The array holds 16 rows of the cell between two dummy rows, with a write driver for each row, an RBL precharge of three pfets of 96/0.18 um and a load of 14 pfets of 4/4 um in accumulation, about 1.58 pF on RBL in all, one transmission gate for each row from the WIN buffer of the replica window, and footer drivers that STANDBY raises to VDD. Its pattern bench writes the bit planes of the row number and their complements through the array's ports and reads each with the inputs equal to the weights and to their complement. On the schematic no read of 16 is wrong at tt, ss and ff or in 40 samples at tt, the row weights spread by at most 0.382 count over the 40 samples, and the footers settle within 1 mV of VSS 10.9 us after STANDBY falls at ss, against the stated wake time of 20 us (results/cim_array.md, from `make array-corners` and `make array-spread` on 2026-12-25). The RWL edges scatter by up to 136 ns between rows, 1.7% of the window at ff, inside the 2% that the plan allows.
 
-The converter discharges RBL through a ramp of eight read-stack copies in series after the window, and counts the cycles of a ring starved by read-stack copies until a pfet comparator trips. A static seven-bit counter counts down from 127, so the code rises with the count. Its bench converts the held levels of counts 0, 8 and 16 on a 475 fF capacitor that stands in for RBL, and a second bench clocks the counter through all 128 states. On the schematic the gain is 3.50, 3.25 and 3.875 codes per count at tt, ss and ff, with the ring at 9.66, 18.52 and 5.06 us (results/cim_converter.md, from `make converter-corners` on 2026-12-24). The converter misses at the skewed sections sf and fs and at the designer's extremes of temperature, a miss listed in signoff/pending.
+The replica window (cim_replica) discharges a replica bitline through four copies of the read stack behind copies of the rows' RWL switch. A detector of 16 read stacks against one mirrored stack ends the window through a latch and the WIN buffer, so the charge that the array takes for each count follows the cell. On the schematic the window is 14.9, 28.2 and 8.0 us at tt, ss and ff, the loop from the detector to the fall of RWL takes under a tenth of it, and the charge per count, 22.9 fC at tt, moves by +7.9% at ss and -7.8% at ff against a threefold spread of the cell current. The end-point INL of the front-end charge is at most 0.19 count at the corners and 0.125 to 0.714 count over 40 samples at tt, so one sample misses the 0.65 count of front_inl_mc. The INL budget adds to 0.97 to 1.00 count with the worst of 40 samples, which leaves no room (results/cim_replica.md, from the same runs). That miss, the time step of the front end at ff (0.92% against 0.5%) and the misses of the array and replica at the designer's crossings sf, fs, ss_cold and ff_hot are listed in signoff/pending.
+
+The converter discharges RBL through a ramp of three strings of eight read-stack copies in series after the window, and counts the cycles of a ring starved by read-stack copies until a pfet comparator trips. A static seven-bit counter counts down from 127, so the code rises with the count. Its bench converts the held levels of counts 0, 8 and 16 on a 1.5 pF capacitor that stands in for RBL, and a second bench clocks the counter through all 128 states. On the schematic the gain is 3.750, 3.4375 and 4.0625 codes per count at tt, ss and ff, with the ring at 9.66, 18.53 and 5.06 us (results/cim_converter.md, from `make converter-corners` on 2026-12-24). The converter misses at the skewed sections sf and fs and at the designer's extremes of temperature, a miss listed in signoff/pending.
 
 A written weight must reach its read level before the column reads it, so write settling is a figure of the cell. cell_static writes each value with the column's write pulse (20 us at half the supply, 1 us edges) and prints write_settle_us, the time from the rise of WWL until the node that rises stays within 10 mV of VDD. The engine sizes the cell for it beside the static margins. The pull-ups are 0.42/0.25 um and the write devices 3.00/1.00 um, so the cell is larger than the cell sized for static margins alone (pull-ups 0.42/0.50 um, write devices 0.84/0.22 um, 41.0 um2), which took about 0.7 ms at ss to settle.
 
@@ -38,7 +40,7 @@ The commands are given in the following table.
 
 | Command | Action |
 |---|---|
-| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl, then writes the bitcell netlist, the cim_array netlist and the decks of its benches, and the bitcell GDS (build/gds) |
+| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl, then writes the bitcell netlist, the cim_array and cim_replica netlists and the decks of their benches, and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
 | `make predictions` | outside CI: the sizing report, with its trade table and the DRV of each row from cell_static at tt, and the predictions with their sources |
@@ -50,6 +52,8 @@ The commands are given in the following table.
 | `make converter-spread` | outside CI: the converter bench over 40 samples at tt (signoff/converter_spread.toml) |
 | `make array-corners` | outside CI: the pattern and standby_wake benches at tt, ss and ff (results/cim_array.md) |
 | `make array-spread` | outside CI: the pattern bench over 40 samples at tt |
+| `make replica-steps` | outside CI: the pattern bench at tt, ss and ff with its largest time step halved (results/cim_replica.md) |
+| `make inl-draw` | outside CI: the mismatch draw of the worst front-end INL of 40 samples, without and with the measured bow |
 | `make crossings` | outside CI: cell_static and the n and p strength of the extracted cell at the crossing corners of signoff/crossings.toml, with `signoff sim` only |
 | `make wiring-bounds` | outside CI: cell_static with the extracted wiring removed at ss and doubled at ff, which stands in for the R and C crossings |
 

@@ -7,10 +7,10 @@ Every figure below comes from runs of 2026-12-24 and 2026-12-25 on the schematic
 | Run | Command |
 |---|---|
 | A | `make array-corners`, first part: `signoff sim signoff/cim_column.toml pattern standby_wake --corner tt,ss,ff --samples 0` (2026-12-25, the same figures as on 2026-12-24) |
-| B | `make array-spread JOBS=5`: `signoff sim signoff/cim_column.toml pattern --corner tt --samples 40` (2026-12-25) |
-| C | `make array-corners`, second part: `signoff sim signoff/crossings.toml pattern standby_wake --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0` (2026-12-24, ss_cold on 2026-12-25) |
+| B | `make array-spread JOBS=4`: `signoff sim signoff/cim_column.toml pattern --corner tt --samples 40` (2026-12-25) |
+| C | `make array-corners`, second part: `signoff sim signoff/crossings.toml pattern standby_wake --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0` (2026-12-25; ss_cold of the pattern bench only) |
 | D | ngspice probes of single devices, of the RWL switch and WIN buffer, of the RBL load and of the precharge, in scratch folders outside the repository, on the array at 475 fF before the replica window (sections 2, 6, 7 and 8) |
-| E | `signoff run signoff/cim_column.toml --only faults` on a copy of the project, which applies each patch to a copy of its own and runs the fault's row (section 9, 2026-12-25) |
+| E | each fault's patch applied to a clone of the project and `signoff sim signoff/cim_column.toml pattern --corner tt,ss,ff --samples 0` run there (section 9, 2026-12-25) |
 
 ## 1 Ports
 
@@ -98,23 +98,23 @@ Over 40 samples at tt (run B) the figures spread as given in the following table
 
 | Figure | Least | Mean | Largest |
 |---|---|---|---|
-| Unit stack of the bench (nA) | 1.442 | 1.779 | 2.086 |
-| Drop of one count, rows alone (mV) | 9.94 | 12.09 | 14.76 |
-| weight_i, all 640 | 0.790 | 1.000 | 1.205 |
-| weight_spread (counts) | 0.152 | 0.252 | 0.371 |
+| Unit stack of the bench (nA) | 1.494 | 1.742 | 2.136 |
+| Drop of one count, rows alone (mV) | 12.26 | 14.06 | 15.39 |
+| weight_i, all 640 | 0.768 | 1.000 | 1.237 |
+| weight_spread (counts) | 0.142 | 0.286 | 0.382 |
 | pattern_errors | 0 | 0 | 0 |
-| pattern_worst_counts | 0.033 | 0.056 | 0.116 |
-| zero_share_counts | 0.020 | 0.025 | 0.033 |
-| read_gain | 0.970 | 0.980 | 0.995 |
-| FTRR with 16 rows reading (mV) | 1.04 | 1.15 | 1.24 |
-| rwl_skew_ns | 49 | 81 | 136 |
-| Rising scatter (ns) | 49 | 80 | 136 |
-| Falling scatter (ns) | 23 | 54 | 95 |
-| Scatter of the RWL high time (ns) | 50 | 84 | 127 |
+| pattern_worst_counts | 0.119 | 0.236 | 0.361 |
+| zero_share_counts | -0.0023 | 0.0001 | 0.0058 |
+| read_gain | 1.024 | 1.045 | 1.061 |
+| FTRR with 16 rows reading (mV) | 1.48 | 1.54 | 1.59 |
+| rwl_skew_ns | 37 | 68 | 136 |
+| Rising scatter (ns) | 32 | 66 | 136 |
+| Falling scatter (ns) | 24 | 47 | 85 |
+| Scatter of the RWL high time (ns) | 32 | 64 | 125 |
 
-No sample read a wrong pattern, and the largest weight spread lies 0.029 count inside the 0.4 count bound. The cell's read current has a sigma of about 7.4%, so the range of 16 rows is expected near 0.26 count on average (3.5 sigma), and the worst of 40 samples comes close to the bound.
+No sample read a wrong pattern, and the largest weight spread lies 0.018 count inside the 0.4 count bound. The row weights have a sigma of 7.74% over all 640, so the range of 16 rows is expected near 0.27 count on average (3.5 sigma), and the worst of 40 samples comes close to the bound.
 
-rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edges between the 16 rows, at half the supply, in the full read. Against the window at ff of 2.33 us with the 475 fF RBL, its largest value over 40 samples (136 ns) is 5.8% of that window and its mean (81 ns) 3.5%. At the parasitic RBL of about 25 fF the window at ff would be about 130 ns, shorter than the scatter itself. The bound of 2% of the ff window (47 ns) is not met (pending row euclase:budget:rwl_skew). The rising edge scatters more than the falling one. While M8 turns on and pulls its node Y to FTRR, RWL stalls near 0.1 V, and the pfet of the transmission gate conducts little until WINBUF is near VDD, so the time at which each row leaves the stall follows the thresholds of its own M8 and switch. The attempts are given in the following table (run D, the full read of 16 rows at tt, six samples unless stated).
+rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edges between the 16 rows, at half the supply, in the full read. Against the window at ff of 8.04 us with the 1.58 pF RBL (run A), its largest value over 40 samples (136 ns) is 1.7% of that window and its mean (68 ns) 0.8%, inside the 2% of the plan (161 ns). The edge scatter in ns is about what it was with the 475 fF RBL (49 to 136 ns in `make array-spread` on 2026-12-24, 5.8% of the 2.33 us window at ff then), since the switches and RWL loads did not change, and the longer window brought it inside the bound. It enters the INL budget of results/cim_replica.md, section 10. The rising edge scatters more than the falling one. While M8 turns on and pulls its node Y to FTRR, RWL stalls near 0.1 V, and the pfet of the transmission gate conducts little until WINBUF is near VDD, so the time at which each row leaves the stall follows the thresholds of its own M8 and switch. The attempts made with the 475 fF RBL are given in the following table (run D, the full read of 16 rows at tt, six samples unless stated).
 
 | WIN buffer | RWL switch, nfet and pfet (um) | Copy of the RWL load | Rising scatter (ns) | Falling scatter (ns) |
 |---|---|---|---|---|
@@ -123,9 +123,9 @@ rwl_skew_ns is the larger of the scatters of the rising and the falling RWL edge
 | four inverters, last 64/0.30 and 64/0.15 | 6.00/0.30, 8.00/0.15 | no | 38 to 78 | 17 to 53 |
 | four inverters, tapered by 2.7, last 64/0.30 and 26/0.15 | 6.00/0.30, 8.00/0.15 | yes | 68 to 128 (five samples) | 33 to 52 |
 | two inverters, last 64/0.30 and 26/0.15 | 6.00/0.30, 8.00/0.15 | yes | 84 to 110 in total (the pattern bench) | |
-| two inverters, last 96/0.30 and 78/0.15 (as built) | 6.00/0.30, 8.00/0.15 | yes | 43 to 57 | 32 to 44 |
+| two inverters, last 96/0.30 and 78/0.15 | 6.00/0.30, 8.00/0.15 | yes | 43 to 57 | 32 to 44 |
 
-The buffers without the copy of the RWL load changed their edges with the count (section 2). The first four-inverter buffer lost a window of 3 us at ss in its third stage, and the tapered one delayed WINBUF by 8.0 us at ss, against 2.2 us for the buffer as built. A larger RBL lengthens the window and relaxes the bound. The RBL capacitance is fixed with the replica window of cim_replica.
+The buffers without the copy of the RWL load changed their edges with the count (section 2). The first four-inverter buffer lost a window of 3 us at ss in its third stage, and the tapered one delayed WINBUF by 8.0 us at ss, against 2.2 us for the last buffer of the table. That buffer's last stage is now the inverter behind the window latch's NAND in cim_replica.
 
 ## 7 RBL capacitance and node Y
 
@@ -148,28 +148,28 @@ For about 500 us after a write, every read takes more charge than later ones. In
 
 ## 9 Faults
 
-The two faults of the array are signoff fault entries, so CI applies each patch to a copy and runs its row at tt, ss and ff. Run E applied them to the cells and ran the pattern bench at each corner, with the results in the following table.
+The two faults of the array are signoff fault entries, so CI applies each patch to a copy and runs its row at tt, ss and ff. Run E applied each patch to a copy of the project and ran the pattern bench at each corner, with the results in the following table.
 
 | Fault | Patch | Row | tt | ss | ff |
 |---|---|---|---|---|---|
 | swapped_wwl | the WWL of rows 5 and 6 swapped in the array's netlist | pattern | 8 wrong reads | 8 wrong reads | 8 wrong reads |
-| halved_read_buffer_weights | M8 and M9 of row 0 at 0.63/1.00 um | weight_spread | 0.404 (weight_0 0.623) | 0.455 (weight_0 0.575) | 0.345 (weight_0 0.678) |
+| halved_read_buffer_weights | M8 and M9 of row 0 at 0.63/1.00 um | weight_spread | 0.428 (weight_0 0.602) | 0.479 (weight_0 0.555) | 0.368 (weight_0 0.658) |
 
-The halved row reads 0.58 to 0.68 of the mean row, not half, because in this kit a narrower stack carries more than its share of width, most at ff. The row fails at tt by 0.004 count and at ss by 0.055, and holds at ff, so the fault is caught at two of the three corners.
+The halved row reads 0.55 to 0.66 of the mean row, not half, because in this kit a narrower stack carries more than its share of width, most at ff. The row fails at tt by 0.028 count and at ss by 0.079, and holds at ff, so the fault is caught at two of the three corners.
 
 ## 10 Crossings
 
-The crossings that the specification allows, ss with low R and C and ff with high R and C, hold every row of both benches (run C). The skewed sections and the designer's extremes of temperature give the results in the following table.
+The crossings that the specification allows, ss with low R and C and ff with high R and C, hold every row of both benches with the figures of ss and ff (run C), because the schematic has no wiring for R and C to act on. The skewed sections and the designer's extremes of temperature give the results in the following table.
 
-| Crossing | Unit stack (nA) | Window (us) | Result |
-|---|---|---|---|
-| sf | 4.42 | 1.61 | 3 wrong reads of 16. One count drops RBL by only 2.1 mV, FTRR carries 0.17 mV with 16 rows reading against 1.16 mV at tt, and RBL rises by 5.5 mV over a read with no input while the precharge pfet's gate rises. The first read after wake is 2.5 counts off. No weight is lost and the footers wake in 10.8 us. The cause of the small drop was not probed further |
-| fs | 0.681 | 10.5 | the cell does not write (results/bitcell9t.md, section 3), 16 wrong reads and 8 weights lost |
-| ss_cold | 0.052 | 136 | the window is longer than the 34 us read of the bench, so RWL is still high at the sample and no figure is read |
-| ff_hot | 26.5 | 0.27 | RWL is high for 0.25 us, but the drop is gone by the sample 22 us later, so 8 reads are wrong. The off current of the precharge pfet at 125 C is the likely cause (not probed) |
+| Crossing | Unit stack (nA) | Result |
+|---|---|---|
+| sf | 4.42 | RBL is not precharged before the reads. The pace of the schedule follows the bench's unit stack, an nfet stack that is fast at sf, and stays at 1, while the precharge pfets are slow, so RBL lies up to 208 mV below VDD at the start of a read (precharge_error_mv) and rises during it. No drop is read. In standby_wake no weight is lost, the footers wake in 10.8 us and the first read after wake is 1.46 counts off |
+| fs | 0.681 | the cell does not write (results/bitcell9t.md, section 3): no drop is read, and 8 weights are lost in standby_wake |
+| ss_cold | 0.052 | at a pace of 34.8 RBL is still not precharged: it lies 486 mV below VDD at the start of a read, and no drop or RWL edge is read |
+| ff_hot | 26.5 | the replica window is 0.48 us, but a read with every input zero drops RBL by 3.0 mV, a full read by 4.9 mV and row 0 alone by 5.8 mV, so the drops no longer add, and the 20 nA ramp of the front end never takes RBL to 0.085 V. In standby_wake all 16 weights are lost and the first read after wake is 3.0 counts off |
 
-These stand in signoff/pending (euclase:crossings:array).
+These stand in signoff/pending (euclase:crossings:array). The likely cause at sf and ss_cold is the precharge pfets, whose current at 0.4 V falls far more than the cell's at ss (results/cim_replica.md, section 2), and at ff_hot leakage at 125 C. Neither was probed.
 
 ## 11 Run time
 
-A pattern run took 35.7, 42.6 and 41.8 s and a standby_wake run 7.0, 12.0 and 8.2 s at tt, ss and ff, each on one core with `signoff sim ... -j 1` and six such runs at once, against 20 s and 30 s in the budget table (results/ci-time.md). Two pattern runs alone on the machine took 31.1 s (tt) and 32.1 s (ss).
+A pattern run holds the front-end counts of cim_replica since this change, and takes about twice as long as before. The times of CI are given in results/ci-time.md.

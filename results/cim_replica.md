@@ -2,7 +2,7 @@
 
 cim_replica times the evaluation window of the column, so that the charge that the array takes from RBL for each count follows the read current of the cell. Four copies of the cell's read stack discharge a replica bitline RRBL through the same switches as the rows, a detector senses when RRBL has fallen by a set amount, and a window latch that START sets ends the window at that point. The cell also holds the WIN buffer that drives every RWL switch of the column. The netlist cells/cim_replica.spice is typed out by cells/cim_replica.tcl, which takes the switch and the read-stack size from the generator of cim_array and the sizes file, and holds only nfet_01v8 and pfet_01v8 of the kit. It has no layout yet.
 
-Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S. The runs are listed in the following table.
+Every figure below comes from runs on the schematic at 0.4 V and 27 C (the crossings of run C excepted), with gmin at 1e-15 S, runs A, D and G of 2026-12-24 and runs B, C, E and F of 2026-12-25. The runs are listed in the following table.
 
 | Run | Command |
 |---|---|
@@ -11,7 +11,7 @@ Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 2
 | C | `make array-corners`, second part: `signoff sim signoff/crossings.toml pattern standby_wake --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0` |
 | D | `make replica-steps`: the pattern bench at tt, ss and ff with its largest step at 0.25 us instead of 0.5 us |
 | E | the faults short_replica, halved_read_buffer_weights and swapped_wwl, each patch applied to a copy of the project and the pattern bench run with `signoff sim` |
-| F | `make inl-draw`: benches/inl_draw.tcl at a cell sigma of 7.53%, 2000 seeds, without and with the steps of run D at tt |
+| F | `make inl-draw`: benches/inl_draw.tcl at the sigma of the row weights of run B, 7.74%, with 2000 seeds, without and with the steps of run D at tt, and the same at 7.53%, the sigma with which the bound of front_inl_mc was chosen |
 | G | ngspice probes of single devices, of the detector, of the window latch and of the loop, in scratch folders outside the repository, with the kit's sky130.lib.spice (sections 2 and 3) |
 
 ## 1 Ports
@@ -91,15 +91,41 @@ loop_other_ns is longer than loop_ns by 513 ns at tt, 646 ns at ss and 359 ns at
 
 ## 6 Mismatch
 
-SPREAD_SECTION
+Over 40 samples at tt (run B) the figures of the replica window spread as given in the following table. Window and loop are those of the count that gives loop_share in each sample.
+
+| Figure | Least | Mean | Largest |
+|---|---|---|---|
+| Unit stack of the bench (nA) | 1.494 | 1.742 | 2.136 |
+| window_ns | 13749 | 15036 | 16150 |
+| loop_ns | 1286 | 1361 | 1416 |
+| loop_share | 0.081 | 0.091 | 0.103 |
+| replica_share | 0.519 | 0.539 | 0.559 |
+| charge_fc | 20.36 | 23.25 | 25.56 |
+| charge_ratio | 0.889 | 1.015 | 1.116 |
+| front_inl_counts | 0.125 | 0.294 | 0.714 |
+| weight_offset_counts | 0.169 | 0.186 | 0.214 |
+| read_drift | -0.027 | -0.013 | -0.002 |
+| FTRR with 16 rows reading (mV) | 1.48 | 1.54 | 1.59 |
+| rwl_skew_ns | 37 | 68 | 136 |
+
+The charge per count has a sigma of 4.8% of its mean over the samples, against 7.3% for the bench's unit stack, since the four replica stacks and the 17 stacks of the detector each carry mismatch of their own and the charge follows their mean. A sample moves the charge per count as a gain, so the row front_charge holds the corners only. Between ss and ff the charge per count moves by 15.7% of its value at tt while the unit stack moves threefold (section 5). The converter's least gain over its own 40 samples is 2.875 codes per count (results/cim_converter.md, section 7). A column sample that drew that converter and the least charge ratio of run B, 0.889, would read about 2.56 codes per count, inside the 2.5 to 5 of the row converter_gain with little room. The column's own 40-sample run will hold both draws in one sample.
+
+front_inl_counts passes its bound of 0.65 count in 39 of the 40 samples and reads 0.714 count in sample 25, so the row front_inl_mc is missed. The 16 row weights of that sample (0.84 to 1.22 of their mean) lie, summed over rows 0 to 8, 0.585 count above the end-point line, and the bow of the read current adds about 0.17 count at count 9 (the steps of run D). The row weights of run B have a sigma of 7.74% over all 640, against the 7.53% with which the bound was chosen. The mismatch draw of run F at 7.74% with the bow of run D passes 0.65 count in 89.4% of seeds and 0.8 count in 99.7%, and its mean worst of 40 samples is 0.561 count, so the worst of run B lies in the upper tail of the draw and not outside it. The miss stands in signoff/pending with its figure (section 10 gives the INL budget that it enters).
+
+The loop share stays within 0.081 to 0.103 and the replica share within 0.519 to 0.559, so the replica sets about half the window in every sample and the loop under a tenth of it.
 
 ## 7 RBL capacitance
 
-The RBL capacitance sets the window for a given drop per count, and the loop from the detector's output to the fall of RWL does not depend on it, because the loop drives the switches and RWL loads, not RBL. It was chosen from the three figures in the following table. The loop and the edge scatter are measured (runs A and B). The windows at 475 fF and 950 fF are those of run A scaled by the capacitance at the same drop per count, not simulated, and the energy is C_RBL x VDD x the full-scale swing at count 16, about 0.23 V.
+The RBL capacitance sets the window for a given drop per count, and the loop from the detector's output to the fall of RWL does not depend on it, because the loop drives the switches and RWL loads, not RBL. It was chosen from the three figures in the following table. The loop and the edge scatter are measured (runs A and B). The windows at 475 fF and 950 fF are those of run A scaled by the capacitance at the same drop per count, not simulated, and the energy is the charge of count 16 times VDD, which is C_RBL x VDD x the full-scale swing of about 0.23 V. It is 16 x 22.89 fC x 0.4 V at tt in run A and is scaled by the capacitance for the two smaller values.
 
-CHOICE_TABLE
+| Figure | 475 fF | 950 fF | 1.58 pF (as built) |
+|---|---|---|---|
+| Window at tt, ss and ff (us) | 4.47, 8.47, 2.41 (scaled) | 8.95, 16.93, 4.83 (scaled) | 14.90, 28.20, 8.04 (run A) |
+| Loop share at tt, ss and ff | 0.298, 0.298, 0.318 | 0.149, 0.149, 0.159 | 0.091, 0.090, 0.097 (run A) |
+| Largest RWL edge scatter of run B (136 ns) over the window at ff | 5.6% | 2.8% | 1.7% |
+| Energy per operation at tt, count 16 (fJ) | 44.0 (scaled) | 88.0 (scaled) | 146.5 |
 
-At 475 fF the loop takes about a third of the window at every corner, so the charge per count would hang on logic delay that does not follow the cell, and the edge scatter takes SKEW475 of the window at ff. At about 950 fF both shares would halve. At 1.58 pF the loop is under a tenth of the window at every corner and the scatter under SKEW158 of the window at ff, for an energy of 146 fJ an operation at tt. The capacitance was set by whole pfets of 4/4 um (14 of them), and the ramp of cim_converter became three strings of eight unit stacks, so that the gain moved by about 5% (3.75 codes per count at tt, results/cim_converter.md). The charge per count that the replica sets, 22.9 fC at tt, takes RBL to 0.174 V at count 16 at tt and to 0.155 V at ss, above the 0.15 V at which a read stack leaves saturation.
+At 475 fF the loop takes about a third of the window at every corner, so the charge per count would hang on logic delay that does not follow the cell, and the edge scatter takes 5.6% of the window at ff. At about 950 fF both shares would halve. At 1.58 pF the loop is under a tenth of the window at every corner and the scatter 1.7% of the window at ff, inside the 2% of the plan, for an energy of 146.5 fJ an operation at tt. The capacitance was set by whole pfets of 4/4 um (14 of them), and the ramp of cim_converter became three strings of eight unit stacks, so that the gain moved by about 5% (3.75 codes per count at tt, results/cim_converter.md). The charge per count that the replica sets, 22.9 fC at tt, takes RBL to 0.174 V at count 16 at tt and to 0.155 V at ss, above the 0.15 V at which a read stack leaves saturation.
 
 ## 8 Time step in the windows
 
@@ -120,3 +146,43 @@ The move is under 0.5% at tt and ss and 0.92% at ff, where the window is shortes
 Node Y of every row with weight one is joined to RBL through M9 whenever its RWL is low, so it holds charge above the comparator's threshold that a count 0 with every weight zero does not. The pattern bench reads count 0 with every weight one, sampled about 0.49 ms after writing them, and count 0 with every weight zero, at the same time after writing zeros over them. After each, the 20 nA ramp pulls RBL down to 0.085 V, the comparator's threshold at tt. The difference of the two ramp times, times 20 nA, over the charge per count is weight_offset_counts: 0.188, 0.109 and 0.260 count at tt, ss and ff (run A). The held levels of the two reads differ by less than 0.02 mV, so the offset appears only in conversion, as the column review expected.
 
 The column's code of a count is therefore taken relative to a count-0 reference with the same weights: after each write, the column reads count 0 with every input zero, and every later code is that code less the reference. The reference is taken at the same time after the write as the counts that it serves, or more than 1 ms after the write, where the front end reads its counts. The read with every input zero takes no read current, and read_drift between a read about 0.61 ms after the write and one about 1.35 ms after it stays within 1.9% (section 5). The linearity bench of the column must take its reference in this way (pending row euclase:bench:read_after_write).
+
+## 10 INL budget
+
+The end-point INL of the column must stay within 1 LSB (one count) in the worst of 40 samples at every corner. The column and its linearity bench are not built yet, so the budget below adds the terms that the runs of this report and of results/cim_converter.md measure. A term measured inside another is not counted twice. The terms are given in the following table, in counts.
+
+| Term | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Front end without mismatch: bow of the read current, footer drop, node Y and placement of the time steps | 0.190 | 0.153 | 0.166 | front_inl_counts at the corners, run A |
+| Front end, worst of 40 samples: the above with cell mismatch, RWL edge scatter and read drift | 0.714 | 0.677 (estimated) | 0.690 (estimated) | run B at tt; at ss and ff the tt figure moved by the change of the term above |
+| RWL edge scatter beyond the tt window | inside run B | inside run B | 0.063 (bound) | 8 x 136 ns over the window at ff (8.04 us) less the same over the window at tt (15.04 us) |
+| Quantisation and converter INL, larger of the two | 0.267 | 0.291 | 0.246 | 1/gain_codes of run A of the converter, against converter_inl_lsb of 0.200, 0.164 and 0.154 over all 17 counts |
+| Comparator delay over the counts | 0.0021 | 0.0023 | 0.0005 | delay_spread_counts of the converter |
+| Detector and replica mismatch | 0 | 0 | 0 | the window is common to every row and every count of a sample, so it moves the gain, not the INL |
+| weight_offset_counts | 0 | 0 | 0 | constant over the counts of one weight pattern, removed by the count-0 reference (section 9) |
+| Sum | 0.983 | 0.970 | 1.000 | |
+
+The footer drop (at most 1.59 mV over the samples of run B, against the 2 mV of the plan), the voltage dependence of the RBL capacitance and the read drift after the write are inside the front-end figures, because the pattern bench reads its counts in order more than 1 ms after the write, as the column must (section 9). The scatter of the RWL edges adds to the INL at most 8 times its share of the window, when the early rows and the late rows fall on the two halves of the counts. Run B holds it at tt. At ff the same scatter in ns, which was measured at tt only, is a larger share of the shorter window, and the difference is added as a bound.
+
+The worst terms add to 0.97 to 1.00 count, with no room. Two things make the sum an upper bound. The quantisation error of a code and the front-end error of a count are drawn independently, so the worst of each seldom falls on one count of one sample, and the front-end worst of run B lies in the upper tail of the mismatch draw (section 6). Two things can make it worse. A converter sample with the least gain of its 40-sample run, 2.875 codes per count, quantises at 0.348 count instead of 0.267, and the extracted column adds junction and wiring capacitance on node Y and RBL, which the schematic lacks. The row inl_mc is therefore expected to fail in some seeds, as front_inl_mc fails in run B. The draw of run F gives the share of seeds whose worst front end leaves room for the quantisation at tt (0.73 count): more than the 89.4% that pass 0.65 count and less than the 99.7% that pass 0.8 count. The levers are the cell's read-current sigma (7.74% in run B), which the engine sets with the read stack, and the bow of 0.19 count, which a smaller swing on RBL would reduce at the cost of a longer window and a larger ramp. Neither was tried in this change.
+
+## 11 Crossings
+
+The crossings of signoff/crossings.toml were run with `signoff sim` (run C). The crossings that the specification allows, ss with low R and C and ff with high R and C, give the figures of ss and ff, because the schematic has no wiring for R and C to act on. At the designer's crossings no front-end figure is read. At sf the bench's pace follows its unit stack, an nfet stack that is fast at sf, while the precharge pfets are slow, so RBL is not precharged before the reads (precharge_error_mv 208 mV). At fs the cell does not write. At ss_cold the unit stack carries 0.052 nA and RBL is not precharged at all (precharge_error_mv 486 mV). At ff_hot the replica window is 0.48 us, but the comparator's level of 0.085 V is never reached by the 20 nA bench ramp, so the front-end measures find nothing. The replica does not mend any of these, and they stand with the array's crossings in signoff/pending (euclase:crossings:array, results/cim_array.md, section 10).
+
+## 12 Faults
+
+short_replica removes one of the four replica stacks. It is a signoff fault entry that must fail the row front_charge. Run E applied the patch to a copy of the project and ran the pattern bench at tt, ss and ff. The results are given in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| window_ns, as built (run A) | 14787 | 27999 | 7879 |
+| window_ns, short_replica | 16460 | 30952 | 8701 |
+| charge_ratio, as built (run A) | 1.000 | 1.079 | 0.922 |
+| charge_ratio, short_replica | 1.117 | 1.188 | 1.019 |
+
+The replica current falls by a quarter, but the window and the charge per count grow by only 10 to 12%. Why they grow by less than the third of a slower RRBL alone was not probed. The row fails at ss, where the charge per count already lies 7.9% above tt, and holds at tt (a corner that the row does not judge) and at ff, so the fault is caught at one of the two corners that the row judges. A missing replica stack at ff would pass the row. The two faults of the array are given in results/cim_array.md, section 9.
+
+## 13 Run time
+
+A pattern run now holds the front-end counts, 17 windows and 17 ramps after the reads of the array, and takes about twice as long as before the replica window. The times of CI are given in results/ci-time.md.
