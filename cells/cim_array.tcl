@@ -217,17 +217,23 @@ proc column::text {} {
 
 # ------------------------------ main ------------------------------
 
-# cells/cim_replica.tcl sources this file for its procedures
-if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    set output [file join [file dirname [file normalize [info script]]] cim_array.spice]
-    if {$argc > 1} {
-        puts stderr "usage: tclsh cim_array.tcl ?OUTPUT?"
+# Writes TEXT to the OUTPUT of the command line, or to NAME.spice in
+# cells/, for this generator and for cells/cim_replica.tcl
+proc column::write {name text} {
+    set output [file join [file dirname [file normalize [info script]]] $name.spice]
+    if {$::argc > 1} {
+        puts stderr "usage: tclsh $name.tcl ?OUTPUT?"
         exit 2
     }
-    if {$argc == 1} {
-        set output [lindex $argv 0]
+    if {$::argc == 1} {
+        set output [lindex $::argv 0]
     }
     set channel [open $output w]
-    puts -nonewline $channel [column::text]
+    puts -nonewline $channel $text
     close $channel
+}
+
+# cells/cim_replica.tcl sources this file for its procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    column::write cim_array [column::text]
 }

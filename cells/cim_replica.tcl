@@ -144,14 +144,4 @@ proc replica::text {} {
 
 # ------------------------------ main ------------------------------
 
-set output [file join [file dirname [file normalize [info script]]] cim_replica.spice]
-if {$argc > 1} {
-    puts stderr "usage: tclsh cim_replica.tcl ?OUTPUT?"
-    exit 2
-}
-if {$argc == 1} {
-    set output [lindex $argv 0]
-}
-set channel [open $output w]
-puts -nonewline $channel [replica::text]
-close $channel
+column::write cim_replica [replica::text]

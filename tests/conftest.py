@@ -173,6 +173,24 @@ def runs():
     return table
 
 
+def subcircuits(text):
+    """Instance lines of every .subckt, keyed by its name"""
+    result = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            result[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and words[0][0] in "Xx":
+            result[name].append(words)
+    return result
+
+
 def figures_of(text):
     """Lines 'name = number' as a dict; any other line is an error."""
     figures = {}

@@ -131,8 +131,9 @@ dict for {name value} [counter::measure [file join $folder counter.txt]] {
 """
 
 
-@pytest.mark.skipif(not CONVERTER.exists(), reason="cells/cim_converter.spice is not built yet")
 def test_counts_every_state_at_tt(tmp_path):
+    # A missing converter netlist fails here rather than skipping the case.
+    assert CONVERTER.exists(), f"{CONVERTER} is missing"
     folder = tmp_path / "counter_tt"
     script = f"set root {{{ROOT}}}\nset folder {{{folder}}}\n{RUN}"
     result = tcl(script, timeout=600)

@@ -6,30 +6,12 @@ import re
 
 import pytest
 
-from conftest import ROOT, tclsh
+from conftest import ROOT, subcircuits, tclsh
 
 REPLICA = ROOT / "cells" / "cim_replica.spice"
 ARRAY = ROOT / "cells" / "cim_array.spice"
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 OWN = {"cim_replica_switch"}
-
-
-def subcircuits(text):
-    """Instance lines of every .subckt, keyed by its name"""
-    result = {}
-    name = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            result[name] = []
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0] in "Xx":
-            result[name].append(words)
-    return result
 
 
 def read_stack():

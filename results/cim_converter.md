@@ -2,16 +2,16 @@
 
 cim_converter is the column's single-slope converter. After the window, a ramp of unit stacks discharges RBL at a constant current. A three-stage ring, starved by unit stacks, clocks a seven-bit down-counter preset to 127 at START, and the comparator stops the ring when RBL reaches its threshold. The code is the preset less the ring cycles counted, so it rises with the count. Every current of the ramp, the comparator load and the ring comes from cim_unit, an exact copy of the bitcell's read stack (M9 over M8, nfet 1.26/1.00 um each), because a stack of another width or length does not hold its ratio to the cell over the corners. The cell is hand-written in cells/cim_converter.spice and has no layout yet.
 
-Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S and one thread for each ngspice run. The runs are listed in the following table.
+Every figure below comes from runs of 2026-12-24 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S and one thread for each ngspice run, each with its output in a scratch folder outside the repository. The runs are listed in the following table.
 
 | Run | Command |
 |---|---|
-| A | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 -j 2 --out /tmp/conv/corners`, the first part of `make converter-corners` |
-| B | `taskset -c 6,7 signoff sim signoff/crossings.toml converter --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0 -j 2 --out /tmp/conv/crossings`, the second part of `make converter-corners` |
-| C | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 --at count_stride=1 -j 2 --out /tmp/conv/full`, as `make converter-linearity`: all 17 counts at tt, ss and ff |
-| D | `taskset -c 6,7 signoff sim signoff/converter_spread.toml converter --corner tt --samples 40 -j 2 --out /tmp/conv/spread`, as `make converter-spread` |
+| A | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 -j 2`, the first part of `make converter-corners` |
+| B | `taskset -c 6,7 signoff sim signoff/crossings.toml converter --corner sf,fs,ss_low_rc,ff_high_rc,ss_cold,ff_hot --samples 0 -j 2`, the second part of `make converter-corners` |
+| C | `taskset -c 6,7 signoff sim signoff/cim_column.toml converter --corner tt,ss,ff --samples 0 --at count_stride=1 -j 2`, as `make converter-linearity`: all 17 counts at tt, ss and ff |
+| D | `taskset -c 6,7 signoff sim signoff/converter_spread.toml converter --corner tt --samples 40 -j 2`, as `make converter-spread` |
 | E | ngspice probes of the ring, the unit stacks and the comparator devices, in scratch folders outside the repository (sections 3, 7, 8 and 9) |
-| F | `taskset -c 6,7 signoff sim signoff/cim_column.toml counter --corner tt,ss,ff --samples 0 -j 2 --out /tmp/conv/counter` |
+| F | `taskset -c 6,7 signoff sim signoff/cim_column.toml counter --corner tt,ss,ff --samples 0 -j 2` |
 
 ## 1 Ports
 
