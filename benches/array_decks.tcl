@@ -414,6 +414,7 @@ proc decks::head {stop largest_step} {
         "* ---------------------------- analysis ----------------------------" \
         "" \
         ".control" \
+        "set num_threads=1" \
         "set noaskquit" \
         "let half = supply / 2" \
         "op" \

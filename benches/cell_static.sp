@@ -133,6 +133,7 @@ vqb_l0s qbl0s 0 0
 xl0s 0 0 0 0 rl0s fl0s fl0s dl0s 0 ql0s qbl0s bitcell9t
 
 .control
+set num_threads=1
 set noaskquit
 
 * ------------------------ operating point -------------------------

@@ -22,6 +22,7 @@ vqb_p qbp 0 0
 xp 0 0 0 0 0 0 0 dp 0 qp qbp bitcell9t
 
 .control
+set num_threads=1
 set noaskquit
 op
 let pulldown_na = -i(vq_n) * 1e9

@@ -13,6 +13,7 @@ xca 0 0 0 0 sup 0 0 sup 0 vx qbca bitcell9t
 xcb 0 0 0 0 sup 0 0 sup 0 qcb vx bitcell9t
 
 .control
+set num_threads=1
 set noaskquit
 op
 let supply = v(sup)

@@ -48,6 +48,7 @@ xcopy copy_in copy_trip 0 copy_vdd 0 cim_comparator
 * ---------------------------- analysis ----------------------------
 
 .control
+set num_threads=1
 * Counts run from 16 down. Count 16 takes a fixed time, and the others
 * stop from its ring period and ramp slope, because a stop that covers
 * count 0 at ss left most of a run at tt with the ring at rest. Figures

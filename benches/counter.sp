@@ -36,6 +36,7 @@ vck    ck     0  pulse({vdd} 0 {preset + period / 2} {edge} {edge} {period / 2 -
 xdut rbl 0 start 0 ck trip d0 d1 d2 d3 d4 d5 d6 vdd 0 cim_converter
 
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

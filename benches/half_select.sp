@@ -63,6 +63,7 @@ xr1c3 wwl1 wbl3 wblb3 0 rbl 0 0 vdd 0 q_r1c3 qb_r1c3 bitcell9t
 .ic v(q_r1c2)={vdd} v(qb_r1c2)=0 v(q_r1c3)=0 v(qb_r1c3)={vdd}
 
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 

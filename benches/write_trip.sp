@@ -20,6 +20,7 @@ xw0 wwl0 vdd_w 0 0 vdd_w 0 0 vdd_w 0 qw0 qbw0 bitcell9t
 .ic v(qw1)={vdd} v(qbw1)=0 v(qw0)=0 v(qbw0)={vdd}
 
 .control
+set num_threads=1
 set noaskquit
 
 * ----------------------------- limits -----------------------------
