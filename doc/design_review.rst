@@ -173,7 +173,7 @@ The findings below come from six rounds: the first review of the plan (DR), a se
    * - CR-4
      - The CI budget undercounted the linearity run and left out benches.
      - high
-     - The pattern bench reads held RBL without a conversion. With the front-end counts of the replica window it runs 72 to 103 s in CI, two runs at once on two cores, against 20 s in the budget table, and its 43 runs take about 30 minutes of the 54 that CI takes. The linearity bench would pass 60 minutes unless the pattern and front-end reads move into the column's deck (pending row euclase:budget:ci_time).
+     - The pattern bench reads held RBL without a conversion. With the front-end counts of the replica window it runs 62 to 84 s in CI, two runs at once on two cores, against 20 s in the budget table, and its 43 runs take about 26 minutes of the 47 that CI takes. The linearity bench would pass 60 minutes unless the pattern and front-end reads move into the column's deck (pending row euclase:budget:ci_time).
      - results/ci-time.md.
    * - CR-5
      - Six bits leave no room for the pedestal.

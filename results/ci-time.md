@@ -4,26 +4,26 @@ The time below is that of `bash .ci/run` on a fresh clone of main, with the chan
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 3237 s |
+| Wall time of .ci/run | 2799 s |
 | Cores | 2 |
-| pytest | 305 s, 536 passed, 5 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2436 s |
-| faults check of `signoff run` (8 faults) | 459 s |
+| pytest | 252 s, 552 passed, 5 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2092 s |
+| faults check of `signoff run` (8 faults) | 422 s |
 
-The run ended with SIGNOFF OPEN and exit 0. An earlier run of the same change on the same terms, before the schematic miss of front_inl_mc was listed under its own item, took 3124 s (pytest 341 s, spec 2304 s, faults 430 s) and ended with SIGNOFF FAIL on that item alone.
+The run ended with SIGNOFF OPEN and exit 0. Every bench deck now sets one ngspice thread in its control section, because signoff starts ngspice without a .spiceinit and this ngspice otherwise runs two OpenMP threads, so two runs at once had used four threads on the two cores. Two earlier runs of the same change with two threads a run took 3124 s and 3237 s (spec 2304 s and 2436 s). A pattern run at tt on one thread gave the same figures as on two.
 
-The run before the replica window took 1895 s (pytest 283 s, spec 1387 s, faults 191 s). The front-end counts more than double a pattern run, which adds about 15 minutes to the spec check, and the faults check now runs the pattern bench at three corners for each of three faults. The total is 54 minutes against the 60 minutes that CI may take. The linearity bench of the budget table is still to come, about 36 minutes on two cores at 43 runs of about 100 s, so the total would pass 60 minutes unless the pattern and front-end reads move into the column's deck, as the budget table plans, and the linearity run comes near its budget (pending row euclase:budget:ci_time).
+The run before the replica window took 1895 s (pytest 283 s, spec 1387 s, faults 191 s). The front-end counts more than double a pattern run, which adds about 12 minutes to the spec check, and the faults check now runs the pattern bench at three corners for each of three faults. The total is 47 minutes against the 60 minutes that CI may take. The linearity bench of the budget table is still to come, about 36 minutes on two cores at 43 runs of about 100 s, so the total would pass 60 minutes unless the pattern and front-end reads move into the column's deck, as the budget table plans, and the linearity run comes near its budget (pending row euclase:budget:ci_time).
 
 ## 1 Array benches
 
-Each array bench was timed in the CI run above from the files of each run, two runs at once on two cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
+Each array bench was timed in the CI run above from the files of each run, two runs of one thread at once on two cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
 
 | Bench | tt | ss | ff | 40 samples at tt | Simulated time at tt |
 |---|---|---|---|---|---|
-| pattern (18 writes, 37 reads, 17 front-end windows and ramps) | 79 s | 101 s | 91 s | 72 to 103 s, mean 84 s | 4.3 ms |
-| standby_wake (4 writes, 3 reads, 200 us of standby) | 9 s | 14 s | 9 s | | 0.7 ms |
+| pattern (18 writes, 37 reads, 17 front-end windows and ramps) | 62 s | 82 s | 69 s | 63 to 84 s, mean 73 s | 4.3 ms |
+| standby_wake (4 writes, 3 reads, 200 us of standby) | 9 s | 12 s | 9 s | | 0.7 ms |
 
-The pattern run is 3.6 to 5 times its budget, and its 43 runs take about 30 minutes of CI on two cores. Before the replica window a pattern run took 35.7, 42.6 and 41.8 s at tt, ss and ff on one core with six such runs at once. The largest time step is 0.5 us. Halving it makes a run at tt about 30% longer and moves the charge per count by up to 0.92% at ff (results/cim_replica.md, section 8).
+The pattern run is 3.1 to 4.2 times its budget, and its 43 runs take about 26 minutes of CI on two cores. Before the replica window a pattern run took 35.7, 42.6 and 41.8 s at tt, ss and ff on one core with six such runs at once. The largest time step is 0.5 us. Halving it makes a run at tt about 30% longer and moves the charge per count by up to 0.92% at ff (results/cim_replica.md, section 8).
 
 ## 2 Converter and counter benches
 
@@ -34,7 +34,7 @@ Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --cor
 | converter (counts 16, 8, 0) | 18.9 s | 19.2 s | 24.3 s | 141, 150, 127 |
 | counter (128 bench clocks) | 26.5 s | 23.4 s | 32.6 s | |
 
-The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget. In the CI run above, two runs at once on two cores, the converter took 24, 23 and 23 s and the counter 28, 24 and 32 s at tt, ss and ff.
+The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget. In the CI run above, two runs at once on two cores, the converter took 21, 19 and 26 s and the counter 27, 22 and 31 s at tt, ss and ff.
 
 ## 3 Seconds per ring cycle and the linearity run
 
@@ -44,4 +44,4 @@ With the pedestal p counted as the preset less the code of count 16 (start-up cy
 
 ## 4 Other items
 
-A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run above a cell_static run took 9 to 46 s (mean 16 s over the 40 samples) and a half_select run 6 to 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest, and the engine's sizing 31 s. The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) and the array's corner, crossing, spread, time-step and mismatch-draw runs (make array-corners, array-spread, replica-steps and inl-draw) run outside CI.
+A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run above a cell_static run took 8 to 42 s (mean 14 s over the 40 samples) and a half_select run 6 to 8 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest, and the engine's sizing 31 s. The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) and the array's corner, crossing, spread, time-step and mismatch-draw runs (make array-corners, array-spread, replica-steps and inl-draw) run outside CI.
