@@ -6,13 +6,13 @@
 # results/fits. Run it again rather than editing this file.
 
 set bitcell9t_sizes {
-    M1  {kind nfet  w  0.840  l  0.220}
+    M1  {kind nfet  w  0.600  l  0.220}
     M2  {kind pfet  w  0.420  l  0.250}
-    M3  {kind nfet  w  0.840  l  0.220}
+    M3  {kind nfet  w  0.600  l  0.220}
     M4  {kind pfet  w  0.420  l  0.250}
-    M5  {kind nfet  w  3.000  l  1.000}
-    M6  {kind nfet  w  3.000  l  1.000}
-    M7  {kind nfet  w  3.000  l  1.000}
+    M5  {kind nfet  w  2.835  l  1.000}
+    M6  {kind nfet  w  2.835  l  1.000}
+    M7  {kind nfet  w  2.835  l  1.000}
     M8  {kind nfet  w  1.260  l  1.000}
     M9  {kind nfet  w  1.260  l  1.000}
 }

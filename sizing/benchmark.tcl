@@ -7,6 +7,10 @@ namespace eval benchmark {
     variable devices {{nfet 1.26 1.00} {pfet 0.42 0.35}}
     variable drain   0.40
     variable step    0.05
+
+    # sizes of one on-demand deck: the write devices and the pull-down
+    # of the sized cell
+    variable ondemand_sizes {{nfet 2.835 1.000} {nfet 0.600 0.220}}
 }
 
 # Device lines of the subset, single devices only
@@ -64,6 +68,7 @@ proc benchmark::run {root jobs} {
     variable corners
     variable devices
     variable step
+    variable ondemand_sizes
     file delete -force $root
 
     set full {}
@@ -86,6 +91,28 @@ proc benchmark::run {root jobs} {
     set full_s [elapsed $full $jobs]
     set batch_s [elapsed $batch $jobs]
     set point_s [elapsed [lmap entry $points {lindex $entry 3}] $jobs]
+
+    # one on-demand deck of the cell's write size per corner, and the
+    # sizing end to end, each from an empty cache
+    set saved [list $ondemand::cache $ondemand::jobs]
+    set ondemand::jobs $jobs
+    set ondemand_s {}
+    foreach corner $corners {
+        set ondemand::cache [file join $root ondemand]
+        set start [clock milliseconds]
+        ondemand::complete [dict create $corner {}] {} $ondemand_sizes
+        lappend ondemand_s ondemand_${corner}_s [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+    set ondemand::cache [file join $root size]
+    set tables {}
+    foreach corner {tt ss ff} {
+        dict set tables $corner [fit::read_table [euclase::path results/fits/$corner.txt]]
+    }
+    set start [clock milliseconds]
+    set sized [size::search $tables]
+    set size_s [expr {([clock milliseconds] - $start) / 1000.0}]
+    set decks [llength [glob -nocomplain -directory [file join $root size tt] *.txt]]
+    lassign $saved ondemand::cache ondemand::jobs
 
     # both methods must give the same currents
     set gates [characterise::gates $step]
@@ -121,5 +148,11 @@ proc benchmark::run {root jobs} {
         full_sweep_points  $sweep_points \
         full_point_s       [format %.0f [expr {$per_point * $sweep_points}]] \
         full_ratio         [format %.0f [expr {$per_point * $sweep_points / $full_s}]] \
-        largest_difference [format %.2e $worst]]
+        largest_difference [format %.2e $worst] \
+        ondemand_sizes     [llength $ondemand_sizes] \
+        ondemand_points    [expr {[llength $ondemand_sizes] * [llength $characterise::drains] * 2 * [llength [characterise::gates]]}] \
+        ondemand_point_s   [format %.0f [expr {$per_point * [llength $ondemand_sizes] * [llength $characterise::drains] * 2 * [llength [characterise::gates]]}]] \
+        size_s             [format %.1f $size_s] \
+        size_steps         [llength [dict get $sized steps]] \
+        size_entries       $decks {*}$ondemand_s]
 }

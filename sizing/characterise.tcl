@@ -45,6 +45,24 @@ proc characterise::grid {} {
     return [list w $w l $l]
 }
 
+# Every size of a grid as {kind w l}. A grid is either the product of
+# its widths and lengths, or a list of sizes of its own.
+proc characterise::sizes {grid} {
+    variable kinds
+    if {[dict exists $grid sizes]} {
+        return [dict get $grid sizes]
+    }
+    set result {}
+    foreach kind $kinds {
+        foreach w [dict get $grid w] {
+            foreach l [dict get $grid l] {
+                lappend result [list $kind $w $l]
+            }
+        }
+    }
+    return $result
+}
+
 # Gate points of a sweep from 0 to the top, at the sweep's step by default
 proc characterise::gates {{step ""}} {
     variable gate_step
@@ -78,16 +96,11 @@ proc characterise::columns {tag} {
 
 # Every tag of a grid, in deck order
 proc characterise::tags {grid} {
-    variable kinds
     variable drains
     set result {}
-    foreach kind $kinds {
-        foreach w [dict get $grid w] {
-            foreach l [dict get $grid l] {
-                foreach vds $drains {
-                    lappend result [list $kind $w $l $vds]
-                }
-            }
+    foreach size [sizes $grid] {
+        foreach vds $drains {
+            lappend result [list {*}$size $vds]
         }
     }
     return $result
@@ -185,26 +198,22 @@ proc characterise::cap_devices {kind w l} {
 
 # Control lines that measure every size's charges into 'path'
 proc characterise::cap_control {grid path} {
-    variable kinds
     variable swing
     variable ramp_stop
     variable ramp_step
     set lines [list "tran $ramp_step $ramp_stop"]
     set redirect >
-    foreach kind $kinds {
-        foreach w [dict get $grid w] {
-            foreach l [dict get $grid l] {
-                set tag [cap_tag $kind $w $l]
-                set names {}
-                foreach name [cap_names $kind $w $l] source {vcg vch vcd} {
-                    lappend lines "meas tran q_$name integ i(${source}_$tag) from=0 to=$ramp_stop"
-                    lappend lines "let $name = abs(q_$name) / $swing * 1e15"
-                    lappend names $name
-                }
-                lappend lines "print [join $names] $redirect $path"
-                set redirect >>
-            }
+    foreach size [sizes $grid] {
+        lassign $size kind w l
+        set tag [cap_tag $kind $w $l]
+        set names {}
+        foreach name [cap_names $kind $w $l] source {vcg vch vcd} {
+            lappend lines "meas tran q_$name integ i(${source}_$tag) from=0 to=$ramp_stop"
+            lappend lines "let $name = abs(q_$name) / $swing * 1e15"
+            lappend names $name
         }
+        lappend lines "print [join $names] $redirect $path"
+        set redirect >>
     }
     return $lines
 }
@@ -222,13 +231,8 @@ proc characterise::body {grid sweep {caps caps.txt}} {
         lappend names {*}[columns [tag $kind $w $l $vds]]
     }
     lappend lines "" "* capacitances"
-    variable kinds
-    foreach kind $kinds {
-        foreach w [dict get $grid w] {
-            foreach l [dict get $grid l] {
-                lappend lines {*}[cap_devices $kind $w $l]
-            }
-        }
+    foreach size [sizes $grid] {
+        lappend lines {*}[cap_devices {*}$size]
     }
     lappend lines "" ".control"
     lappend lines "dc vgate 0 $gate_top $gate_step"
@@ -240,9 +244,12 @@ proc characterise::body {grid sweep {caps caps.txt}} {
 }
 
 # Run folder of one corner under 'root', made ready to run
-proc characterise::prepare {root corner} {
+proc characterise::prepare {root corner {grid ""}} {
+    if {$grid eq ""} {
+        set grid [grid]
+    }
     set folder [file join $root $corner]
-    set body [body [grid] sweep.txt]
+    set body [body $grid sweep.txt]
     variable gmin
     spice::prepare $folder $body $corner gmin $gmin
     return $folder
@@ -304,23 +311,18 @@ proc characterise::read_sweep {path grid} {
 # capacitance section writes. A figure that is missing, garbled or not
 # positive fails.
 proc characterise::read_caps {path grid} {
-    variable kinds
     set figures [spice::figures [kit::read_file $path] $path]
     set result {}
-    foreach kind $kinds {
-        foreach w [dict get $grid w] {
-            foreach l [dict get $grid l] {
-                foreach name [cap_names $kind $w $l] {
-                    if {![dict exists $figures $name]} {
-                        error "characterise: $path gives no $name"
-                    }
-                    set value [dict get $figures $name]
-                    if {!($value > 0)} {
-                        error "characterise: $path gives $name = $value, not a positive capacitance"
-                    }
-                    dict set result $name $value
-                }
+    foreach size [sizes $grid] {
+        foreach name [cap_names {*}$size] {
+            if {![dict exists $figures $name]} {
+                error "characterise: $path gives no $name"
             }
+            set value [dict get $figures $name]
+            if {!($value > 0)} {
+                error "characterise: $path gives $name = $value, not a positive capacitance"
+            }
+            dict set result $name $value
         }
     }
     return $result

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {kit spice netlist characterise fit benchmark report paper mismatch predict size accuracy} {
+foreach part {kit spice netlist characterise fit ondemand benchmark report paper mismatch predict size accuracy} {
     source [file join $here $part.tcl]
 }
 source [file join $here .. benches hsnm.tcl]
@@ -25,7 +25,7 @@ namespace eval euclase {
   mismatch ?-sizes FILE? ?-tables DIR?  threshold sigma of each device and the cell's sigmas
   size ?-tables DIR? ?-output FILE? ?-report FILE? ?-jobs N? ?-out DIR?
                                         cell sizes from the paper's ratios
-  predict ?-sizes FILE? ?-tables DIR? ?-output FILE?
+  predict ?-sizes FILE? ?-tables DIR? ?-output FILE? ?-jobs N?
                                         margins at tt, ss and ff with their sources
   accuracy ?-sizes FILE? ?-tables DIR? ?-extracted FILE? ?-jobs N? ?-out DIR?
            ?-output FILE? ?-pending FILE? predictions against cell_static in ngspice}
@@ -153,7 +153,8 @@ proc euclase::mismatch {arguments} {
         puts [format "%-22s = %.3f  (%s %.3f/%.3f)" sigma_vth_mv_$device [expr {1000.0 * [dict get $sigmas $device]}] \
             [dict get $size kind] [dict get $size w] [dict get $size l]]
     }
-    set figures [predict::corner $sizes [dict get [tables [dict get $options -tables]] tt] $sigmas]
+    set tables [ondemand::complete [tables [dict get $options -tables]] [ondemand::sizes_of $sizes]]
+    set figures [predict::corner $sizes [dict get $tables tt] $sigmas]
     foreach name {hsnm_sigma_mv write_margin_sigma_mv read_sigma_pct} {
         puts [format "%-22s = %.3f" $name [dict get $figures $name]]
     }
@@ -162,6 +163,7 @@ proc euclase::mismatch {arguments} {
 proc euclase::size {arguments} {
     set options [options {-tables results/fits -output cells/bitcell9t.sizes.tcl -report ""
         -jobs 2 -out build/engine/size} $arguments]
+    set ondemand::jobs [dict get $options -jobs]
     set tables [tables [dict get $options -tables]]
     set result [size::search $tables]
     set command "tclsh sizing/euclase.tcl size $arguments"
@@ -178,6 +180,7 @@ proc euclase::size {arguments} {
 
 # Predictions of every corner, with the mismatch figures at each
 proc euclase::predictions {sizes tables} {
+    set tables [ondemand::complete $tables [ondemand::sizes_of $sizes]]
     set sigmas [predict::sigmas $sizes]
     set result {}
     dict for {corner rows} $tables {
@@ -189,13 +192,15 @@ proc euclase::predictions {sizes tables} {
 }
 
 proc euclase::predict {arguments} {
-    set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits -output ""} $arguments]
+    set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits -output "" -jobs 2} $arguments]
+    set ondemand::jobs [dict get $options -jobs]
     set sizes [netlist::read_sizes [path [dict get $options -sizes]]]
-    set tables [tables [dict get $options -tables]]
+    set tables [ondemand::complete [tables [dict get $options -tables]] [ondemand::sizes_of $sizes]]
     lassign [predictions $sizes $tables] sigmas result
     dict for {corner figures} $result {
         dict for {name value} $figures {
-            puts [format "%-4s %-22s = %.5g" $corner $name $value]
+            puts [format "%-4s %-23s = %-10.5g %s" $corner $name $value \
+                [predict::source $name $sizes [dict get $tables $corner]]]
         }
     }
     if {[dict get $options -output] ne ""} {

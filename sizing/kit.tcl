@@ -4,6 +4,9 @@
 
 namespace eval kit {
     variable models {nfet_01v8 nshort_model pfet_01v8 pshort_model}
+
+    # bins read once per process, since the model files are large
+    variable known_bins {}
 }
 
 proc kit::root {{name sky130A}} {
@@ -53,36 +56,76 @@ proc kit::library_files {{name sky130A} {section tt}} {
     return $files
 }
 
-# Least W and L of one device, in um, over every model bin that the
-# typical section of the library reaches
-proc kit::least_size {device {name sky130A}} {
+# Model bins of one device over every file that the typical section of
+# the library includes, each as {lmin lmax wmin wmax} in um
+proc kit::bins {device {name sky130A}} {
     variable models
+    variable known_bins
     if {![dict exists $models $device]} {
         error "kit: no model bins known for $device"
     }
+    if {[dict exists $known_bins $name $device]} {
+        return [dict get $known_bins $name $device]
+    }
     set model [dict get $models $device]
-    set least_w ""
-    set least_l ""
+    set result {}
     foreach path [library_files $name] {
         set text [read_file $path]
         if {[string first ".model [string tolower $model]." [string tolower $text]] < 0} continue
         set text [string map {"\n+" " "} $text]
         foreach line [split $text \n] {
             if {![regexp -nocase "^\\.model\\s+${model}\\.\\d+\\s" $line]} continue
-            if {![regexp -nocase {\mlmin\s*=\s*(\S+)} $line -> lmin]
-                || ![regexp -nocase {\mwmin\s*=\s*(\S+)} $line -> wmin]} {
-                error "kit: a bin of $model has no lmin or wmin"
+            set bin {}
+            foreach key {lmin lmax wmin wmax} {
+                if {![regexp -nocase "\\m$key\\s*=\\s*(\\S+)" $line -> value]
+                    || ![string is double -strict $value]} {
+                    error "kit: a bin of $model has no $key"
+                }
+                lappend bin [expr {$value * 1e6}]
             }
-            set lmin [expr {$lmin * 1e6}]
-            set wmin [expr {$wmin * 1e6}]
-            if {$least_l eq "" || $lmin < $least_l} { set least_l $lmin }
-            if {$least_w eq "" || $wmin < $least_w} { set least_w $wmin }
+            lappend result $bin
         }
     }
-    if {$least_w eq ""} {
+    if {![llength $result]} {
         error "kit: no model bins of $model in the library of $name"
     }
+    dict set known_bins $name $device $result
+    return $result
+}
+
+# Least W and L of one device, in um, over its model bins
+proc kit::least_size {device {name sky130A}} {
+    set least_w ""
+    set least_l ""
+    foreach bin [bins $device $name] {
+        lassign $bin lmin lmax wmin wmax
+        if {$least_l eq "" || $lmin < $least_l} { set least_l $lmin }
+        if {$least_w eq "" || $wmin < $least_w} { set least_w $wmin }
+    }
     return [list w [format %.3f $least_w] l [format %.3f $least_l]]
+}
+
+# One size checked against the layout grid and the model bins. Returns
+# W and L as the grid writes them, or fails naming what is wrong.
+proc kit::check_size {device w l {name sky130A}} {
+    set grid [grid $name]
+    foreach quantity {w l} {
+        set value [set $quantity]
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "kit: $device $quantity = $value is not a size"
+        }
+        set steps [expr {$value / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "kit: $device $quantity = $value um is off the kit's grid of $grid um"
+        }
+    }
+    foreach bin [bins $device $name] {
+        lassign $bin lmin lmax wmin wmax
+        if {$l >= $lmin - 1e-9 && $l <= $lmax + 1e-9 && $w >= $wmin - 1e-9 && $w <= $wmax + 1e-9} {
+            return [list [format %.3f $w] [format %.3f $l]]
+        }
+    }
+    error "kit: $device w=$w l=$l um lies in no model bin of $name"
 }
 
 # Layout grid in um, from the Magic technology file

@@ -847,6 +847,44 @@ variable predict::methods {
     }
 }
 
+# Method of each predicted figure, a key of the methods above
+variable predict::figure_methods {
+    hsnm_mv hsnm  hsnm_left_mv hsnm  hsnm_right_mv hsnm
+    hsnm_mean_mv hsnm_mismatch  hsnm_sigma_mv hsnm_mismatch  hsnm_mc_mv hsnm_mismatch
+    write_trip_mv write_trip  write_margin_mv write_trip
+    write_margin_mean_mv write_mismatch  write_margin_sigma_mv write_mismatch
+    write_margin_mc_mv write_mismatch  write_trip_mean_mv write_mismatch
+    read_current_na read_current  read_current_end_na read_current
+    read_sigma_pct read_mismatch  inl_worst_lsb inl
+    cap_q_ff node_caps  cap_qb_ff node_caps
+    write_settle_us write_settle  write_settle_w1_us write_settle  write_settle_w0_us write_settle
+    write_settled write_settle  write_settle_devices_us write_settle
+    write_settle_spread write_settle_mismatch  write_settle_mc_us write_settle_mismatch
+}
+
+# Source of one figure at one corner: its method and, for each size that
+# the method reads, the devices and whether the size was characterised
+# on the fitted grid or on demand
+proc predict::source {figure sizes rows} {
+    variable figure_methods
+    variable methods
+    if {![dict exists $figure_methods $figure]} {
+        error "predict: no source is known for $figure"
+    }
+    set method [dict get $figure_methods $figure]
+    set users {}
+    foreach device [dict get $methods $method devices] {
+        set size [dict get $sizes $device]
+        dict lappend users [list [dict get $size kind] [format %.3f [dict get $size w]] [format %.3f [dict get $size l]]] $device
+    }
+    set parts {}
+    dict for {size devices} $users {
+        lassign $size kind w l
+        lappend parts "[join $devices {, }] ${kind}_01v8 $w/$l [ondemand::source $rows $kind $w $l]"
+    }
+    return "$method: [join $parts {; }]"
+}
+
 proc predict::write_report {path sizes tables predictions sigmas command} {
     variable methods
     variable devices
@@ -886,13 +924,13 @@ proc predict::write_report {path sizes tables predictions sigmas command} {
         write_settle_spread   "Write settling, sigma of the log of the time"
         write_settle_mc_us    "Write settling at three sigma (us)"
     }
-    lappend lines "| Figure | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
+    lappend lines "| Figure | [join $corners { | }] | Method |" "|---|[string repeat ---| [llength $corners]]---|"
     dict for {key label} $names {
         set row {}
         foreach corner $corners {
             lappend row [format %.4g [dict get $predictions $corner $key]]
         }
-        lappend lines "| $label | [join $row { | }] |"
+        lappend lines "| $label | [join $row { | }] | [dict get $predict::figure_methods $key] |"
     }
     lappend lines "" "## 3 Methods" "" "Each kind of prediction, its method and the devices whose table rows it uses are given in the following table." ""
     lappend lines "| Prediction | Method | Devices |" "|---|---|---|"
@@ -900,8 +938,8 @@ proc predict::write_report {path sizes tables predictions sigmas command} {
         lappend lines "| $kind | [dict get $entry method] | [join [dict get $entry devices] {, }] |"
     }
     lappend lines "" "The model leaves out the body effect of M5, M6 and M9, whose sources sit above ground, and the off devices beside each inverter. Above the fit window (0.15 V) the current follows a quadratic in log current through the measured points at the reference gate of 0.2 V and at VDD. The write settling model takes each node's capacitance as constant and leaves out the wiring of a layout, the coupling between Q and QB, and the charge of the tail node X, which sits near 0.27 V in hold and must be discharged when WWL rises."
-    lappend lines "" "## 4 Table rows" "" "The table rows used and their fit residuals are given in the following table (slope and reference current residuals in decades, DIBL residual in mV, and the measured current at VDD over the exponential line)." ""
-    lappend lines "| Corner | Device | W | L | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |" "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "" "## 4 Table rows" "" "The table rows used and their fit residuals are given in the following table (slope and reference current residuals in decades, DIBL residual in mV, and the measured current at VDD over the exponential line). A row of the grid comes from the fitted tables, and a row on demand from a deck of its own at that corner, fitted the same way and cached under build/engine/ondemand." ""
+    lappend lines "| Corner | Device | W | L | Source | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |" "|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         set seen {}
         foreach device $devices {
@@ -912,8 +950,9 @@ proc predict::write_report {path sizes tables predictions sigmas command} {
         dict for {key users} $seen {
             lassign $key kind w l
             set row [fit::lookup [dict get $tables $corner] ${kind}_01v8 $w $l]
-            lappend lines [format "| %s | %s | %.2f | %.2f | %.4f | %.4f | %.3f | %.3f | %s |" $corner \
-                [dict get $row device] $w $l [dict get $row slope_res_dec] [dict get $row i_ref_res_dec] \
+            lappend lines [format "| %s | %s | %.3f | %.3f | %s | %.4f | %.4f | %.3f | %.3f | %s |" $corner \
+                [dict get $row device] $w $l [ondemand::source [dict get $tables $corner] $kind $w $l] \
+                [dict get $row slope_res_dec] [dict get $row i_ref_res_dec] \
                 [dict get $row dibl_res_mv] [dict get $row vdd_ratio] [join $users {, }]]
         }
     }

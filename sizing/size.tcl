@@ -24,6 +24,10 @@ namespace eval size {
     variable read_w_least    0.84
 
     variable steps_most 40
+
+    # Knobs whose last coarse move is bisected on the kit's grid, in order
+    variable refined {write pullup pulldown}
+    variable refine_points 31
 }
 
 proc size::snap {value grid} {
@@ -61,12 +65,13 @@ proc size::scaled {{kit sky130A}} {
     return [list factor $factor sizes $result]
 }
 
-# Widths and lengths that a table holds for one device
+# Widths and lengths that a table holds for one device, its ladder of
+# coarse steps. Rows characterised on demand are not part of it.
 proc size::table_sizes {rows device} {
     set widths {}
     set lengths {}
     foreach row $rows {
-        if {[dict get $row device] ne $device} continue
+        if {[dict get $row device] ne $device || [dict exists $row source]} continue
         lappend widths [dict get $row w]
         lappend lengths [dict get $row l]
     }
@@ -76,36 +81,22 @@ proc size::table_sizes {rows device} {
     return [list w [lsort -real -unique $widths] l [lsort -real -unique $lengths]]
 }
 
-# Scaled sizes moved onto the table, because only a characterised size
-# can be predicted: the next width up and the nearest length
-proc size::start {scaled rows} {
+# Scaled sizes as the start, read devices at least their least width,
+# each on the kit's grid and inside its model bins
+proc size::start {scaled {kit sky130A}} {
     variable groups
     variable read_w_least
     set result {}
     dict for {device size} $scaled {
         set kind [dict get $size kind]
-        set table [table_sizes $rows ${kind}_01v8]
-        set want_w [dict get $size w]
+        set w [dict get $size w]
         if {$device in [dict get $groups read]} {
-            set want_w [expr {max($want_w, $read_w_least)}]
+            set w [expr {max($w, $read_w_least)}]
         }
-        set w ""
-        foreach width [dict get $table w] {
-            if {$width >= $want_w - 1e-9} {
-                set w $width
-                break
-            }
+        if {[catch {kit::check_size ${kind}_01v8 $w [dict get $size l] $kit} checked]} {
+            error "size: $device: $checked"
         }
-        if {$w eq ""} {
-            error "size: $device at $want_w um is wider than the table"
-        }
-        set l ""
-        foreach length [dict get $table l] {
-            if {$l eq "" || abs($length - [dict get $size l]) < abs($l - [dict get $size l])} {
-                set l $length
-            }
-        }
-        dict set result $device [list kind $kind w [format %.3f $w] l [format %.3f $l]]
+        dict set result $device [list kind $kind w [lindex $checked 0] l [lindex $checked 1]]
     }
     return $result
 }
@@ -152,7 +143,8 @@ proc size::previous {values value} {
 
 # Current of an nfet size at a gate and drain of VDD, per device
 proc size::strength {rows w l} {
-    set row [fit::lookup $rows nfet_01v8 $w $l]
+    set tables [ondemand::complete [dict create tt $rows] [list [list nfet $w $l]]]
+    set row [fit::lookup [dict get $tables tt] nfet_01v8 $w $l]
     return [expr {[dict get $row i_vdd_na_um] * $w}]
 }
 
@@ -299,28 +291,45 @@ proc size::remedies {failed} {
 # Search
 # ------------------------------------------------------------------
 
-# Steps from the paper's sizes until every guarded margin holds. Each
-# step is logged with its sizes, figures and failures.
+# Steps from the paper's sizes until every guarded margin holds, then
+# each knob refined on the kit's grid. Each step is logged with its
+# sizes, figures and failures.
 proc size::search {tables {kit sky130A}} {
     variable steps_most
     set scaled [scaled $kit]
-    set sizes [start [dict get $scaled sizes] [dict get $tables tt]]
+    set sizes [start [dict get $scaled sizes] $kit]
+    set ladder [dict get $tables tt]
     set log {}
+    set moves {}
     for {set count 0} {$count < $steps_most} {incr count} {
+        set tables [ondemand::complete $tables [ondemand::sizes_of $sizes] [ahead $sizes $ladder]]
         set figures [evaluate $sizes $tables]
         set failed [failures $figures]
         set entry [dict create sizes $sizes figures $figures failed $failed knobs {}]
         if {![dict size $failed]} {
             lappend log $entry
+            set refined [refine $sizes $tables $moves $kit]
+            foreach step [dict get $refined steps] {
+                lappend log $step
+            }
             return [dict create factor [dict get $scaled factor] scaled [dict get $scaled sizes] \
-                sizes $sizes steps $log]
+                sizes [dict get $refined sizes] steps $log]
         }
         set moved {}
         foreach choices [remedies $failed] {
             set done 0
             foreach knob $choices {
-                set next [step $sizes $knob [dict get $tables tt]]
+                set next [step $sizes $knob $ladder]
                 if {$next ne ""} {
+                    set group [expr {$knob eq "speed" ? "pullup" : $knob}]
+                    lassign [group_size $sizes $group] w l
+                    lassign [group_size $next $group] next_w next_l
+                    set quantity [expr {$next_w != $w ? "w" : "l"}]
+                    set first [expr {$quantity eq "w" ? $w : $l}]
+                    if {[dict exists $moves $group] && [lindex [dict get $moves $group] 0] eq $quantity} {
+                        set first [lindex [dict get $moves $group] 1]
+                    }
+                    dict set moves $group [list $quantity $first [expr {$quantity eq "w" ? $next_w : $next_l}]]
                     set sizes $next
                     lappend moved $knob
                     set done 1
@@ -344,6 +353,111 @@ proc size::search {tables {kit sky130A}} {
         }
     }
     error "size: the margins still fail after $steps_most steps"
+}
+
+# Sizes off the ladder that the knobs may reach from here: every ladder
+# length at a group's width and every ladder width at its length
+proc size::ahead {sizes ladder} {
+    variable groups
+    set result {}
+    dict for {group devices} $groups {
+        set kind [dict get $sizes [lindex $devices 0] kind]
+        lassign [group_size $sizes $group] w l
+        set table [table_sizes $ladder ${kind}_01v8]
+        set on_ladder [expr {[lsearch -real [dict get $table w] $w] >= 0 && [lsearch -real [dict get $table l] $l] >= 0}]
+        if {$on_ladder} continue
+        foreach length [dict get $table l] {
+            lappend result [list $kind $w $length]
+        }
+        foreach width [dict get $table w] {
+            lappend result [list $kind $width $l]
+        }
+    }
+    return $result
+}
+
+# Whether every guarded margin of a set of sizes holds, with its figures
+proc size::holds {sizes tables} {
+    set figures [evaluate $sizes $tables]
+    return [list [expr {![dict size [failures $figures]]}] $figures]
+}
+
+# The quantity that each refined knob moved last, searched on the kit's
+# grid. Between the value before its first move and the value where the
+# coarse steps ended, the value nearest the first that still holds is
+# kept, with every other knob as it ended. Each round characterises up
+# to 'refine_points' values of the interval in one deck per corner and
+# bisects among them. The read stack is kept as the coarse steps left
+# it (see the sizing report, section 3).
+proc size::refine {sizes tables moves kit} {
+    variable refined
+    variable refine_points
+    set grid [kit::grid $kit]
+    set steps {}
+    foreach group $refined {
+        if {![dict exists $moves $group]} continue
+        lassign [dict get $moves $group] quantity from to
+        lassign [group_size $sizes $group] w l
+        set kind [dict get $sizes [lindex [dict get $size::groups $group] 0] kind]
+        set failing [expr {round($from / $grid)}]
+        set holding [expr {round($to / $grid)}]
+
+        # the first value may hold once the other knobs have moved
+        set trial [expr {$quantity eq "w" ? [set_group $sizes $group $from $l] : [set_group $sizes $group $w $from]}]
+        lassign [holds $trial $tables] ok figures
+        lappend steps [dict create sizes $trial figures $figures failed [failures $figures] \
+            knobs [list "refine $group [string toupper $quantity] [format %.3f $from]: [expr {$ok ? "holds" : "fails"}]"]]
+        if {$ok} {
+            set holding $failing
+        }
+        while {abs($holding - $failing) > 1} {
+            set span [expr {abs($holding - $failing)}]
+            set sign [expr {$holding > $failing ? 1 : -1}]
+            set count [expr {min($span - 1, $refine_points)}]
+            set points {}
+            set ahead {}
+            for {set i 1} {$i <= $count} {incr i} {
+                set point [expr {$failing + $sign * round(double($i) * $span / ($count + 1))}]
+                if {$point ni $points} {
+                    lappend points $point
+                    set value [format %.3f [expr {$point * $grid}]]
+                    lappend ahead [expr {$quantity eq "w" ? [list $kind $value $l] : [list $kind $w $value]}]
+                }
+            }
+            set tables [ondemand::complete $tables {} $ahead]
+
+            # bisect among the characterised points
+            set low -1
+            set high [llength $points]
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                set value [format %.3f [expr {[lindex $points $middle] * $grid}]]
+                set trial [expr {$quantity eq "w" ? [set_group $sizes $group $value $l] : [set_group $sizes $group $w $value]}]
+                lassign [holds $trial $tables] ok figures
+                lappend steps [dict create sizes $trial figures $figures failed [failures $figures] \
+                    knobs [list "refine $group [string toupper $quantity] $value: [expr {$ok ? "holds" : "fails"}]"]]
+                if {$ok} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            if {$high < [llength $points]} {
+                set holding [lindex $points $high]
+            }
+            if {$low >= 0} {
+                set failing [lindex $points $low]
+            }
+        }
+        set value [format %.3f [expr {$holding * $grid}]]
+        set sizes [expr {$quantity eq "w" ? [set_group $sizes $group $value $l] : [set_group $sizes $group $w $value]}]
+    }
+    set figures [evaluate $sizes $tables 1]
+    if {[dict size [failures $figures]]} {
+        error "size: the refined sizes fail [join [dict keys [failures $figures]] {, }]"
+    }
+    lappend steps [dict create sizes $sizes figures $figures failed {} knobs {}]
+    return [dict create sizes $sizes steps $steps]
 }
 
 # ------------------------------------------------------------------
@@ -398,6 +512,11 @@ proc size::drv {sizes_list root jobs} {
 # Rows of the trade table: sizes, predicted figures and failures, DRV
 proc size::trade {result tables root jobs} {
     set sizes_list [trade_sizes $result [dict get $tables tt]]
+    set wanted {}
+    foreach sizes $sizes_list {
+        lappend wanted {*}[ondemand::sizes_of $sizes]
+    }
+    set tables [ondemand::complete $tables {} $wanted]
     set drvs [drv $sizes_list $root $jobs]
     set rows {}
     foreach sizes $sizes_list drv $drvs {
@@ -448,27 +567,28 @@ proc size::write_report {path result command {trade {}}} {
     lappend lines "# Sizing of bitcell9t" ""
     lappend lines "The engine sizes bitcell9t from the paper's starting sizes (An Ultra-Low Energy Subthreshold SRAM Bitcell for Energy Constrained Biomedical Applications, Sections 4 and 7). Every margin is predicted from the fitted device tables, at tt with mismatch and at ss and ff without, and the sizes move one knob at a time until each margin holds with the guard below. The figures come from the run \`$command\` of [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
     lappend lines "" "## 1 Starting point" ""
-    lappend lines [format "The paper's sizes are scaled by %.3f so that the narrowest device sits at the kit's least width, and snapped to the layout grid. Each is then moved to the next characterised width up and the nearest characterised length, because only those can be predicted. Read devices are at least 0.84 um wide. Sizes are W/L in um." [dict get $result factor]]
+    lappend lines [format "The paper's sizes are scaled by %.3f so that the narrowest device sits at the kit's least width, and snapped to the kit's grid of %s um. Read devices are at least 0.84 um wide. A size that the fitted tables lack is characterised on demand at tt, ss and ff and cached under build/engine/ondemand. Sizes are W/L in um." [dict get $result factor] [kit::grid]]
     lappend lines "" "| Device | Paper | Scaled | Start |" "|---|---|---|---|"
     set start [dict get [lindex [dict get $result steps] 0] sizes]
     foreach device [lsort [dict keys $paper::sizes]] {
         set paper [dict get $paper::sizes $device]
         set scaled [dict get $result scaled $device]
         set first [dict get $start $device]
-        lappend lines [format "| %s | %.2f/%.2f | %.3f/%.3f | %.2f/%.2f |" $device [dict get $paper w] [dict get $paper l] \
+        lappend lines [format "| %s | %.2f/%.2f | %.3f/%.3f | %.3f/%.3f |" $device [dict get $paper w] [dict get $paper l] \
             [dict get $scaled w] [dict get $scaled l] [dict get $first w] [dict get $first l]]
     }
     lappend lines "" "## 2 Targets" ""
     lappend lines [format "A margin holds when the prediction, with %d%% of it taken off (the acceptance band of the predictions), still meets the specification's bound. The hold margin must be at least 30 mV at tt, ss and ff and in mean less three sigma. The write margin must stay above 0 mV with the trip raised by %d%%, at every corner and in mean less three sigma. The read-current sigma must be at most 8%% of the mean, which keeps the mismatch term of the worst end-point INL of 40 samples near 0.4 LSB. The write settling time, raised by %d%%, must be at most %.0f us at every corner and at three sigma of mismatch, and a write that does not settle within cell_static's transient fails." [expr {round(100 * $guard)}] [expr {round(100 * $guard)}] [expr {round(100 * $guard)}] $settle_most_us]
     lappend lines "" "## 3 Steps" ""
-    lappend lines "Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves. The mismatch margins other than the read spread are evaluated only in a step where every nominal margin holds, because until then they do not change the knob that moves." ""
+    lappend lines "Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves. The mismatch margins other than the read spread are evaluated only in a step where every nominal margin holds, because until then they do not change the knob that moves."
+    lappend lines "" "The coarse steps move a knob to the next width or length of the fitted tables. Once every margin holds, the quantity that each of the write devices, the pull-up and the pull-down moved last is searched on the kit's grid between its value before that run of moves and its final value, with every other device as it ended, and the value nearest the first that still holds is kept. The search characterises up to $size::refine_points values of the interval in one deck per corner and bisects among them, so every trial below is a characterised size. The read stack is kept as the coarse steps left it. Its last step takes the read-current sigma from about 10% to 7.5% of the mean, the front-end INL of the column over 40 samples already misses its bound at that sigma, and the replica window and the converter copy the read stack." ""
     lappend lines "| Step | Pull-down | Pull-up | Write | Read | Failing (guarded) | Moved |" "|---|---|---|---|---|---|---|"
     set index 0
     foreach entry [dict get $result steps] {
         incr index
         set cells {}
         foreach group {pulldown pullup write read} {
-            lappend cells [format %.2f/%.2f {*}[group_size [dict get $entry sizes] $group]]
+            lappend cells [format %.3f/%.3f {*}[group_size [dict get $entry sizes] $group]]
         }
         set failed {}
         dict for {name value} [dict get $entry failed] {

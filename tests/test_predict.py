@@ -19,8 +19,19 @@ WINDOW_TOP = 0.15
 REFERENCE = 0.2
 
 
+# Rows of one corner for the committed sizes: the fitted table and, for
+# sizes off its grid, the engine's on-demand rows
+TABLE_ROWS = """
+proc table_rows {corner} {
+    set tables [dict create $corner [fit::read_table results/fits/$corner.txt]]
+    set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
+    return [dict get [ondemand::complete $tables [ondemand::sizes_of $sizes]] $corner]
+}
+"""
+
+
 def tcl(script, timeout=120):
-    return conftest.tcl(f"source sizing/euclase.tcl\n{script}", timeout=timeout)
+    return conftest.tcl(f"source sizing/euclase.tcl\n{TABLE_ROWS}\n{script}", timeout=timeout)
 
 
 def tcl_value(script, timeout=120):
@@ -34,15 +45,28 @@ def engine(*arguments, timeout=300):
                           capture_output=True, text=True, timeout=timeout)
 
 
-def read_table(corner):
+def read_rows(path):
     rows = []
     names = None
-    for line in (ROOT / "results" / "fits" / f"{corner}.txt").read_text().splitlines():
+    for line in path.read_text().splitlines():
         if line.startswith("# device"):
             names = line[1:].split()
         elif line.strip() and not line.startswith("#"):
             rows.append({name: (value if name == "device" else float(value))
                          for name, value in zip(names, line.split())})
+    return rows
+
+
+ONDEMAND = ROOT / "build" / "engine" / "ondemand"
+
+
+def read_table(corner):
+    # the committed sizes off the grid are characterised first, then read
+    # from the engine's cache beside the fitted table
+    tcl_value(f"table_rows {corner}")
+    rows = read_rows(ROOT / "results" / "fits" / f"{corner}.txt")
+    for path in sorted((ONDEMAND / corner).glob("*.txt")):
+        rows += read_rows(path)
     return rows
 
 
@@ -195,7 +219,7 @@ def test_size_off_the_table_refused():
 def tt_figures():
     text = tcl_value("""
         set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
-        set rows [fit::read_table results/fits/tt.txt]
+        set rows [table_rows tt]
         set figures [predict::corner $sizes $rows [predict::sigmas $sizes]]
         dict set figures sigmas [predict::sigmas $sizes]
         puts $figures""")
@@ -434,7 +458,7 @@ def test_node_capacitances_by_hand(tt_figures):
     bare_q, bare_qb = node_capacitances("tt", wired=False)
     assert bare_qb > bare_q
     devices = [float(word) for word in tcl_value("""
-        set cell [predict::cell [netlist::read_sizes cells/bitcell9t.sizes.tcl] [fit::read_table results/fits/tt.txt]]
+        set cell [predict::cell [netlist::read_sizes cells/bitcell9t.sizes.tcl] [table_rows tt]]
         puts [dict values [predict::node_caps $cell 0]]""").split()]
     assert devices == pytest.approx([bare_q, bare_qb], rel=1e-9)
 
@@ -541,7 +565,7 @@ def test_settle_without_capacitance_fails():
     result = tcl("""
         set sizes [netlist::read_sizes cells/bitcell9t.sizes.tcl]
         set rows {}
-        foreach row [fit::read_table results/fits/tt.txt] { lappend rows [dict remove $row c_gate_high_ff] }
+        foreach row [table_rows tt] { lappend rows [dict remove $row c_gate_high_ff] }
         predict::node_caps [predict::cell $sizes $rows]""")
     assert result.returncode != 0 and "has no c_gate_high_ff" in result.stderr
 
@@ -552,6 +576,7 @@ def test_no_write_does_not_settle():
     text = tcl_value("""
         set sizes [size::set_group [netlist::read_sizes cells/bitcell9t.sizes.tcl] pullup 0.42 0.15]
         set sizes [size::set_group $sizes write 0.84 0.22]
+        set sizes [size::set_group $sizes pulldown 0.84 0.22]
         set cell [predict::cell $sizes [fit::read_table results/fits/tt.txt]]
         puts [predict::settle $cell one [predict::node_caps $cell]]""")
     assert text == "inf"
@@ -698,20 +723,26 @@ def test_scaled_paper_sizes():
     assert "M8 {kind nfet w 0.540 l 0.150}" in sizes
 
 
-def test_start_on_the_table():
-    text = tcl_value("""
-        set rows [fit::read_table results/fits/tt.txt]
-        puts [size::start [dict get [size::scaled] sizes] $rows]""")
-    assert "M1 {kind nfet w 0.840 l 0.220}" in text
+def test_start_on_the_kit_grid():
+    text = tcl_value("puts [size::start [dict get [size::scaled] sizes]]")
+    assert "M1 {kind nfet w 0.600 l 0.220}" in text
+    assert "M5 {kind nfet w 0.675 l 0.220}" in text
     assert "M8 {kind nfet w 0.840 l 0.150}" in text
     assert "M2 {kind pfet w 0.420 l 0.150}" in text
 
 
-def test_start_wider_than_the_table_fails():
-    result = tcl("""
-        set rows [fit::read_table results/fits/tt.txt]
-        size::start {M1 {kind nfet w 3.5 l 0.22}} $rows""")
-    assert result.returncode != 0 and "wider than the table" in result.stderr
+@pytest.mark.parametrize("size, message", [
+    ("w 0.415 l 0.22", "lies in no model bin"), ("w 0.42 l 0.145", "lies in no model bin"),
+    ("w 0.42 l 20.205", "lies in no model bin"), ("w 0.602 l 0.22", "off the kit's grid"),
+    ("w 0.60 l 0.2201", "off the kit's grid"), ("w x l 0.22", "is not a size")])
+def test_start_outside_the_kit_fails(size, message):
+    result = tcl(f"size::start {{M1 {{kind nfet {size}}}}}")
+    assert result.returncode != 0 and message in result.stderr and "M1" in result.stderr
+
+
+@pytest.mark.parametrize("size", ["w 0.42 l 0.15", "w 0.42 l 20.2", "w 0.605 l 0.225"])
+def test_start_inside_the_kit(size):
+    assert tcl_value(f"puts [size::start {{M1 {{kind nfet {size}}}}}]").startswith("M1 {kind nfet w 0.")
 
 
 def test_knob_steps():
