@@ -130,6 +130,11 @@ The findings below come from six rounds: the first review of the plan (DR), a se
      - high
      - cell_static writes each value with the column's 20 us WWL pulse and prints write_settle_us, and own rows hold it at 50 us at every corner and in 40 samples. The engine characterises gate and drain capacitances in its per-corner deck, predicts the settling by stepping Q and QB through the fitted device equations with the wiring of the layout, and ``size`` holds it with the same 25% guard as the margins. The characterised grid gained lengths of 0.23 to 0.28 um and a width of 3.00 um, because no sizing on the earlier grid met the guarded write margin and the guarded settling at once. The cell was re-sized to pull-ups of 0.42/0.25 um and write devices of 3.00/1.00 um.
      - Own rows write_settle and write_settle_mc of ``signoff run``. tests/test_write_settle.py on generated traces, and the committed cell at tt. tests/test_predict.py (the settling against a second integration and a hand calculation, the guarded limits). tests/test_engine.py (the capacitances against charging by a constant current). The accuracy report.
+   * - R-9
+     - ``accuracy -sizes`` with another sizing took the committed schematic by default, so the engine's predictions of one cell were compared with ngspice runs of another, and the report read as agreements or misses of the sizing that it named.
+     - medium
+     - ``accuracy`` reads the kind, W and L of every device of the sizes in the schematic and stops before any run where one differs or is missing. The extracted netlist is not checked, since it names the devices of the layout, and a sizing without a layout runs with ``-extracted none``.
+     - tests/test_accuracy.py (test_schematic_of_the_sizes, test_schematic_of_other_sizes_refused).
    * - CV-1
      - The skewed-inverter comparator cannot follow the ramp. An inverter with a 0.42/0.50 um pfet (13 pA) tripped 42.6 us (count 0) and 28.8 us (count 16) after RBL crossed its DC threshold, which gives 3.34 LSB of INL with no mismatch.
      - high

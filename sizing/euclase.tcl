@@ -27,8 +27,8 @@ namespace eval euclase {
                                         cell sizes from the paper's ratios
   predict ?-sizes FILE? ?-tables DIR? ?-output FILE? ?-jobs N?
                                         margins at tt, ss and ff with their sources
-  accuracy ?-sizes FILE? ?-tables DIR? ?-extracted FILE? ?-jobs N? ?-out DIR?
-           ?-output FILE? ?-pending FILE? predictions against cell_static in ngspice}
+  accuracy ?-sizes FILE? ?-tables DIR? ?-schematic FILE? ?-extracted FILE|none? ?-name NAME?
+           ?-jobs N? ?-out DIR? ?-output FILE? ?-pending FILE? predictions against cell_static in ngspice}
 }
 
 # Options of one command over its defaults; an unknown one is an error
@@ -210,30 +210,53 @@ proc euclase::predict {arguments} {
 }
 
 proc euclase::accuracy {arguments} {
+    # The predictions of one sizing against cell_static in ngspice. A
+    # run replaces only its own section of the report (-name, committed
+    # for the committed cell) and its own rows of the pending list.
+    # -extracted none runs the schematic alone, for a sizing without a
+    # layout. The schematic must be of the sizes, and the report and the
+    # pending list are read before the runs, so that each fails early.
     set options [options {-sizes cells/bitcell9t.sizes.tcl -tables results/fits
         -schematic cells/bitcell9t.spice -extracted build/signoff/cim_column/netlists/bitcell9t.spice
-        -jobs 2 -out build/engine/accuracy -output "" -pending ""} $arguments]
+        -name committed -jobs 2 -out "" -output "" -pending ""} $arguments]
+    set name [::accuracy::check_name [dict get $options -name]]
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out [expr {$name eq $::accuracy::committed ? "build/engine/accuracy" : "build/engine/accuracy_$name"}]
+    }
+    set extracted [dict get $options -extracted]
+    if {$extracted ne "none"} {
+        set extracted [path $extracted]
+    }
+    set netlists [::accuracy::netlists_of $extracted]
     set sizes [netlist::read_sizes [path [dict get $options -sizes]]]
-    set runs [::accuracy::prepare [path [dict get $options -out]] [path [dict get $options -schematic]] \
-        [path [dict get $options -extracted]]]
+    set schematic [path [dict get $options -schematic]]
+    ::accuracy::check_schematic $schematic $sizes
+    set runs [::accuracy::prepare [path $out] $schematic $extracted]
+    if {[dict get $options -output] ne ""} {
+        ::accuracy::kept_sections [path [dict get $options -output]] $name
+    }
+    if {[dict get $options -pending] ne ""} {
+        ::accuracy::read_text [path [dict get $options -pending]]
+    }
     lassign [predictions $sizes [tables [dict get $options -tables]]] sigmas predicted
     if {[catch {spice::run_all [dict values $runs] [dict get $options -jobs]} message]} {
         error "accuracy: $message"
     }
-    set rows [::accuracy::compare $predicted [::accuracy::measured $runs]]
+    set rows [::accuracy::compare $predicted [::accuracy::measured $runs $netlists] $netlists]
     foreach row $rows {
-        puts [format "%-22s %-3s %-10s predicted %10.4g ngspice %10.4g error %+6.1f%% %s" \
-            [dict get $row figure] [dict get $row corner] [dict get $row netlist] [dict get $row predicted] \
-            [dict get $row simulated] [expr {100.0 * [dict get $row error]}] \
-            [expr {[dict get $row accepted] ? "" : "MISS"}]]
+        puts [::accuracy::row_line $row]
     }
+    set tally [::accuracy::tally $rows]
+    puts "[dict get $tally rows] comparisons, [dict get $tally agreements] agree, [dict get $tally misses] miss"
     set command [string trim "tclsh sizing/euclase.tcl accuracy $arguments"]
     if {[dict get $options -output] ne ""} {
-        ::accuracy::write_report [path [dict get $options -output]] $rows $sizes $command
+        ::accuracy::write_report [path [dict get $options -output]] $rows $sizes $command \
+            name $name netlists $netlists pending [dict get $options -pending]
     }
     if {[dict get $options -pending] ne ""} {
         set pending [path [dict get $options -pending]]
-        set text [::accuracy::pending [kit::read_file $pending] $rows]
+        set text [::accuracy::pending [::accuracy::read_text $pending] $rows $name]
         set channel [open $pending w]
         puts -nonewline $channel $text
         close $channel

@@ -909,10 +909,11 @@ def test_settle_measured_from_traces(tmp_path, settle_traces):
     assert spread == pytest.approx(math.sqrt(sum((value - mean) ** 2 for value in logs) / 2), rel=1e-4)
 
 
+# A sample whose write does not settle within the trace is no longer a
+# failure but a sample without settling (tests/test_accuracy.py)
 @pytest.mark.parametrize("run, trace, message", [
     ("schematic_ss", "none", "no such file"),
     ("extracted_tt", "write_settle_not_a_number.txt", "not a number"),
-    ("sample_2", "write_settle_never_settles.txt", "did not settle"),
 ])
 def test_bad_settle_trace_fails(tmp_path, settle_traces, run, trace, message):
     runs = make_runs(tmp_path, settle_traces, run, (CASES / "accuracy_run_good.txt").read_text(), trace)
