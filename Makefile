@@ -16,7 +16,7 @@ export PDK_ROOT
 ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
-.PHONY: all sizes netlist array layout test pytest signoff pending characterisation predictions accuracy \
+.PHONY: all sizes netlist array layout test pytest signoff pending characterisation predictions accuracy accuracy-sizings \
 	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread replica-steps inl-draw clean
 
 all: sizes netlist array layout
@@ -60,6 +60,19 @@ predictions:
 # predictions against cell_static, with every miss put in signoff/pending
 accuracy:
 	$(ENGINE) accuracy -jobs $(JOBS) -output results/accuracy.md -pending signoff/pending
+
+# Outside CI, after 'make accuracy': the predictions against cell_static
+# on the schematics of three more sizings, each in its own section
+SIZINGS := weak_latch far slow_write
+
+accuracy-sizings:
+	mkdir -p build/sizings
+	for name in $(SIZINGS); do \
+		tclsh sizing/netlist.tcl results/sizings/$$name.sizes.tcl build/sizings/$$name.spice && \
+		$(ENGINE) accuracy -sizes results/sizings/$$name.sizes.tcl -schematic build/sizings/$$name.spice \
+			-extracted none -name $$name -jobs $(JOBS) -output results/accuracy.md -pending signoff/pending \
+			|| exit 1; \
+	done
 
 # --------------------------- cell report --------------------------
 

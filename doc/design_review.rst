@@ -130,6 +130,21 @@ The findings below come from six rounds: the first review of the plan (DR), a se
      - high
      - cell_static writes each value with the column's 20 us WWL pulse and prints write_settle_us, and own rows hold it at 50 us at every corner and in 40 samples. The engine characterises gate and drain capacitances in its per-corner deck, predicts the settling by stepping Q and QB through the fitted device equations with the wiring of the layout, and ``size`` holds it with the same 25% guard as the margins. The characterised grid gained lengths of 0.23 to 0.28 um and a width of 3.00 um, because no sizing on the earlier grid met the guarded write margin and the guarded settling at once. The cell was re-sized to pull-ups of 0.42/0.25 um and write devices of 3.00/1.00 um.
      - Own rows write_settle and write_settle_mc of ``signoff run``. tests/test_write_settle.py on generated traces, and the committed cell at tt. tests/test_predict.py (the settling against a second integration and a hand calculation, the guarded limits). tests/test_engine.py (the capacitances against charging by a constant current). The accuracy report.
+   * - R-6
+     - The engine predicted only on its characterised sizes. ``predict`` on a cell with nfet 0.63/0.50 um and pfet 0.42/0.80 um stopped with "fit: no row of nfet_01v8 w=0.630 l=0.500", so ``size`` moved every device onto the fitted widths and lengths instead of the kit's 0.005 um grid.
+     - medium
+     - A size that the tables lack is characterised on demand, in one deck per corner with every missing size, and cached under build/engine/ondemand. A size off the kit's grid or outside its model bins is refused. ``predict`` gives the source of every figure. ``size`` starts from the scaled paper sizes, takes coarse steps on the fitted grid and then searches the last move of the write devices, pull-up and pull-down on the kit's grid. The cell moved to pull-downs of 0.600/0.220 um and write devices of 2.835/1.000 um, and its area fell from 66.2 to 64.6 um2 (``signoff run`` of 2026-12-25). The read stack is left at 1.26/1.00 um, because the column's front-end INL over 40 samples already misses its bound at its read-current sigma.
+     - tests/test_ondemand.py (a grid size characterised on demand against its grid row, an off-grid cell against a direct characterisation of its sizes, sizes outside the kit, missing, stale and garbled cache entries). test_committed_sizes_are_the_engines in tests/test_predict.py. The accuracy report of the sized cell.
+   * - R-7
+     - ``accuracy`` stopped with "an ngspice figure of zero has no relative error" where a cell does not write, and wrote no report. A run of the finding's sizing (pull-ups of 0.42/0.15 um) on the present code stopped at R-8 first, because that cell writes at tt and ss and its write does not settle in 12 of 40 samples. A cell that writes in no sample would read -400 mV in every sample, so its write-margin sigma would be the zero.
+     - medium
+     - A no-flip on both sides is an agreement and a no-flip on one side a miss, reported with both sides and no numeric error, for the write trip, its mean and the write-margin sigma. Any other zero figure of ngspice still fails.
+     - tests/test_accuracy.py (no-flip agreement and one-sided misses in both orders, on made-up run logs). No sizing that writes in no sample was run through ``accuracy``.
+   * - R-8
+     - ``accuracy`` stopped with "a mismatch sample did not settle within the trace" on four of five sizings that differ from the committed cell, and wrote no report.
+     - medium
+     - A write that does not settle within the trace is a settling time of at least its length. Both sides unsettled is an agreement and one side a miss. The other figures of an unsettled sample still enter the statistics, and the spread of the settling time is compared as a slow tail where a sample does not settle.
+     - tests/test_accuracy.py (unsettled corners and samples in both orders). The sections weak_latch, far and slow_write of the accuracy report.
    * - R-9
      - ``accuracy -sizes`` with another sizing took the committed schematic by default, so the engine's predictions of one cell were compared with ngspice runs of another, and the report read as agreements or misses of the sizing that it named.
      - medium

@@ -618,8 +618,11 @@ def test_schematic_of_the_sizes():
 
 
 def test_schematic_of_other_sizes_refused(tmp_path):
-    result = engine("accuracy", "-sizes", CASES / "sizes_tail_longest.tcl", "-extracted", "none",
-                    "-out", tmp_path / "runs")
+    sizes = tmp_path / "sizes.tcl"
+    text = (ROOT / "cells" / "bitcell9t.sizes.tcl").read_text()
+    sizes.write_text(text.replace("M2  {kind pfet  w  0.420  l  0.250}", "M2  {kind pfet  w  0.420  l  0.500}"))
+    assert sizes.read_text() != text
+    result = engine("accuracy", "-sizes", sizes, "-extracted", "none", "-out", tmp_path / "runs")
     assert result.returncode == 1
     assert "is not of the sizes: M2 is pfet 0.420/0.250 there and pfet 0.420/0.500 in the sizes" in result.stderr
     assert not (tmp_path / "runs").exists()

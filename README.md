@@ -6,7 +6,7 @@ Every device is an nfet_01v8 or pfet_01v8 of the PDK, drawn in the project's own
 
 ## 1 State
 
-The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). HSNM lies within 0.4% of ngspice, the write trip within 0.6%, the read current within 8% and the write settling within 12% of the extracted cell and 20% of the schematic. The mismatch sigmas lie within 18%, except that of the settling time, which the engine puts 34% above the 40 samples, a miss listed in signoff/pending. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The converter (cim_converter), the array (cim_array) and the replica window (cim_replica) are built on their schematics. The pattern bench tests the array and the replica window together and the converter's benches test it alone, and the column, the views and the studies are not built yet. Every open item is listed in signoff/pending.
+The bitcell (bitcell9t) is sized by the project's engine, built from its sizes to a DRC- and LVS-clean layout, and characterised after extraction by the cell_static testbench. The engine (`tclsh sizing/euclase.tcl`) reads the kit's least sizes and grid, sweeps single devices and two-device stacks and ramps their gates and drains at every corner with one model load per corner, and fits subthreshold and capacitance tables (results/fits, with the report results/characterisation.md). A size that the tables lack is characterised on demand, in one deck per corner that holds every missing size, and cached under build/engine/ondemand, so the engine predicts and sizes at any size on the kit's 0.005 um grid inside its model bins. It takes the threshold sigma of each device from the kit's mismatch expressions, sizes the cell from the paper's ratios (results/sizing.md), predicts its margins and its write settling at tt, ss and ff with their sources (results/predictions.md), and compares them with ngspice (results/accuracy.md). For the committed cell HSNM lies within 0.3% of ngspice, the write trip within 0.7%, the read current within 8% and the write settling within 13% of the extracted cell and 21% of the schematic. The mismatch sigmas lie within 13%, except that of the settling time, which the engine puts 37% above the 40 samples, a miss listed in signoff/pending. Three more sizings (results/sizings) were run on their schematics alone with `make accuracy-sizings`. On a weak latch, whose HSNM mean reads 37.3 mV in ngspice, the engine reads HSNM 7 to 14% high and the write trip 11 to 16% low. On a cell far from the committed sizes HSNM and the write trip lie within 0.5%, but the write settling at ss and its spread read 37% and 49% high, two misses listed in signoff/pending. On the cell sized for static margins alone the write does not settle within the trace at ss on either side or in 15 of 40 samples, and the engine's three-sigma time also lies past it, so those rows agree. The cell's other testbenches are built. half_select writes one row of a two-row, four-column array of the extracted cell for 32 cycles through the project's 4:1 column mux and write drivers (cells/write_mux4.spice, cells/wwl_driver.spice, schematics only so far), and counts the flips of the half-selected and unselected cells. The butterfly curves are drawn in doc/butterfly.svg. DRV, leakage in hold and standby, the sizing knobs that move DRV and the crossing corners are reported in results/bitcell9t.md. The converter (cim_converter), the array (cim_array) and the replica window (cim_replica) are built on their schematics. The pattern bench tests the array and the replica window together and the converter's benches test it alone, and the column, the views and the studies are not built yet. Every open item is listed in signoff/pending.
 
 The array holds 16 rows of the cell between two dummy rows, with a write driver for each row, an RBL precharge of three pfets of 96/0.18 um and a load of 14 pfets of 4/4 um in accumulation, about 1.58 pF on RBL in all, one transmission gate for each row from the WIN buffer of the replica window, and footer drivers that STANDBY raises to VDD. Its pattern bench writes the bit planes of the row number and their complements through the array's ports and reads each with the inputs equal to the weights and to their complement. On the schematic no read of 16 is wrong at tt, ss and ff or in 40 samples at tt, the row weights spread by at most 0.382 count over the 40 samples, and the footers settle within 1 mV of VSS 10.9 us after STANDBY falls at ss, against the stated wake time of 20 us (results/cim_array.md, from `make array-corners` and `make array-spread` on 2026-12-25). The RWL edges scatter by up to 136 ns between rows, 1.7% of the window at ff, inside the 2% that the plan allows.
 
@@ -14,25 +14,27 @@ The replica window (cim_replica) discharges a replica bitline through four copie
 
 The converter discharges RBL through a ramp of three strings of eight read-stack copies in series after the window, and counts the cycles of a ring starved by read-stack copies until a pfet comparator trips. A static seven-bit counter counts down from 127, so the code rises with the count. Its bench converts the held levels of counts 0, 8 and 16 on a 1.5 pF capacitor that stands in for RBL, and a second bench clocks the counter through all 128 states. On the schematic the gain is 3.750, 3.4375 and 4.0625 codes per count at tt, ss and ff, with the ring at 9.66, 18.53 and 5.06 us (results/cim_converter.md, from `make converter-corners` on 2026-12-24). The converter misses at the skewed sections sf and fs and at the designer's extremes of temperature, a miss listed in signoff/pending.
 
-A written weight must reach its read level before the column reads it, so write settling is a figure of the cell. cell_static writes each value with the column's write pulse (20 us at half the supply, 1 us edges) and prints write_settle_us, the time from the rise of WWL until the node that rises stays within 10 mV of VDD. The engine sizes the cell for it beside the static margins. The pull-ups are 0.42/0.25 um and the write devices 3.00/1.00 um, so the cell is larger than the cell sized for static margins alone (pull-ups 0.42/0.50 um, write devices 0.84/0.22 um, 41.0 um2), which took about 0.7 ms at ss to settle.
+A written weight must reach its read level before the column reads it, so write settling is a figure of the cell. cell_static writes each value with the column's write pulse (20 us at half the supply, 1 us edges) and prints write_settle_us, the time from the rise of WWL until the node that rises stays within 10 mV of VDD. The engine sizes the cell for it beside the static margins. The pull-ups are 0.42/0.25 um and the write devices 2.835/1.000 um, so the cell is larger than the cell sized for static margins alone (pull-ups 0.42/0.50 um, write devices 0.84/0.22 um, 41.0 um2), which took about 0.7 ms at ss to settle. On the kit's grid the write devices and the pull-downs (0.600/0.220 um) came out smaller than on the fitted grid (3.00/1.00 and 0.84/0.22 um), and the cell's area fell from 66.2 to 64.6 um2.
 
-The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` in `bash .ci/run` on 2026-12-24, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt. The half-select rows ran with the write path on its schematic, so signoff keeps them open until write_mux4 and wwl_driver are laid out.
+The figures of the extracted bitcell below come from `signoff run signoff/cim_column.toml` on 2026-12-25, with the cell that the engine sized on the kit's grid, at 0.4 V and 27 C with gmin at 1e-15 S. Corner figures are the worst of tt, ss and ff, and mismatch figures are over 40 samples at tt. The half-select rows ran with the write path on its schematic, so signoff keeps them open until write_mux4 and wwl_driver are laid out. The earlier cell, sized on the fitted grid with pull-downs of 0.84/0.22 um and write devices of 3.00/1.00 um, is given beside it from the run of 2026-12-24.
 
-| Figure | Value | Specification |
-|---|---|---|
-| HSNM, worst corner | 158.0 mV (ff) | at least 30 mV |
-| HSNM, mean less three sigma | 129.7 mV | at least 30 mV |
-| Write margin, worst corner | 105.2 mV (ff) | above 0 mV |
-| Write margin, mean less three sigma | 74.8 mV | above 0 mV |
-| Half-select flips, every corner and sample | 0 | 0 |
-| Least Q - QB of a non-target cell, every corner and sample | 113.8 mV | measured |
-| Leakage, tt | 0.193 pA | at most 1 nA |
-| Leakage, largest sample | 0.354 pA | at most 1 nA |
-| Weight-zero share, worst corner | 0.40 count (ff) | at most 1 count (own row) |
-| Write settling, worst corner | 23.3 us (ss) | at most 50 us (own row) |
-| Write settling, largest sample | 22.8 us | at most 50 us (own row) |
-| DRV, tt | 76.4 mV | measured |
-| Cell area | 66.2 um2 | measured |
+| Figure | Value | Earlier cell | Specification |
+|---|---|---|---|
+| HSNM, worst corner | 161.6 mV (ff) | 158.0 mV (ff) | at least 30 mV |
+| HSNM, mean less three sigma | 135.5 mV | 129.7 mV | at least 30 mV |
+| Write margin, worst corner | 101.2 mV (ff) | 105.2 mV (ff) | above 0 mV |
+| Write margin, mean less three sigma | 67.8 mV | 74.8 mV | above 0 mV |
+| Half-select flips, every corner and sample | 0 | 0 | 0 |
+| Least Q - QB of a non-target cell, every corner and sample | 55.2 mV | 113.8 mV | measured |
+| Leakage, tt | 0.223 pA | 0.193 pA | at most 1 nA |
+| Leakage, largest sample | 0.450 pA | 0.354 pA | at most 1 nA |
+| Weight-zero share, worst corner | 0.41 count (ff) | 0.40 count (ff) | at most 1 count (own row) |
+| Write settling, worst corner | 22.1 us (ss) | 23.3 us (ss) | at most 50 us (own row) |
+| Write settling, largest sample | 27.1 us | 22.8 us | at most 50 us (own row) |
+| DRV, tt | 70.5 mV | 76.4 mV | measured |
+| Cell area | 64.6 um2 | 66.2 um2 | measured |
+
+The least Q - QB of a non-target cell halved with the narrower pull-downs. It comes from sample 21 of the 40, and the next least sample reads 151.5 mV. No cell flips, and no row of the specification bounds the figure.
 
 ## 2 Commands
 
@@ -40,11 +42,12 @@ The commands are given in the following table.
 
 | Command | Action |
 |---|---|
-| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl, then writes the bitcell netlist, the cim_array and cim_replica netlists and the decks of their benches, and the bitcell GDS (build/gds) |
+| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl (characterising on demand the sizes that results/fits lacks), then writes the bitcell netlist, the cim_array and cim_replica netlists and the decks of their benches, and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
 | `make predictions` | outside CI: the sizing report, with its trade table and the DRV of each row from cell_static at tt, and the predictions with their sources |
 | `make accuracy` | outside CI, after `make signoff`: the predictions against cell_static on the schematic and the extracted cell, with each miss put in signoff/pending |
+| `make accuracy-sizings` | outside CI, after `make accuracy`: the predictions against cell_static on the schematics of the three sizings in results/sizings, each in its own section of results/accuracy.md |
 | `make butterfly` | after `make signoff`: doc/butterfly.svg, the hold and standby butterflies of its cell_static runs at tt, ss and ff with the largest square of each lobe |
 | `make drv-knobs` | outside CI: DRV against one sizing knob at a time on the schematic at tt, and the DRV of each retention criterion (results/bitcell9t.md) |
 | `make converter-corners` | outside CI: the converter bench at tt, ss and ff and at the crossing corners (results/cim_converter.md) |

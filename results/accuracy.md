@@ -2,36 +2,49 @@
 
 # Accuracy of the engine's predictions
 
-The predictions of the engine for the bitcell9t sizes below were compared with the cell_static testbench in ngspice. The schematic and the cell extracted by `signoff run` (its netlist with parasitic capacitance) were each run at tt, ss and ff, and the schematic in 40 mismatch samples at tt (seeds 1 to 40). Every run is at 0.4 V and 27 C with gmin at 1e-15 S and one thread. The figures come from the run `tclsh sizing/euclase.tcl accuracy -jobs 2 -extracted build/engine/extracted/bitcell9t.spice -output results/accuracy.md -pending signoff/pending` of 2026-12-24.
+The predictions of the engine for each sizing below were compared with the cell_static testbench in ngspice. Each sizing has a section of its own, which a run of `tclsh sizing/euclase.tcl accuracy -name NAME` replaces, leaving the others as they are; the committed cell (cells/bitcell9t.sizes.tcl) is the section committed. The schematic and the cell extracted by `signoff run` (its netlist with parasitic capacitance) were each run at tt, ss and ff, and the schematic in 40 mismatch samples at tt (seeds 1 to 40). A sizing without a layout is run on its schematic alone, and its section says so. Every run is at 0.4 V and 27 C with gmin at 1e-15 S and one thread.
 
-## 1 Sizes
+## Rules of the comparison
+
+- A prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. An ngspice figure of zero stops the comparison, except where it is zero because the cell did not write (below).
+- The mismatch rows compare the engine's propagated sigma with the sample sigma of the 40 runs, whose own sampling error is about 11% (one sigma). write_settle_spread is the sigma of the natural log of the settling time.
+- The engine predicts write_settle_us with the wiring of the committed layout, which the extracted cell has, and compares its prediction for the devices alone with the schematic.
+- No write. A cell that cell_static does not write by the end of its WWL sweep at 2 VDD reads a trip of 800 mV and a margin of -400 mV with write_flipped 0, and the engine does not write where its trip reaches 2 VDD. In write_trip_mv, and in write_trip_mean_mv and write_margin_sigma_mv, where ngspice does not write when none of its samples does and the engine does not write when its cell at tt does not, a cell that does not write on both sides is an agreement and on one side only a miss. Such a row states both sides and has no numeric error (n/a). Where only some samples do not write, those samples count at -400 mV and the row says how many they are.
+- No settling. A write that has not settled by the end of cell_static's trace reads the length of the trace after the rise of WWL (about 399.5 us) and is taken as at least that; the engine's write has not settled where its time reaches its own 400 us ceiling. In write_settle_us a write that does not settle on both sides is an agreement and on one side only a miss, with no numeric error. A mismatch sample that does not settle still counts in the statistics of its other figures.
+- Slow tail. write_settle_spread is compared as a number only where every ngspice sample settles and the engine's three-sigma settling time (write_settle_mc_us) lies below its 400 us ceiling. Otherwise the slow tail is compared: the engine's three-sigma time at its ceiling against at least one ngspice sample that does not settle. A slow tail on both sides is an agreement and on one side only a miss, with no numeric error, and the row gives the number of samples that did not settle.
+- A miss is a row of signoff/pending where the run is given `-pending`, with both sides: euclase:accuracy:FIGURE:CORNER:NETLIST for the committed cell and euclase:accuracy:NAME:FIGURE:CORNER:NETLIST for another sizing.
+
+<!-- accuracy section: committed -->
+## Sizing committed: the committed cell
+
+The figures come from the run `tclsh sizing/euclase.tcl accuracy -jobs 2 -extracted build/extracted/bitcell9t.spice -output results/accuracy.md -pending signoff/pending` of 2026-12-25.
+
+### Sizes of committed
 
 The compared cell has the sizes below (um).
 
 | Device | Kind | W | L |
 |---|---|---|---|
-| M1 | nfet | 0.840 | 0.220 |
+| M1 | nfet | 0.600 | 0.220 |
 | M2 | pfet | 0.420 | 0.250 |
-| M3 | nfet | 0.840 | 0.220 |
+| M3 | nfet | 0.600 | 0.220 |
 | M4 | pfet | 0.420 | 0.250 |
-| M5 | nfet | 3.000 | 1.000 |
-| M6 | nfet | 3.000 | 1.000 |
-| M7 | nfet | 3.000 | 1.000 |
+| M5 | nfet | 2.835 | 1.000 |
+| M6 | nfet | 2.835 | 1.000 |
+| M7 | nfet | 2.835 | 1.000 |
 | M8 | nfet | 1.260 | 1.000 |
 | M9 | nfet | 1.260 | 1.000 |
 
-## 2 Comparison
-
-Each prediction is accepted when it lies within 25% of ngspice. The error is the prediction less the ngspice figure, over the ngspice figure. The mismatch rows compare the engine's propagated sigma with the sample sigma of the 40 runs, whose own sampling error is about 11% (one sigma). write_settle_spread is the sigma of the natural log of the settling time. The engine predicts write_settle_us with the wiring of the committed layout, which the extracted cell has, and compares its prediction for the devices alone with the schematic.
+### Comparison of committed
 
 | Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |
 |---|---|---|---|---|---|---|
-| hsnm_mv | tt | schematic | 161.5 mV | 161.8 mV | -0.2% | yes |
-| hsnm_mv | ss | schematic | 164.5 mV | 164.5 mV | -0.0% | yes |
-| hsnm_mv | ff | schematic | 157.4 mV | 158 mV | -0.4% | yes |
-| hsnm_mv | tt | extracted | 161.5 mV | 161.9 mV | -0.2% | yes |
-| hsnm_mv | ss | extracted | 164.5 mV | 164.6 mV | -0.1% | yes |
-| hsnm_mv | ff | extracted | 157.4 mV | 158 mV | -0.4% | yes |
+| hsnm_mv | tt | schematic | 162.3 mV | 162.6 mV | -0.2% | yes |
+| hsnm_mv | ss | schematic | 161.9 mV | 162.1 mV | -0.1% | yes |
+| hsnm_mv | ff | schematic | 161.1 mV | 161.6 mV | -0.3% | yes |
+| hsnm_mv | tt | extracted | 162.3 mV | 162.6 mV | -0.2% | yes |
+| hsnm_mv | ss | extracted | 161.9 mV | 162.1 mV | -0.2% | yes |
+| hsnm_mv | ff | extracted | 161.1 mV | 161.6 mV | -0.3% | yes |
 | read_current_na | tt | schematic | 1.879 nA | 1.76 nA | +6.8% | yes |
 | read_current_na | ss | schematic | 1.072 nA | 1.002 nA | +7.0% | yes |
 | read_current_na | ff | schematic | 3.26 nA | 3.057 nA | +6.7% | yes |
@@ -44,23 +57,174 @@ Each prediction is accepted when it lies within 25% of ngspice. The error is the
 | read_current_end_na | tt | extracted | 1.81 nA | 1.682 nA | +7.6% | yes |
 | read_current_end_na | ss | extracted | 1.033 nA | 0.9577 nA | +7.9% | yes |
 | read_current_end_na | ff | extracted | 3.14 nA | 2.921 nA | +7.5% | yes |
-| write_trip_mv | tt | schematic | 289.7 mV | 291.5 mV | -0.6% | yes |
-| write_trip_mv | ss | schematic | 282.8 mV | 283.6 mV | -0.3% | yes |
-| write_trip_mv | ff | schematic | 294.7 mV | 295.6 mV | -0.3% | yes |
-| write_trip_mv | tt | extracted | 289.7 mV | 290.8 mV | -0.4% | yes |
-| write_trip_mv | ss | extracted | 282.8 mV | 283.6 mV | -0.3% | yes |
-| write_trip_mv | ff | extracted | 294.7 mV | 294.8 mV | -0.0% | yes |
-| hsnm_mean_mv | tt | schematic, 40 samples | 154.7 mV | 151.5 mV | +2.1% | yes |
-| hsnm_sigma_mv | tt | schematic, 40 samples | 5.821 mV | 4.938 mV | +17.9% | yes |
-| write_trip_mean_mv | tt | schematic, 40 samples | 295.9 mV | 294.3 mV | +0.5% | yes |
-| write_margin_sigma_mv | tt | schematic, 40 samples | 8.895 mV | 9.45 mV | -5.9% | yes |
+| write_trip_mv | tt | schematic | 292.4 mV | 292.8 mV | -0.1% | yes |
+| write_trip_mv | ss | schematic | 285.4 mV | 287.5 mV | -0.7% | yes |
+| write_trip_mv | ff | schematic | 297.5 mV | 298.8 mV | -0.4% | yes |
+| write_trip_mv | tt | extracted | 292.4 mV | 292.8 mV | -0.1% | yes |
+| write_trip_mv | ss | extracted | 285.4 mV | 286.8 mV | -0.5% | yes |
+| write_trip_mv | ff | extracted | 297.5 mV | 298.8 mV | -0.4% | yes |
+| hsnm_mean_mv | tt | schematic, 40 samples | 153.9 mV | 148 mV | +4.0% | yes |
+| hsnm_sigma_mv | tt | schematic, 40 samples | 6.419 mV | 6.878 mV | -6.7% | yes |
+| write_trip_mean_mv | tt | schematic, 40 samples | 298.5 mV | 297 mV | +0.5% | yes |
+| write_margin_sigma_mv | tt | schematic, 40 samples | 8.937 mV | 9.209 mV | -2.9% | yes |
 | read_sigma_pct | tt | schematic, 40 samples | 7.529 % | 6.712 % | +12.2% | yes |
-| write_settle_us | tt | schematic | 8.35 us | 7.506 us | +11.2% | yes |
-| write_settle_us | ss | schematic | 17.03 us | 14.15 us | +20.4% | yes |
-| write_settle_us | ff | schematic | 4.364 us | 4.278 us | +2.0% | yes |
-| write_settle_us | tt | extracted | 11.33 us | 12.55 us | -9.7% | yes |
-| write_settle_us | ss | extracted | 22.67 us | 23.3 us | -2.7% | yes |
-| write_settle_us | ff | extracted | 6.024 us | 6.861 us | -12.2% | yes |
-| write_settle_spread | tt | schematic, 40 samples | 0.2641  | 0.1975  | +33.7% | no |
+| write_settle_us | tt | schematic | 7.709 us | 6.907 us | +11.6% | yes |
+| write_settle_us | ss | schematic | 15.69 us | 12.97 us | +20.9% | yes |
+| write_settle_us | ff | schematic | 4.035 us | 3.948 us | +2.2% | yes |
+| write_settle_us | tt | extracted | 10.74 us | 11.7 us | -8.2% | yes |
+| write_settle_us | ss | extracted | 21.45 us | 22.12 us | -3.0% | yes |
+| write_settle_us | ff | extracted | 5.647 us | 6.421 us | -12.1% | yes |
+| write_settle_spread | tt | schematic, 40 samples | 0.2705 | 0.1978 | +36.8% | no |
 
-The largest error is +33.7% (write_settle_spread at tt, schematic). 1 of 36 comparisons miss the band, and each is a row of signoff/pending.
+Of 36 comparisons, 35 agree and 1 miss. The largest numeric error is +36.8% (write_settle_spread at tt, schematic). Each miss is a row of signoff/pending.
+<!-- end of accuracy section: committed -->
+
+<!-- accuracy section: weak_latch -->
+## Sizing weak_latch
+
+The figures come from the run `tclsh sizing/euclase.tcl accuracy -sizes results/sizings/weak_latch.sizes.tcl -schematic build/sizings/weak_latch.spice -extracted none -name weak_latch -jobs 6 -output results/accuracy.md -pending signoff/pending` of 2026-12-25. The extracted cell was not run for this sizing (`-extracted none`): only the committed cell has a layout to extract, so every corner row below is of the schematic.
+
+### Sizes of weak_latch
+
+The compared cell has the sizes below (um).
+
+| Device | Kind | W | L |
+|---|---|---|---|
+| M1 | nfet | 1.500 | 0.500 |
+| M2 | pfet | 0.420 | 1.300 |
+| M3 | nfet | 1.500 | 0.500 |
+| M4 | pfet | 0.420 | 1.300 |
+| M5 | nfet | 2.835 | 1.000 |
+| M6 | nfet | 2.835 | 1.000 |
+| M7 | nfet | 2.835 | 1.000 |
+| M8 | nfet | 1.260 | 1.000 |
+| M9 | nfet | 1.260 | 1.000 |
+
+### Comparison of weak_latch
+
+| Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |
+|---|---|---|---|---|---|---|
+| hsnm_mv | tt | schematic | 45.23 mV | 42.39 mV | +6.7% | yes |
+| hsnm_mv | ss | schematic | 50.46 mV | 46.76 mV | +7.9% | yes |
+| hsnm_mv | ff | schematic | 41.37 mV | 38.76 mV | +6.7% | yes |
+| read_current_na | tt | schematic | 1.879 nA | 1.76 nA | +6.8% | yes |
+| read_current_na | ss | schematic | 1.072 nA | 1.002 nA | +7.0% | yes |
+| read_current_na | ff | schematic | 3.26 nA | 3.057 nA | +6.7% | yes |
+| read_current_end_na | tt | schematic | 1.81 nA | 1.682 nA | +7.6% | yes |
+| read_current_end_na | ss | schematic | 1.033 nA | 0.9577 nA | +7.9% | yes |
+| read_current_end_na | ff | schematic | 3.14 nA | 2.921 nA | +7.5% | yes |
+| write_trip_mv | tt | schematic | 86.84 mV | 101.2 mV | -14.2% | yes |
+| write_trip_mv | ss | schematic | 93.8 mV | 111.4 mV | -15.8% | yes |
+| write_trip_mv | ff | schematic | 81.41 mV | 92.35 mV | -11.8% | yes |
+| hsnm_mean_mv | tt | schematic, 40 samples | 42.5 mV | 37.31 mV | +13.9% | yes |
+| hsnm_sigma_mv | tt | schematic, 40 samples | 3.944 mV | 3.617 mV | +9.1% | yes |
+| write_trip_mean_mv | tt | schematic, 40 samples | 91.95 mV | 103 mV | -10.7% | yes |
+| write_margin_sigma_mv | tt | schematic, 40 samples | 7.704 mV | 7.033 mV | +9.5% | yes |
+| read_sigma_pct | tt | schematic, 40 samples | 7.529 % | 6.712 % | +12.2% | yes |
+| write_settle_us | tt | schematic | no settling within its 400 us ceiling | no settling within the 399.5 us trace | n/a | yes |
+| write_settle_us | ss | schematic | no settling within its 400 us ceiling | no settling within the 399.5 us trace | n/a | yes |
+| write_settle_us | ff | schematic | no settling within its 400 us ceiling | no settling within the 399.5 us trace | n/a | yes |
+| write_settle_spread | tt | schematic, 40 samples | spread unbounded, three-sigma time at the 400 us ceiling | 40 of 40 samples without settling within the 399.5 us trace | n/a | yes |
+
+Of 21 comparisons, 21 agree and 0 miss. 4 of the agreements are of a cell that does not write or a write that does not settle on both sides. The largest numeric error is -15.8% (write_trip_mv at ss, schematic).
+<!-- end of accuracy section: weak_latch -->
+
+<!-- accuracy section: far -->
+## Sizing far
+
+The figures come from the run `tclsh sizing/euclase.tcl accuracy -sizes results/sizings/far.sizes.tcl -schematic build/sizings/far.spice -extracted none -name far -jobs 6 -output results/accuracy.md -pending signoff/pending` of 2026-12-25. The extracted cell was not run for this sizing (`-extracted none`): only the committed cell has a layout to extract, so every corner row below is of the schematic.
+
+### Sizes of far
+
+The compared cell has the sizes below (um).
+
+| Device | Kind | W | L |
+|---|---|---|---|
+| M1 | nfet | 1.050 | 0.300 |
+| M2 | pfet | 0.630 | 0.300 |
+| M3 | nfet | 1.050 | 0.300 |
+| M4 | pfet | 0.630 | 0.300 |
+| M5 | nfet | 2.100 | 0.600 |
+| M6 | nfet | 2.100 | 0.600 |
+| M7 | nfet | 2.100 | 0.600 |
+| M8 | nfet | 2.100 | 0.600 |
+| M9 | nfet | 2.100 | 0.600 |
+
+### Comparison of far
+
+| Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |
+|---|---|---|---|---|---|---|
+| hsnm_mv | tt | schematic | 144.8 mV | 144.8 mV | -0.1% | yes |
+| hsnm_mv | ss | schematic | 145.3 mV | 145.1 mV | +0.1% | yes |
+| hsnm_mv | ff | schematic | 145 mV | 145.3 mV | -0.2% | yes |
+| read_current_na | tt | schematic | 3.224 nA | 3.046 nA | +5.8% | yes |
+| read_current_na | ss | schematic | 1.953 nA | 1.842 nA | +6.0% | yes |
+| read_current_na | ff | schematic | 5.282 nA | 5 nA | +5.6% | yes |
+| read_current_end_na | tt | schematic | 3.124 nA | 2.926 nA | +6.8% | yes |
+| read_current_end_na | ss | schematic | 1.892 nA | 1.769 nA | +7.0% | yes |
+| read_current_end_na | ff | schematic | 5.119 nA | 4.802 nA | +6.6% | yes |
+| write_trip_mv | tt | schematic | 253.6 mV | 252.8 mV | +0.3% | yes |
+| write_trip_mv | ss | schematic | 251.8 mV | 253.1 mV | -0.5% | yes |
+| write_trip_mv | ff | schematic | 256.3 mV | 257.1 mV | -0.3% | yes |
+| hsnm_mean_mv | tt | schematic, 40 samples | 140 mV | 135.6 mV | +3.3% | yes |
+| hsnm_sigma_mv | tt | schematic, 40 samples | 5.827 mV | 5.263 mV | +10.7% | yes |
+| write_trip_mean_mv | tt | schematic, 40 samples | 260.6 mV | 258 mV | +1.0% | yes |
+| write_margin_sigma_mv | tt | schematic, 40 samples | 10.66 mV | 10.68 mV | -0.2% | yes |
+| read_sigma_pct | tt | schematic, 40 samples | 6.936 % | 6.222 % | +11.5% | yes |
+| write_settle_us | tt | schematic | 31.74 us | 27.05 us | +17.3% | yes |
+| write_settle_us | ss | schematic | 58.28 us | 42.51 us | +37.1% | no |
+| write_settle_us | ff | schematic | 17.17 us | 15.74 us | +9.1% | yes |
+| write_settle_spread | tt | schematic, 40 samples | 0.3199 | 0.2153 | +48.6% | no |
+
+Of 21 comparisons, 19 agree and 2 miss. The largest numeric error is +48.6% (write_settle_spread at tt, schematic). Each miss is a row of signoff/pending.
+<!-- end of accuracy section: far -->
+
+<!-- accuracy section: slow_write -->
+## Sizing slow_write
+
+The figures come from the run `tclsh sizing/euclase.tcl accuracy -sizes results/sizings/slow_write.sizes.tcl -schematic build/sizings/slow_write.spice -extracted none -name slow_write -jobs 6 -output results/accuracy.md -pending signoff/pending` of 2026-12-25. The extracted cell was not run for this sizing (`-extracted none`): only the committed cell has a layout to extract, so every corner row below is of the schematic.
+
+### Sizes of slow_write
+
+The compared cell has the sizes below (um).
+
+| Device | Kind | W | L |
+|---|---|---|---|
+| M1 | nfet | 0.840 | 0.220 |
+| M2 | pfet | 0.420 | 0.500 |
+| M3 | nfet | 0.840 | 0.220 |
+| M4 | pfet | 0.420 | 0.500 |
+| M5 | nfet | 0.840 | 0.220 |
+| M6 | nfet | 0.840 | 0.220 |
+| M7 | nfet | 0.840 | 0.220 |
+| M8 | nfet | 1.260 | 1.000 |
+| M9 | nfet | 1.260 | 1.000 |
+
+### Comparison of slow_write
+
+| Figure | Corner | Netlist | Predicted | ngspice | Error | Accepted |
+|---|---|---|---|---|---|---|
+| hsnm_mv | tt | schematic | 119.2 mV | 118.1 mV | +0.9% | yes |
+| hsnm_mv | ss | schematic | 124.6 mV | 123.4 mV | +0.9% | yes |
+| hsnm_mv | ff | schematic | 114.9 mV | 114.2 mV | +0.6% | yes |
+| read_current_na | tt | schematic | 1.879 nA | 1.76 nA | +6.8% | yes |
+| read_current_na | ss | schematic | 1.072 nA | 1.002 nA | +7.0% | yes |
+| read_current_na | ff | schematic | 3.26 nA | 3.057 nA | +6.7% | yes |
+| read_current_end_na | tt | schematic | 1.81 nA | 1.682 nA | +7.6% | yes |
+| read_current_end_na | ss | schematic | 1.033 nA | 0.9577 nA | +7.9% | yes |
+| read_current_end_na | ff | schematic | 3.14 nA | 2.921 nA | +7.5% | yes |
+| write_trip_mv | tt | schematic | 244 mV | 247.1 mV | -1.2% | yes |
+| write_trip_mv | ss | schematic | 257.8 mV | 261.5 mV | -1.4% | yes |
+| write_trip_mv | ff | schematic | 232.9 mV | 235.4 mV | -1.1% | yes |
+| hsnm_mean_mv | tt | schematic, 40 samples | 113.2 mV | 105.2 mV | +7.6% | yes |
+| hsnm_sigma_mv | tt | schematic, 40 samples | 8.109 mV | 7.304 mV | +11.0% | yes |
+| write_trip_mean_mv | tt | schematic, 40 samples | 251.3 mV | 254.4 mV | -1.2% | yes |
+| write_margin_sigma_mv | tt | schematic, 40 samples | 19.5 mV | 19.47 mV | +0.2% | yes |
+| read_sigma_pct | tt | schematic, 40 samples | 7.529 % | 6.712 % | +12.2% | yes |
+| write_settle_us | tt | schematic | 262.8 us | 250 us | +5.1% | yes |
+| write_settle_us | ss | schematic | no settling within its 400 us ceiling | no settling within the 399.5 us trace | n/a | yes |
+| write_settle_us | ff | schematic | 140.8 us | 126.8 us | +11.1% | yes |
+| write_settle_spread | tt | schematic, 40 samples | spread unbounded, three-sigma time at the 400 us ceiling | 15 of 40 samples without settling within the 399.5 us trace | n/a | yes |
+
+Of 21 comparisons, 21 agree and 0 miss. 2 of the agreements are of a cell that does not write or a write that does not settle on both sides. The largest numeric error is +12.2% (read_sigma_pct at tt, schematic).
+<!-- end of accuracy section: slow_write -->

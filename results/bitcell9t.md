@@ -1,6 +1,6 @@
 # bitcell9t cell report
 
-Retention, leakage and crossing corners of the extracted bitcell9t with the committed sizes, which the sizing engine chose for write settling (W/L of M1/M3 0.84/0.22, M2/M4 0.42/0.25, M5 to M7 3.00/1.00, M8/M9 1.26/1.00 um). The earlier sizes had the pull-ups at 0.42/0.50 and the write devices at 0.84/0.22 um. Every run is at 0.4 V with gmin at 1e-15 S and one thread for each ngspice run. Five runs of 2026-12-24 on the tree with the committed sizes give the figures. Runs B to E were made one after the other on two cores, after run A had finished. cell_static also reads the write settling time from its own trace through its post script benches/write_settle.tcl. write_settle_us is the time from the rise of WWL (a pulse 20 us wide at half the supply, with 1 us edges) until the node that rises stays within 10 mV of VDD, the larger of the write of one and the write of zero.
+Retention, leakage and crossing corners of the extracted bitcell9t with the sizes that the sizing engine chose for write settling on its fitted grid (W/L of M1/M3 0.84/0.22, M2/M4 0.42/0.25, M5 to M7 3.00/1.00, M8/M9 1.26/1.00 um). Since 2026-12-25 the engine sizes on the kit's grid, and the committed cell has pull-downs of 0.600/0.220 um and write devices of 2.835/1.000 um. The runs of this report were not made again on that cell, so its figures are of the earlier one, and the README gives the signoff figures of the committed cell. The earlier sizes had the pull-ups at 0.42/0.50 and the write devices at 0.84/0.22 um. Every run is at 0.4 V with gmin at 1e-15 S and one thread for each ngspice run. Five runs of 2026-12-24 on the tree with the committed sizes give the figures. Runs B to E were made one after the other on two cores, after run A had finished. cell_static also reads the write settling time from its own trace through its post script benches/write_settle.tcl. write_settle_us is the time from the rise of WWL (a pulse 20 us wide at half the supply, with 1 us edges) until the node that rises stays within 10 mV of VDD, the larger of the write of one and the write of zero.
 
 The runs are listed below.
 

@@ -2,7 +2,7 @@
 
 # Predicted margins of bitcell9t
 
-The engine predicts the margins of bitcell9t from its fitted device tables (Subthreshold characterisation of nfet_01v8 and pfet_01v8), with no circuit simulation. Every figure is at 0.4 V and 27 C. The threshold sigma of each device comes from the kit's own mismatch expressions. The figures below come from the run `tclsh sizing/euclase.tcl predict -output results/predictions.md` of 2026-12-24.
+The engine predicts the margins of bitcell9t from its fitted device tables (Subthreshold characterisation of nfet_01v8 and pfet_01v8), with no circuit simulation. Every figure is at 0.4 V and 27 C. The threshold sigma of each device comes from the kit's own mismatch expressions. The figures below come from the run `tclsh sizing/euclase.tcl predict -output results/predictions.md` of 2026-12-25.
 
 ## 1 Devices
 
@@ -10,13 +10,13 @@ The sizes and threshold sigmas of the devices are given in the following table.
 
 | Device | Kind | W (um) | L (um) | Threshold sigma (mV) |
 |---|---|---|---|---|
-| M1 | nfet | 0.840 | 0.220 | 16.39 |
+| M1 | nfet | 0.600 | 0.220 | 23.16 |
 | M2 | pfet | 0.420 | 0.250 | 18.07 |
-| M3 | nfet | 0.840 | 0.220 | 16.39 |
+| M3 | nfet | 0.600 | 0.220 | 23.16 |
 | M4 | pfet | 0.420 | 0.250 | 18.07 |
-| M5 | nfet | 3.000 | 1.000 | 2.18 |
-| M6 | nfet | 3.000 | 1.000 | 2.18 |
-| M7 | nfet | 3.000 | 1.000 | 2.18 |
+| M5 | nfet | 2.835 | 1.000 | 2.25 |
+| M6 | nfet | 2.835 | 1.000 | 2.25 |
+| M7 | nfet | 2.835 | 1.000 | 2.25 |
 | M8 | nfet | 1.260 | 1.000 | 3.82 |
 | M9 | nfet | 1.260 | 1.000 | 3.82 |
 
@@ -24,29 +24,29 @@ The sizes and threshold sigmas of the devices are given in the following table.
 
 The predictions at each corner are given in the following table. Mismatch figures are mean, sigma and mean less three sigma over the kit's mismatch draws.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| HSNM (mV) | 161.5 | 164.5 | 157.4 |
-| HSNM mean (mV) | 154.7 | 157.6 | 150.5 |
-| HSNM sigma (mV) | 5.821 | 5.297 | 6.432 |
-| HSNM mean less 3 sigma (mV) | 137.2 | 141.7 | 131.2 |
-| Write trip (mV) | 289.7 | 282.8 | 294.7 |
-| Write margin (mV) | 110.3 | 117.2 | 105.3 |
-| Write margin mean (mV) | 104.1 | 110.2 | 99.76 |
-| Write margin sigma (mV) | 8.895 | 10.05 | 8.048 |
-| Write margin mean less 3 sigma (mV) | 77.44 | 80.07 | 75.62 |
-| Read current, RBL = VDD (nA) | 1.879 | 1.072 | 3.26 |
-| Read current, RBL = 0.15 V (nA) | 1.81 | 1.033 | 3.14 |
-| Read current sigma (% of mean) | 7.529 | 7.606 | 7.436 |
-| Worst INL of 40 samples, cell mismatch only (LSB) | 0.4281 | 0.4325 | 0.4228 |
-| Capacitance of Q with wiring (fF) | 8.071 | 8.347 | 7.759 |
-| Capacitance of QB with wiring (fF) | 10.28 | 10.56 | 9.969 |
-| Write settling (us) | 11.33 | 22.67 | 6.024 |
-| Write settling, devices without wiring (us) | 8.35 | 17.03 | 4.364 |
-| Write settling, writing one (us) | 11.33 | 22.67 | 6.024 |
-| Write settling, writing zero (us) | 9.253 | 18.68 | 4.89 |
-| Write settling, sigma of the log of the time | 0.2641 | 0.3116 | 0.2319 |
-| Write settling at three sigma (us) | 25.03 | 57.75 | 12.08 |
+| Figure | tt | ss | ff | Method |
+|---|---|---|---|---|
+| HSNM (mV) | 162.3 | 161.9 | 161.1 | hsnm |
+| HSNM mean (mV) | 153.9 | 153.5 | 152.5 | hsnm_mismatch |
+| HSNM sigma (mV) | 6.419 | 6.698 | 6.609 | hsnm_mismatch |
+| HSNM mean less 3 sigma (mV) | 134.6 | 133.4 | 132.7 | hsnm_mismatch |
+| Write trip (mV) | 292.4 | 285.4 | 297.5 | write_trip |
+| Write margin (mV) | 107.6 | 114.6 | 102.5 | write_trip |
+| Write margin mean (mV) | 101.5 | 107.7 | 96.98 | write_mismatch |
+| Write margin sigma (mV) | 8.937 | 10.09 | 8.095 | write_mismatch |
+| Write margin mean less 3 sigma (mV) | 74.66 | 77.42 | 72.7 | write_mismatch |
+| Read current, RBL = VDD (nA) | 1.879 | 1.072 | 3.26 | read_current |
+| Read current, RBL = 0.15 V (nA) | 1.81 | 1.033 | 3.14 | read_current |
+| Read current sigma (% of mean) | 7.529 | 7.606 | 7.436 | read_mismatch |
+| Worst INL of 40 samples, cell mismatch only (LSB) | 0.4281 | 0.4325 | 0.4228 | inl |
+| Capacitance of Q with wiring (fF) | 7.459 | 7.7 | 7.184 | node_caps |
+| Capacitance of QB with wiring (fF) | 9.668 | 9.909 | 9.394 | node_caps |
+| Write settling (us) | 10.74 | 21.45 | 5.647 | write_settle |
+| Write settling, devices without wiring (us) | 7.709 | 15.69 | 4.035 | write_settle |
+| Write settling, writing one (us) | 10.74 | 21.45 | 5.647 | write_settle |
+| Write settling, writing zero (us) | 8.707 | 17.23 | 4.558 | write_settle |
+| Write settling, sigma of the log of the time | 0.2705 | 0.3118 | 0.2378 | write_settle_mismatch |
+| Write settling at three sigma (us) | 24.18 | 54.65 | 11.52 | write_settle_mismatch |
 
 ## 3 Methods
 
@@ -69,19 +69,19 @@ The model leaves out the body effect of M5, M6 and M9, whose sources sit above g
 
 ## 4 Table rows
 
-The table rows used and their fit residuals are given in the following table (slope and reference current residuals in decades, DIBL residual in mV, and the measured current at VDD over the exponential line).
+The table rows used and their fit residuals are given in the following table (slope and reference current residuals in decades, DIBL residual in mV, and the measured current at VDD over the exponential line). A row of the grid comes from the fitted tables, and a row on demand from a deck of its own at that corner, fitted the same way and cached under build/engine/ondemand.
 
-| Corner | Device | W | L | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |
-|---|---|---|---|---|---|---|---|---|
-| tt | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0007 | 0.268 | 0.941 | M1, M3 |
-| tt | pfet_01v8 | 0.42 | 0.25 | 0.0051 | -0.0551 | 0.520 | 0.208 | M2, M4 |
-| tt | nfet_01v8 | 3.00 | 1.00 | 0.0001 | -0.0017 | 0.375 | 0.882 | M5, M6, M7 |
-| tt | nfet_01v8 | 1.26 | 1.00 | 0.0002 | -0.0020 | 0.328 | 0.858 | M8, M9 |
-| ss | nfet_01v8 | 0.84 | 0.22 | 0.0000 | -0.0005 | 0.280 | 0.960 | M1, M3 |
-| ss | pfet_01v8 | 0.42 | 0.25 | 0.0031 | -0.0358 | 0.487 | 0.265 | M2, M4 |
-| ss | nfet_01v8 | 3.00 | 1.00 | 0.0001 | -0.0014 | 0.375 | 0.903 | M5, M6, M7 |
-| ss | nfet_01v8 | 1.26 | 1.00 | 0.0001 | -0.0015 | 0.330 | 0.886 | M8, M9 |
-| ff | nfet_01v8 | 0.84 | 0.22 | 0.0001 | -0.0011 | 0.256 | 0.912 | M1, M3 |
-| ff | pfet_01v8 | 0.42 | 0.25 | 0.0082 | -0.0802 | 0.551 | 0.173 | M2, M4 |
-| ff | nfet_01v8 | 3.00 | 1.00 | 0.0002 | -0.0022 | 0.375 | 0.857 | M5, M6, M7 |
-| ff | nfet_01v8 | 1.26 | 1.00 | 0.0002 | -0.0026 | 0.325 | 0.824 | M8, M9 |
+| Corner | Device | W | L | Source | slope_res_dec | i_ref_res_dec | dibl_res_mv | vdd_ratio | Used by |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | nfet_01v8 | 0.600 | 0.220 | on demand | 0.0001 | -0.0011 | 0.255 | 0.925 | M1, M3 |
+| tt | pfet_01v8 | 0.420 | 0.250 | grid | 0.0051 | -0.0551 | 0.520 | 0.208 | M2, M4 |
+| tt | nfet_01v8 | 2.835 | 1.000 | on demand | 0.0001 | -0.0017 | 0.373 | 0.881 | M5, M6, M7 |
+| tt | nfet_01v8 | 1.260 | 1.000 | grid | 0.0002 | -0.0020 | 0.328 | 0.858 | M8, M9 |
+| ss | nfet_01v8 | 0.600 | 0.220 | on demand | 0.0001 | -0.0008 | 0.262 | 0.947 | M1, M3 |
+| ss | pfet_01v8 | 0.420 | 0.250 | grid | 0.0031 | -0.0358 | 0.487 | 0.265 | M2, M4 |
+| ss | nfet_01v8 | 2.835 | 1.000 | on demand | 0.0001 | -0.0014 | 0.380 | 0.903 | M5, M6, M7 |
+| ss | nfet_01v8 | 1.260 | 1.000 | grid | 0.0001 | -0.0015 | 0.330 | 0.886 | M8, M9 |
+| ff | nfet_01v8 | 0.600 | 0.220 | on demand | 0.0001 | -0.0016 | 0.247 | 0.890 | M1, M3 |
+| ff | pfet_01v8 | 0.420 | 0.250 | grid | 0.0082 | -0.0802 | 0.551 | 0.173 | M2, M4 |
+| ff | nfet_01v8 | 2.835 | 1.000 | on demand | 0.0002 | -0.0022 | 0.367 | 0.855 | M5, M6, M7 |
+| ff | nfet_01v8 | 1.260 | 1.000 | grid | 0.0002 | -0.0026 | 0.325 | 0.824 | M8, M9 |

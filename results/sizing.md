@@ -2,23 +2,23 @@
 
 # Sizing of bitcell9t
 
-The engine sizes bitcell9t from the paper's starting sizes (An Ultra-Low Energy Subthreshold SRAM Bitcell for Energy Constrained Biomedical Applications, Sections 4 and 7). Every margin is predicted from the fitted device tables, at tt with mismatch and at ss and ff without, and the sizes move one knob at a time until each margin holds with the guard below. The figures come from the run `tclsh sizing/euclase.tcl size -report results/sizing.md` of 2026-12-24.
+The engine sizes bitcell9t from the paper's starting sizes (An Ultra-Low Energy Subthreshold SRAM Bitcell for Energy Constrained Biomedical Applications, Sections 4 and 7). Every margin is predicted from the fitted device tables, at tt with mismatch and at ss and ff without, and the sizes move one knob at a time until each margin holds with the guard below. The figures come from the run `tclsh sizing/euclase.tcl size -report results/sizing.md` of 2026-12-25.
 
 ## 1 Starting point
 
-The paper's sizes are scaled by 1.500 so that the narrowest device sits at the kit's least width, and snapped to the layout grid. Each is then moved to the next characterised width up and the nearest characterised length, because only those can be predicted. Read devices are at least 0.84 um wide. Sizes are W/L in um.
+The paper's sizes are scaled by 1.500 so that the narrowest device sits at the kit's least width, and snapped to the kit's grid of 0.005 um. Read devices are at least 0.84 um wide. A size that the fitted tables lack is characterised on demand at tt, ss and ff and cached under build/engine/ondemand. Sizes are W/L in um.
 
 | Device | Paper | Scaled | Start |
 |---|---|---|---|
-| M1 | 0.40/0.22 | 0.600/0.220 | 0.84/0.22 |
-| M2 | 0.28/0.15 | 0.420/0.150 | 0.42/0.15 |
-| M3 | 0.40/0.22 | 0.600/0.220 | 0.84/0.22 |
-| M4 | 0.28/0.15 | 0.420/0.150 | 0.42/0.15 |
-| M5 | 0.45/0.22 | 0.675/0.220 | 0.84/0.22 |
-| M6 | 0.45/0.22 | 0.675/0.220 | 0.84/0.22 |
-| M7 | 0.45/0.22 | 0.675/0.220 | 0.84/0.22 |
-| M8 | 0.36/0.15 | 0.540/0.150 | 0.84/0.15 |
-| M9 | 0.36/0.15 | 0.540/0.150 | 0.84/0.15 |
+| M1 | 0.40/0.22 | 0.600/0.220 | 0.600/0.220 |
+| M2 | 0.28/0.15 | 0.420/0.150 | 0.420/0.150 |
+| M3 | 0.40/0.22 | 0.600/0.220 | 0.600/0.220 |
+| M4 | 0.28/0.15 | 0.420/0.150 | 0.420/0.150 |
+| M5 | 0.45/0.22 | 0.675/0.220 | 0.675/0.220 |
+| M6 | 0.45/0.22 | 0.675/0.220 | 0.675/0.220 |
+| M7 | 0.45/0.22 | 0.675/0.220 | 0.675/0.220 |
+| M8 | 0.36/0.15 | 0.540/0.150 | 0.840/0.150 |
+| M9 | 0.36/0.15 | 0.540/0.150 | 0.840/0.150 |
 
 ## 2 Targets
 
@@ -28,33 +28,53 @@ A margin holds when the prediction, with 25% of it taken off (the acceptance ban
 
 Each step is given below with its sizes (pull-down, pull-up, write and read, W/L in um), the guarded margins that fail and the knob that it moves. The mismatch margins other than the read spread are evaluated only in a step where every nominal margin holds, because until then they do not change the knob that moves.
 
+The coarse steps move a knob to the next width or length of the fitted tables. Once every margin holds, the quantity that each of the write devices, the pull-up and the pull-down moved last is searched on the kit's grid between its value before that run of moves and its final value, with every other device as it ended, and the value nearest the first that still holds is kept. The search characterises up to 31 values of the interval in one deck per corner and bisects among them, so every trial below is a characterised size. The read stack is kept as the coarse steps left it. Its last step takes the read-current sigma from about 10% to 7.5% of the mean, the front-end INL of the column over 40 samples already misses its bound at that sigma, and the replica window and the converter copy the read stack.
+
 | Step | Pull-down | Pull-up | Write | Read | Failing (guarded) | Moved |
 |---|---|---|---|---|---|---|
-| 1 | 0.84/0.22 | 0.42/0.15 | 0.84/0.22 | 0.84/0.15 | write_tt -600.0, settle_tt 500.0, read_sigma 47.5, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 2 | 0.84/0.22 | 0.42/0.15 | 0.84/0.23 | 0.84/0.18 | write_tt -600.0, settle_tt 500.0, read_sigma 43.8, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 3 | 0.84/0.22 | 0.42/0.15 | 0.84/0.24 | 0.84/0.22 | write_tt -600.0, settle_tt 500.0, read_sigma 33.1, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 4 | 0.84/0.22 | 0.42/0.15 | 0.84/0.25 | 0.84/0.23 | write_tt -600.0, settle_tt 500.0, read_sigma 31.3, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 5 | 0.84/0.22 | 0.42/0.15 | 0.84/0.26 | 0.84/0.24 | write_tt -600.0, settle_tt 500.0, read_sigma 29.7, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 6 | 0.84/0.22 | 0.42/0.15 | 0.84/0.27 | 0.84/0.25 | write_tt -600.0, settle_tt 500.0, read_sigma 28.3, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 7 | 0.84/0.22 | 0.42/0.15 | 0.84/0.28 | 0.84/0.26 | write_tt -600.0, settle_tt 500.0, read_sigma 27.1, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 8 | 0.84/0.22 | 0.42/0.15 | 0.84/0.30 | 0.84/0.27 | write_tt -600.0, settle_tt 500.0, read_sigma 26.0, write_ss -199.6, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 9 | 0.84/0.22 | 0.42/0.15 | 0.84/0.35 | 0.84/0.28 | write_tt -600.0, settle_tt 500.0, read_sigma 25.0, write_ss -156.8, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 10 | 0.84/0.22 | 0.42/0.15 | 1.26/0.35 | 0.84/0.30 | write_tt -324.8, settle_tt 500.0, read_sigma 23.3, write_ss -107.4, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 11 | 0.84/0.22 | 0.42/0.15 | 1.26/0.50 | 0.84/0.35 | write_tt -262.5, settle_tt 500.0, read_sigma 20.1, write_ss -97.2, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 12 | 0.84/0.22 | 0.42/0.15 | 1.26/1.00 | 0.84/0.50 | write_tt -190.6, settle_tt 500.0, read_sigma 14.8, write_ss -93.5, settle_ss 66.8, write_ff -600.0, settle_ff 500.0 | write, read |
-| 13 | 0.84/0.22 | 0.42/0.15 | 2.00/1.00 | 0.84/1.00 | write_tt -104.3, settle_tt 500.0, read_sigma 10.1, write_ss -56.0, write_ff -600.0, settle_ff 500.0 | write, read |
-| 14 | 0.84/0.22 | 0.42/0.15 | 3.00/1.00 | 1.26/1.00 | write_tt -71.1, write_ss -30.8, write_ff -132.4, settle_ff 500.0 | pullup |
-| 15 | 0.84/0.22 | 0.42/0.18 | 3.00/1.00 | 1.26/1.00 | write_tt -16.3, write_ff -40.6 | pullup |
-| 16 | 0.84/0.22 | 0.42/0.22 | 3.00/1.00 | 1.26/1.00 | write_mc -16.1 | pullup |
-| 17 | 0.84/0.22 | 0.42/0.23 | 3.00/1.00 | 1.26/1.00 | write_mc -8.9 | pullup |
-| 18 | 0.84/0.22 | 0.42/0.24 | 3.00/1.00 | 1.26/1.00 | write_mc -2.4 | pullup |
-| 19 | 0.84/0.22 | 0.42/0.25 | 3.00/1.00 | 1.26/1.00 | none | none |
+| 1 | 0.600/0.220 | 0.420/0.150 | 0.675/0.220 | 0.840/0.150 | write_tt -600.0, settle_tt 500.0, read_sigma 47.5, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 2 | 0.600/0.220 | 0.420/0.150 | 0.675/0.230 | 0.840/0.180 | write_tt -600.0, settle_tt 500.0, read_sigma 43.8, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 3 | 0.600/0.220 | 0.420/0.150 | 0.675/0.240 | 0.840/0.220 | write_tt -600.0, settle_tt 500.0, read_sigma 33.1, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 4 | 0.600/0.220 | 0.420/0.150 | 0.675/0.250 | 0.840/0.230 | write_tt -600.0, settle_tt 500.0, read_sigma 31.3, write_ss -600.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 5 | 0.600/0.220 | 0.420/0.150 | 0.675/0.260 | 0.840/0.240 | write_tt -600.0, settle_tt 500.0, read_sigma 29.7, write_ss -334.1, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 6 | 0.600/0.220 | 0.420/0.150 | 0.675/0.270 | 0.840/0.250 | write_tt -600.0, settle_tt 500.0, read_sigma 28.3, write_ss -238.7, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 7 | 0.600/0.220 | 0.420/0.150 | 0.675/0.280 | 0.840/0.260 | write_tt -600.0, settle_tt 500.0, read_sigma 27.1, write_ss -213.7, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 8 | 0.600/0.220 | 0.420/0.150 | 0.675/0.300 | 0.840/0.270 | write_tt -600.0, settle_tt 500.0, read_sigma 26.0, write_ss -193.1, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 9 | 0.600/0.220 | 0.420/0.150 | 0.675/0.350 | 0.840/0.280 | write_tt -600.0, settle_tt 500.0, read_sigma 25.0, write_ss -187.0, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 10 | 0.600/0.220 | 0.420/0.150 | 0.840/0.350 | 0.840/0.300 | write_tt -600.0, settle_tt 500.0, read_sigma 23.3, write_ss -162.7, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 11 | 0.600/0.220 | 0.420/0.150 | 1.260/0.350 | 0.840/0.350 | write_tt -600.0, settle_tt 500.0, read_sigma 20.1, write_ss -109.9, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 12 | 0.600/0.220 | 0.420/0.150 | 1.260/0.500 | 0.840/0.500 | write_tt -600.0, settle_tt 500.0, read_sigma 14.8, write_ss -99.3, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 13 | 0.600/0.220 | 0.420/0.150 | 1.260/1.000 | 0.840/1.000 | write_tt -212.2, settle_tt 500.0, read_sigma 10.1, write_ss -95.4, settle_ss 500.0, write_ff -600.0, settle_ff 500.0 | write, read |
+| 14 | 0.600/0.220 | 0.420/0.150 | 2.000/1.000 | 1.260/1.000 | write_tt -108.1, settle_tt 500.0, write_ss -57.3, write_ff -600.0, settle_ff 500.0 | write |
+| 15 | 0.600/0.220 | 0.420/0.150 | 3.000/1.000 | 1.260/1.000 | write_tt -73.6, write_ss -31.9, write_ff -143.6, settle_ff 500.0 | pullup |
+| 16 | 0.600/0.220 | 0.420/0.180 | 3.000/1.000 | 1.260/1.000 | write_tt -17.4, write_ff -42.4 | pullup |
+| 17 | 0.600/0.220 | 0.420/0.220 | 3.000/1.000 | 1.260/1.000 | write_mc -16.8 | pullup |
+| 18 | 0.600/0.220 | 0.420/0.230 | 3.000/1.000 | 1.260/1.000 | write_mc -9.6 | pullup |
+| 19 | 0.600/0.220 | 0.420/0.240 | 3.000/1.000 | 1.260/1.000 | write_mc -3.0 | pullup |
+| 20 | 0.600/0.220 | 0.420/0.250 | 3.000/1.000 | 1.260/1.000 | none | none |
+| 21 | 0.600/0.220 | 0.420/0.250 | 1.260/1.000 | 1.260/1.000 | write_tt -7.5, write_ss -3.0, write_ff -9.6 | refine write W 1.260: fails |
+| 22 | 0.600/0.220 | 0.420/0.250 | 2.130/1.000 | 1.260/1.000 | write_mc -15.0 | refine write W 2.130: fails |
+| 23 | 0.600/0.220 | 0.420/0.250 | 2.565/1.000 | 1.260/1.000 | write_mc -5.2 | refine write W 2.565: fails |
+| 24 | 0.600/0.220 | 0.420/0.250 | 2.785/1.000 | 1.260/1.000 | write_mc -0.9 | refine write W 2.785: fails |
+| 25 | 0.600/0.220 | 0.420/0.250 | 2.890/1.000 | 1.260/1.000 | none | refine write W 2.890: holds |
+| 26 | 0.600/0.220 | 0.420/0.250 | 2.835/1.000 | 1.260/1.000 | none | refine write W 2.835: holds |
+| 27 | 0.600/0.220 | 0.420/0.250 | 2.810/1.000 | 1.260/1.000 | write_mc -0.5 | refine write W 2.810: fails |
+| 28 | 0.600/0.220 | 0.420/0.250 | 2.820/1.000 | 1.260/1.000 | write_mc -0.3 | refine write W 2.820: fails |
+| 29 | 0.600/0.220 | 0.420/0.250 | 2.825/1.000 | 1.260/1.000 | write_mc -0.2 | refine write W 2.825: fails |
+| 30 | 0.600/0.220 | 0.420/0.250 | 2.830/1.000 | 1.260/1.000 | write_mc -0.1 | refine write W 2.830: fails |
+| 31 | 0.600/0.220 | 0.420/0.150 | 2.835/1.000 | 1.260/1.000 | write_tt -77.7, write_ss -35.0, write_ff -155.2, settle_ff 500.0 | refine pullup L 0.150: fails |
+| 32 | 0.600/0.220 | 0.420/0.200 | 2.835/1.000 | 1.260/1.000 | write_tt -0.4, write_ff -17.0 | refine pullup L 0.200: fails |
+| 33 | 0.600/0.220 | 0.420/0.225 | 2.835/1.000 | 1.260/1.000 | write_mc -16.2 | refine pullup L 0.225: fails |
+| 34 | 0.600/0.220 | 0.420/0.235 | 2.835/1.000 | 1.260/1.000 | write_mc -9.0 | refine pullup L 0.235: fails |
+| 35 | 0.600/0.220 | 0.420/0.240 | 2.835/1.000 | 1.260/1.000 | write_mc -6.0 | refine pullup L 0.240: fails |
+| 36 | 0.600/0.220 | 0.420/0.245 | 2.835/1.000 | 1.260/1.000 | write_mc -2.7 | refine pullup L 0.245: fails |
+| 37 | 0.600/0.220 | 0.420/0.250 | 2.835/1.000 | 1.260/1.000 | none | none |
 
 ## 4 Result
 
-The last step holds every target. At tt its predicted hold margin is 161.5 mV (mean less three sigma 137.2 mV), its write margin 110.3 mV (mean less three sigma 77.4 mV), and its read current 1.879 nA with a sigma of 7.5% of the mean. At ss and ff the hold margins are 164.5 and 157.4 mV and the write margins 117.2 and 105.3 mV. The sizes are written to cells/bitcell9t.sizes.tcl, and every corner's predictions with their sources are in the report on the predicted margins of bitcell9t.
+The last step holds every target. At tt its predicted hold margin is 162.3 mV (mean less three sigma 134.6 mV), its write margin 107.6 mV (mean less three sigma 74.7 mV), and its read current 1.879 nA with a sigma of 7.5% of the mean. At ss and ff the hold margins are 161.9 and 161.1 mV and the write margins 114.6 and 102.5 mV. The sizes are written to cells/bitcell9t.sizes.tcl, and every corner's predictions with their sources are in the report on the predicted margins of bitcell9t.
 
-A written node settles within 10 mV of VDD 11.3 us after the rise of a 20 us WWL pulse at tt, 22.7 us at ss and 6.0 us at ff, and 25.0 us at tt with three sigma of mismatch (the log of the time has a sigma of 0.264). The node that rises after a write of one is QB, which carries the gate of M9, so that write is the slower.
+A written node settles within 10 mV of VDD 10.7 us after the rise of a 20 us WWL pulse at tt, 21.4 us at ss and 5.6 us at ff, and 24.2 us at tt with three sigma of mismatch (the log of the time has a sigma of 0.271). The node that rises after a write of one is QB, which carries the gate of M9, so that write is the slower.
 
 ## 5 Trade
 
@@ -62,23 +82,23 @@ The write settling bound and the write margin pull the pull-up in opposite direc
 
 | Pull-up | Write | Write margin, mean less 3 sigma (mV) | HSNM, mean less 3 sigma (mV) | Write settling at ss (us) | Write settling at tt, 3 sigma (us) | DRV at tt (mV) | Holds |
 |---|---|---|---|---|---|---|---|
-| 0.42/0.22 | 3.00/1.00 | 61.7 | 128.0 | 16.1 | 16.6 | 82.3 | no (write_mc) |
-| 0.42/0.23 | 3.00/1.00 | 67.5 | 131.6 | 17.9 | 19.5 | 79.4 | no (write_mc) |
-| 0.42/0.24 | 3.00/1.00 | 72.7 | 134.7 | 19.8 | 22.5 | 79.4 | no (write_mc) |
-| 0.42/0.25 | 3.00/1.00 | 77.4 | 137.2 | 22.7 | 25.0 | 79.4 | yes |
-| 0.42/0.26 | 3.00/1.00 | 82.3 | 140.4 | 26.3 | 30.7 | 82.3 | yes |
-| 0.42/0.27 | 3.00/1.00 | 86.8 | 142.0 | 30.5 | 36.7 | 88.3 | yes |
-| 0.42/0.28 | 3.00/1.00 | 91.5 | 142.4 | 34.9 | 44.0 | 94.2 | no (settle_mc) |
-| 0.42/0.30 | 3.00/1.00 | 101.0 | 139.3 | 46.8 | 64.3 | 112.0 | no (settle_mc, settle_ss) |
-| 0.42/0.35 | 3.00/1.00 | 125.9 | 124.3 | 98.7 | 157.5 | 153.6 | no (settle_tt, settle_mc, settle_ss) |
-| 0.42/0.50 | 3.00/1.00 | 193.2 | 88.9 | 400.0 | 400.0 | 233.8 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
-| 0.42/0.22 | 0.84/0.22 | -85.7 | 128.0 | 400.0 | 400.0 | 82.3 | no (write_tt, settle_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.23 | 0.84/0.22 | -67.5 | 131.6 | 400.0 | 400.0 | 76.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.24 | 0.84/0.22 | -55.1 | 134.7 | 400.0 | 400.0 | 73.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.25 | 0.84/0.22 | -45.7 | 137.2 | 400.0 | 400.0 | 70.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.26 | 0.84/0.22 | -36.5 | 140.4 | 400.0 | 94.8 | 67.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.27 | 0.84/0.22 | -28.8 | 142.0 | 400.0 | 56.3 | 67.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.28 | 0.84/0.22 | -21.4 | 142.4 | 101.1 | 51.0 | 70.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.30 | 0.84/0.22 | -8.3 | 139.3 | 55.3 | 60.6 | 79.4 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
-| 0.42/0.35 | 0.84/0.22 | 21.2 | 124.3 | 106.7 | 136.4 | 112.0 | no (settle_tt, write_mc, settle_mc, settle_ss) |
-| 0.42/0.50 | 0.84/0.22 | 90.2 | 88.9 | 400.0 | 400.0 | 192.2 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
+| 0.42/0.22 | 2.83/1.00 | 58.7 | 131.1 | 15.3 | 16.0 | 70.5 | no (write_mc) |
+| 0.42/0.23 | 2.83/1.00 | 64.6 | 133.1 | 16.9 | 18.9 | 70.5 | no (write_mc) |
+| 0.42/0.24 | 2.83/1.00 | 69.8 | 134.2 | 18.7 | 21.2 | 70.5 | no (write_mc) |
+| 0.42/0.25 | 2.83/1.00 | 74.7 | 134.6 | 21.4 | 24.2 | 73.4 | yes |
+| 0.42/0.26 | 2.83/1.00 | 79.5 | 133.7 | 24.8 | 28.5 | 79.4 | yes |
+| 0.42/0.27 | 2.83/1.00 | 84.0 | 131.3 | 28.5 | 34.6 | 85.3 | yes |
+| 0.42/0.28 | 2.83/1.00 | 88.8 | 128.0 | 33.1 | 41.6 | 94.2 | no (settle_mc) |
+| 0.42/0.30 | 2.83/1.00 | 98.4 | 120.2 | 43.8 | 59.8 | 115.0 | no (settle_mc, settle_ss) |
+| 0.42/0.35 | 2.83/1.00 | 123.4 | 100.7 | 92.7 | 147.6 | 156.6 | no (settle_tt, settle_mc, settle_ss) |
+| 0.42/0.50 | 2.83/1.00 | 190.8 | 63.8 | 400.0 | 400.0 | 236.7 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
+| 0.42/0.22 | 0.68/0.22 | -65.9 | 131.1 | 400.0 | 400.0 | 64.5 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss, write_ff) |
+| 0.42/0.23 | 0.68/0.22 | -54.0 | 133.1 | 30.7 | 110.3 | 64.5 | no (write_tt, write_mc, settle_mc, write_ss, write_ff) |
+| 0.42/0.24 | 0.68/0.22 | -44.9 | 134.2 | 26.8 | 56.6 | 64.5 | no (write_tt, write_mc, settle_mc, write_ss, write_ff) |
+| 0.42/0.25 | 0.68/0.22 | -37.5 | 134.6 | 27.4 | 43.3 | 64.5 | no (write_tt, write_mc, settle_mc, write_ss, write_ff) |
+| 0.42/0.26 | 0.68/0.22 | -29.8 | 133.7 | 29.0 | 36.6 | 64.5 | no (write_tt, write_mc, write_ss, write_ff) |
+| 0.42/0.27 | 0.68/0.22 | -23.0 | 131.3 | 31.3 | 36.4 | 70.5 | no (write_tt, write_mc, write_ss, write_ff) |
+| 0.42/0.28 | 0.68/0.22 | -16.3 | 128.0 | 34.4 | 39.7 | 76.4 | no (write_tt, write_mc, write_ss, write_ff) |
+| 0.42/0.30 | 0.68/0.22 | -3.8 | 120.2 | 42.6 | 52.7 | 91.2 | no (write_tt, write_mc, settle_mc, write_ss, settle_ss) |
+| 0.42/0.35 | 0.68/0.22 | 25.6 | 100.7 | 81.6 | 122.1 | 132.8 | no (settle_tt, write_mc, settle_mc, settle_ss) |
+| 0.42/0.50 | 0.68/0.22 | 96.6 | 63.8 | 400.0 | 400.0 | 215.9 | no (settle_tt, settle_mc, settle_ss, settle_ff) |
