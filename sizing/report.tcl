@@ -229,10 +229,10 @@ proc report::write {output folder benchmark run} {
     foreach corner $benchmark::corners {
         lappend lines "| On demand, one deck at $corner | [dict get $bench ondemand_${corner}_s] |"
     }
-    lappend lines "| On demand, one run per point for each corner, scaled from the subset | [dict get $bench ondemand_point_s] |"
+    lappend lines "| On demand, one run per point for one corner, scaled from the subset | [dict get $bench ondemand_point_s] |"
     lappend lines "| \`size\` end to end, [dict get $bench size_steps] steps, [dict get $bench size_entries] sizes characterised on demand at each corner | [dict get $bench size_s] |"
     lappend lines ""
-    lappend lines "The fitted grid was kept as it is. Every size of the sized cell other than the write devices and the pull-down lies on it, and the report's tables read from it."
+    lappend lines "The fitted grid was not shrunk. The coarse steps of \`size\` and sections 3 and 4 of this report read from it, and of the sized cell only the write devices and the pull-downs lie off it."
     lappend lines ""
 
     # -------------------------- observations ------------------------

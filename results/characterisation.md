@@ -2,7 +2,7 @@
 
 # Subthreshold characterisation of nfet_01v8 and pfet_01v8
 
-The tables of this report were made by the run `make characterisation JOBS=2` of 2026-12-24 on 2 cores. Every figure is at 27 C with a drain of 0.4 V unless a column says otherwise, with the kit's combined models and gmin at 1e-18 S. The full tables, one row for each device and size, are in results/fits with one file for each corner.
+The tables of this report were made by the run `make characterisation JOBS=2` of 2026-12-25 on 2 cores. Every figure is at 27 C with a drain of 0.4 V unless a column says otherwise, with the kit's combined models and gmin at 1e-18 S. The full tables, one row for each device and size, are in results/fits with one file for each corner.
 
 ## 1 Method
 
@@ -37,7 +37,7 @@ The fitted figures are defined in the following table. The line of a device is f
 
 ## 2 Devices of the cell
 
-The tables below give the fitted figures at each corner for the sizes of the cell (from cells/bitcell9t.sizes.tcl) and for the least size of each device.
+The tables below give the fitted figures at each corner for the sizes of the cell (from cells/bitcell9t.sizes.tcl) and for the least size of each device. A size marked on demand lies off the grid and was characterised as section 6 describes.
 
 ### 2.1 Corner tt
 
@@ -45,12 +45,12 @@ The kit labels this section typical n and typical p.
 
 | Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.84/0.22 | 80.1 | 5.71 | 33.4 | 18.13 | 2.45 | 1.692 | 0.94 | 1.25 | 0.890 | 0.729 |
-| pull-up | pfet_01v8 | 0.42/0.25 | 86.4 | 25.79 | 22.0 | 122.4 | 2.22 | 1.107 | 0.21 | 1.32 | 0.380 | 0.295 |
-| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 11.51 | 8.1 | 41.03 | 2.05 | 2.848 | 0.88 | 1.05 | 8.568 | 2.577 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 9.807 | 9.2 | 29.19 | 2.10 | 2.824 | 0.86 | 1.16 | 3.470 | 1.092 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 3.852 | 81.0 | 14.45 | 3.45 | 0.9985 | 0.97 | 1.54 | 0.364 | 0.375 |
-| least size | pfet_01v8 | 0.42/0.15 | 101.1 | 712 | 47.9 | 7129 | 2.46 | 11.92 | 0.18 | 1.32 | 0.266 | 0.295 |
+| pull-down | nfet_01v8 | 0.600/0.220, on demand | 84.9 | 19.43 | 41.0 | 85.38 | 2.50 | 4.085 | 0.93 | 1.37 | 0.621 | 0.527 |
+| pull-up | pfet_01v8 | 0.420/0.250 | 86.4 | 25.79 | 22.0 | 122.4 | 2.22 | 1.107 | 0.21 | 1.32 | 0.380 | 0.295 |
+| write pair and tail | nfet_01v8 | 2.835/1.000, on demand | 81.6 | 11.44 | 8.1 | 40.46 | 2.05 | 2.847 | 0.88 | 1.05 | 8.085 | 2.436 |
+| read stack | nfet_01v8 | 1.260/1.000 | 79.2 | 9.807 | 9.2 | 29.19 | 2.10 | 2.824 | 0.86 | 1.16 | 3.470 | 1.092 |
+| least size | nfet_01v8 | 0.420/0.150 | 82.5 | 3.852 | 81.0 | 14.45 | 3.45 | 0.9985 | 0.97 | 1.54 | 0.364 | 0.375 |
+| least size | pfet_01v8 | 0.420/0.150 | 101.1 | 712 | 47.9 | 7129 | 2.46 | 11.92 | 0.18 | 1.32 | 0.266 | 0.295 |
 
 ### 2.2 Corner ss
 
@@ -58,12 +58,12 @@ The kit labels this section slow n and slow p.
 
 | Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.84/0.22 | 81.6 | 2.895 | 30.7 | 10.28 | 2.38 | 0.7829 | 0.96 | 1.25 | 0.867 | 0.799 |
-| pull-up | pfet_01v8 | 0.42/0.25 | 82.6 | 7.976 | 19.7 | 29.86 | 2.21 | 0.5585 | 0.27 | 1.32 | 0.354 | 0.311 |
-| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 7.045 | 8.0 | 25.1 | 2.05 | 1.786 | 0.90 | 1.05 | 8.339 | 2.816 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.1 | 5.396 | 9.2 | 15.96 | 2.10 | 1.616 | 0.89 | 1.16 | 3.374 | 1.194 |
-| least size | nfet_01v8 | 0.42/0.15 | 72.8 | 0.1277 | 70.9 | 0.2287 | 3.57 | 0.07033 | 0.99 | 1.54 | 0.356 | 0.412 |
-| least size | pfet_01v8 | 0.42/0.15 | 90.7 | 107.2 | 36.2 | 652.9 | 2.36 | 3.3 | 0.19 | 1.32 | 0.248 | 0.311 |
+| pull-down | nfet_01v8 | 0.600/0.220, on demand | 86.3 | 9.817 | 43.5 | 47.4 | 2.51 | 1.925 | 0.95 | 1.37 | 0.595 | 0.578 |
+| pull-up | pfet_01v8 | 0.420/0.250 | 82.6 | 7.976 | 19.7 | 29.86 | 2.21 | 0.5585 | 0.27 | 1.32 | 0.354 | 0.311 |
+| write pair and tail | nfet_01v8 | 2.835/1.000, on demand | 81.7 | 7.014 | 8.0 | 24.91 | 2.05 | 1.783 | 0.90 | 1.05 | 7.888 | 2.662 |
+| read stack | nfet_01v8 | 1.260/1.000 | 79.1 | 5.396 | 9.2 | 15.96 | 2.10 | 1.616 | 0.89 | 1.16 | 3.374 | 1.194 |
+| least size | nfet_01v8 | 0.420/0.150 | 72.8 | 0.1277 | 70.9 | 0.2287 | 3.57 | 0.07033 | 0.99 | 1.54 | 0.356 | 0.412 |
+| least size | pfet_01v8 | 0.420/0.150 | 90.7 | 107.2 | 36.2 | 652.9 | 2.36 | 3.3 | 0.19 | 1.32 | 0.248 | 0.311 |
 
 ### 2.3 Corner ff
 
@@ -71,12 +71,12 @@ The kit labels this section fast n and fast p.
 
 | Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.84/0.22 | 78.2 | 11.43 | 36.7 | 31.75 | 2.54 | 3.751 | 0.91 | 1.25 | 0.913 | 0.652 |
-| pull-up | pfet_01v8 | 0.42/0.25 | 91.5 | 77.9 | 23.6 | 493 | 2.21 | 2.07 | 0.17 | 1.32 | 0.403 | 0.278 |
-| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 18.79 | 8.2 | 67.01 | 2.05 | 4.514 | 0.86 | 1.04 | 8.823 | 2.313 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.3 | 17.75 | 9.2 | 53.14 | 2.10 | 4.879 | 0.82 | 1.16 | 3.581 | 0.980 |
-| least size | nfet_01v8 | 0.42/0.15 | 87.1 | 29.73 | 103.6 | 150.6 | 3.85 | 5.606 | 0.96 | 1.54 | 0.376 | 0.335 |
-| least size | pfet_01v8 | 0.42/0.15 | 118.8 | 3274 | 60.2 | 6.337e+04 | 2.54 | 41.18 | 0.26 | 1.32 | 0.284 | 0.279 |
+| pull-down | nfet_01v8 | 0.600/0.220, on demand | 83.1 | 40.35 | 40.9 | 158.6 | 2.53 | 9.136 | 0.89 | 1.37 | 0.646 | 0.471 |
+| pull-up | pfet_01v8 | 0.420/0.250 | 91.5 | 77.9 | 23.6 | 493 | 2.21 | 2.07 | 0.17 | 1.32 | 0.403 | 0.278 |
+| write pair and tail | nfet_01v8 | 2.835/1.000, on demand | 81.5 | 18.64 | 8.3 | 65.72 | 2.06 | 4.519 | 0.85 | 1.05 | 8.305 | 2.186 |
+| read stack | nfet_01v8 | 1.260/1.000 | 79.3 | 17.75 | 9.2 | 53.14 | 2.10 | 4.879 | 0.82 | 1.16 | 3.581 | 0.980 |
+| least size | nfet_01v8 | 0.420/0.150 | 87.1 | 29.73 | 103.6 | 150.6 | 3.85 | 5.606 | 0.96 | 1.54 | 0.376 | 0.335 |
+| least size | pfet_01v8 | 0.420/0.150 | 118.8 | 3274 | 60.2 | 6.337e+04 | 2.54 | 41.18 | 0.26 | 1.32 | 0.284 | 0.279 |
 
 ### 2.4 Corner sf
 
@@ -84,12 +84,12 @@ The kit labels this section slow n and fast p.
 
 | Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.84/0.22 | 80.1 | 29.12 | 32.9 | 92.67 | 2.44 | 8.028 | 0.88 | 1.25 | 0.907 | 0.610 |
-| pull-up | pfet_01v8 | 0.42/0.25 | 83.9 | 1.359 | 23.0 | 5.606 | 2.24 | 0.1584 | 0.48 | 1.32 | 0.384 | 0.319 |
-| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 26.93 | 8.1 | 96.2 | 2.05 | 6.278 | 0.83 | 1.05 | 8.949 | 2.169 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 26.56 | 9.2 | 79.3 | 2.10 | 7.015 | 0.79 | 1.16 | 3.642 | 0.918 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.5 | 91.13 | 78.0 | 343.1 | 3.36 | 21.34 | 0.88 | 1.54 | 0.371 | 0.313 |
-| least size | pfet_01v8 | 0.42/0.15 | 90.3 | 18.59 | 51.4 | 112.7 | 2.56 | 1.112 | 0.37 | 1.32 | 0.262 | 0.319 |
+| pull-down | nfet_01v8 | 0.600/0.220, on demand | 84.9 | 121.3 | 40.2 | 535.6 | 2.48 | 22.93 | 0.83 | 1.37 | 0.642 | 0.441 |
+| pull-up | pfet_01v8 | 0.420/0.250 | 83.9 | 1.359 | 23.0 | 5.606 | 2.24 | 0.1584 | 0.48 | 1.32 | 0.384 | 0.319 |
+| write pair and tail | nfet_01v8 | 2.835/1.000, on demand | 81.6 | 26.91 | 8.1 | 95.43 | 2.05 | 6.307 | 0.83 | 1.05 | 8.446 | 2.050 |
+| read stack | nfet_01v8 | 1.260/1.000 | 79.2 | 26.56 | 9.2 | 79.3 | 2.10 | 7.015 | 0.79 | 1.16 | 3.642 | 0.918 |
+| least size | nfet_01v8 | 0.420/0.150 | 82.5 | 91.13 | 78.0 | 343.1 | 3.36 | 21.34 | 0.88 | 1.54 | 0.371 | 0.313 |
+| least size | pfet_01v8 | 0.420/0.150 | 90.3 | 18.59 | 51.4 | 112.7 | 2.56 | 1.112 | 0.37 | 1.32 | 0.262 | 0.319 |
 
 ### 2.5 Corner fs
 
@@ -97,12 +97,12 @@ The kit labels this section fast n and slow p.
 
 | Role | Device | W/L (um) | S (mV/dec) | I at 0.20 V (pA/um) | DIBL (mV/V) | Off (fA/um) | Stack factor | I at 0.4 V (nA/um) | At 0.4 V over line | Junction (fA/um) | Gate (fF) | Drain (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pull-down | nfet_01v8 | 0.84/0.22 | 80.0 | 1.114 | 33.9 | 3.534 | 2.46 | 0.3417 | 0.97 | 1.25 | 0.883 | 0.841 |
-| pull-up | pfet_01v8 | 0.42/0.25 | 96.1 | 310.4 | 20.2 | 2426 | 2.16 | 5.539 | 0.15 | 1.32 | 0.388 | 0.270 |
-| write pair and tail | nfet_01v8 | 3.00/1.00 | 81.7 | 4.911 | 8.1 | 17.47 | 2.05 | 1.267 | 0.92 | 1.05 | 8.269 | 2.960 |
-| read stack | nfet_01v8 | 1.26/1.00 | 79.2 | 3.611 | 9.2 | 10.73 | 2.10 | 1.102 | 0.91 | 1.16 | 3.344 | 1.256 |
-| least size | nfet_01v8 | 0.42/0.15 | 82.4 | 0.16 | 84.0 | 0.5998 | 3.55 | 0.04242 | 0.99 | 1.54 | 0.365 | 0.433 |
-| least size | pfet_01v8 | 0.42/0.15 | 139.0 | 7570 | 51.4 | 2.593e+05 | 2.17 | 101.3 | 0.49 | 1.33 | 0.294 | 0.275 |
+| pull-down | nfet_01v8 | 0.600/0.220, on demand | 84.8 | 3.084 | 41.8 | 13.53 | 2.52 | 0.6804 | 0.97 | 1.37 | 0.611 | 0.608 |
+| pull-up | pfet_01v8 | 0.420/0.250 | 96.1 | 310.4 | 20.2 | 2426 | 2.16 | 5.539 | 0.15 | 1.32 | 0.388 | 0.270 |
+| write pair and tail | nfet_01v8 | 2.835/1.000, on demand | 81.6 | 4.85 | 8.1 | 17.13 | 2.06 | 1.26 | 0.92 | 1.05 | 7.802 | 2.798 |
+| read stack | nfet_01v8 | 1.260/1.000 | 79.2 | 3.611 | 9.2 | 10.73 | 2.10 | 1.102 | 0.91 | 1.16 | 3.344 | 1.256 |
+| least size | nfet_01v8 | 0.420/0.150 | 82.4 | 0.16 | 84.0 | 0.5998 | 3.55 | 0.04242 | 0.99 | 1.54 | 0.365 | 0.433 |
+| least size | pfet_01v8 | 0.420/0.150 | 139.0 | 7570 | 51.4 | 2.593e+05 | 2.17 | 101.3 | 0.49 | 1.33 | 0.294 | 0.275 |
 
 ## 3 Strength of each section
 
@@ -135,14 +135,30 @@ The benchmark ran the same subset (nfet_01v8 1.26/1.00 and pfet_01v8 0.42/0.35 a
 
 | Run | Time (s) |
 |---|---|
-| Subset, one deck per corner | 16.8 |
-| Subset, one run per point | 340.5 |
-| Full characterisation of tt, ss and ff | 182.6 |
-| Full characterisation, one run per point, scaled from the subset | 820956 |
+| Subset, one deck per corner | 11.1 |
+| Subset, one run per point | 266.0 |
+| Full characterisation of tt, ss and ff | 134.3 |
+| Full characterisation, one run per point, scaled from the subset | 641326 |
 
-One run per point took 20.2 times as long as one deck per corner on the subset. Scaled to the 159120 device sweep points of the full grid, it would take 4496 times as long as the three-corner characterisation.
+One run per point took 23.9 times as long as one deck per corner on the subset. Scaled to the 159120 device sweep points of the full grid, it would take 4776 times as long as the three-corner characterisation.
 
-## 6 Observations
+## 6 Sizes off the grid
+
+A size that the tables lack is characterised on demand. The engine writes one deck per corner that holds every missing size, with the devices, sweeps and capacitance ramps of section 1, fits it as above and caches each row under build/engine/ondemand, keyed by the kit, the corner and the settings of the sweep. An entry of another key is characterised again, and an entry that cannot be read as one row of its size is refused. A size must lie on the kit's grid of 0.005 um and inside one of the kit's model bins. Loading the models takes nearly all of a deck's time, so the sizing passes every size that its next steps may reach into one deck.
+
+The times below are of the same session, with 1 ngspice run at a time. One deck per corner characterised 2 sizes (nfet_01v8 2.835/1.000 and nfet_01v8 0.600/0.220), 816 device sweep points. The sizing ran end to end from an empty cache.
+
+| Run | Time (s) |
+|---|---|
+| On demand, one deck at tt | 3.9 |
+| On demand, one deck at ss | 3.7 |
+| On demand, one deck at ff | 4.7 |
+| On demand, one run per point for one corner, scaled from the subset | 3289 |
+| `size` end to end, 37 steps, 81 sizes characterised on demand at each corner | 143.4 |
+
+The fitted grid was not shrunk. The coarse steps of `size` and sections 3 and 4 of this report read from it, and of the sized cell only the write devices and the pull-downs lie off it.
+
+## 7 Observations
 
 Section sf is labelled slow n and fast p but measures fast n and slow p, so a run that needs a slow n device with a fast p device must not take its devices from sf by label alone.
 
