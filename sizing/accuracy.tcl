@@ -39,16 +39,6 @@ namespace eval accuracy {
     variable name_form {[a-z0-9][a-z0-9_-]*}
 }
 
-proc accuracy::read_text {path} {
-    if {![file readable $path]} {
-        error "accuracy: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A sizing's name goes into the report's markers and the pending keys
 proc accuracy::check_name {name} {
     variable name_form
@@ -72,7 +62,7 @@ proc accuracy::netlists_of {extracted} {
 # by sizing/netlist.tcl, with its kind, W and L.
 proc accuracy::check_schematic {path sizes} {
     set found {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [kit::read_file $path] \n] {
         if {[regexp -nocase {^\s*X(M\d+)\s+(?:\S+\s+){4}sky130_fd_pr__(nfet|pfet)_01v8\s+w=(\S+)\s+l=(\S+)\s*$} \
                 $line -> device kind w l]} {
             dict set found [string toupper $device] [list kind [string tolower $kind] w $w l $l]
@@ -668,7 +658,7 @@ proc accuracy::kept_sections {path name} {
     if {![file exists $path]} {
         return {}
     }
-    set parsed [sections [read_text $path] $path]
+    set parsed [sections [kit::read_file $path] $path]
     if {[dict get $parsed kind] eq "single"} {
         if {$name ne $committed} {
             error "accuracy: $path holds one report from before sections, of the committed cell; run the committed cell first (-name $committed), so that its report is not lost"

@@ -237,7 +237,7 @@ proc euclase::accuracy {arguments} {
         ::accuracy::kept_sections [path [dict get $options -output]] $name
     }
     if {[dict get $options -pending] ne ""} {
-        ::accuracy::read_text [path [dict get $options -pending]]
+        kit::read_file [path [dict get $options -pending]]
     }
     lassign [predictions $sizes [tables [dict get $options -tables]]] sigmas predicted
     if {[catch {spice::run_all [dict values $runs] [dict get $options -jobs]} message]} {
@@ -256,7 +256,7 @@ proc euclase::accuracy {arguments} {
     }
     if {[dict get $options -pending] ne ""} {
         set pending [path [dict get $options -pending]]
-        set text [::accuracy::pending [::accuracy::read_text $pending] $rows $name]
+        set text [::accuracy::pending [kit::read_file $pending] $rows $name]
         set channel [open $pending w]
         puts -nonewline $channel $text
         close $channel

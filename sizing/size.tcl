@@ -376,10 +376,23 @@ proc size::ahead {sizes ladder} {
     return $result
 }
 
-# Whether every guarded margin of a set of sizes holds, with its figures
-proc size::holds {sizes tables} {
+# Sizes with the W or the L of one group set to 'value'
+proc size::set_quantity {sizes group quantity value} {
+    lassign [group_size $sizes $group] w l
+    return [expr {$quantity eq "w" ? [set_group $sizes $group $value $l] : [set_group $sizes $group $w $value]}]
+}
+
+# One trial of a refined knob: whether every guarded margin holds with
+# one quantity of a group at 'value', and the step that logs it
+proc size::trial {sizes group quantity value tables} {
+    set value [format %.3f $value]
+    set sizes [set_quantity $sizes $group $quantity $value]
     set figures [evaluate $sizes $tables]
-    return [list [expr {![dict size [failures $figures]]}] $figures]
+    set failed [failures $figures]
+    set ok [expr {![dict size $failed]}]
+    set step [dict create sizes $sizes figures $figures failed $failed \
+        knobs [list "refine $group [string toupper $quantity] $value: [expr {$ok ? "holds" : "fails"}]"]]
+    return [list $ok $step]
 }
 
 # The quantity that each refined knob moved last, searched on the kit's
@@ -403,10 +416,8 @@ proc size::refine {sizes tables moves kit} {
         set holding [expr {round($to / $grid)}]
 
         # the first value may hold once the other knobs have moved
-        set trial [expr {$quantity eq "w" ? [set_group $sizes $group $from $l] : [set_group $sizes $group $w $from]}]
-        lassign [holds $trial $tables] ok figures
-        lappend steps [dict create sizes $trial figures $figures failed [failures $figures] \
-            knobs [list "refine $group [string toupper $quantity] [format %.3f $from]: [expr {$ok ? "holds" : "fails"}]"]]
+        lassign [trial $sizes $group $quantity $from $tables] ok step
+        lappend steps $step
         if {$ok} {
             set holding $failing
         }
@@ -431,11 +442,8 @@ proc size::refine {sizes tables moves kit} {
             set high [llength $points]
             while {$high - $low > 1} {
                 set middle [expr {($low + $high) / 2}]
-                set value [format %.3f [expr {[lindex $points $middle] * $grid}]]
-                set trial [expr {$quantity eq "w" ? [set_group $sizes $group $value $l] : [set_group $sizes $group $w $value]}]
-                lassign [holds $trial $tables] ok figures
-                lappend steps [dict create sizes $trial figures $figures failed [failures $figures] \
-                    knobs [list "refine $group [string toupper $quantity] $value: [expr {$ok ? "holds" : "fails"}]"]]
+                lassign [trial $sizes $group $quantity [expr {[lindex $points $middle] * $grid}] $tables] ok step
+                lappend steps $step
                 if {$ok} {
                     set high $middle
                 } else {
@@ -449,8 +457,7 @@ proc size::refine {sizes tables moves kit} {
                 set failing [lindex $points $low]
             }
         }
-        set value [format %.3f [expr {$holding * $grid}]]
-        set sizes [expr {$quantity eq "w" ? [set_group $sizes $group $value $l] : [set_group $sizes $group $w $value]}]
+        set sizes [set_quantity $sizes $group $quantity [expr {$holding * $grid}]]
     }
     set figures [evaluate $sizes $tables 1]
     if {[dict size [failures $figures]]} {
