@@ -1,22 +1,23 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main, with the change that builds cim_replica (the pattern bench with the front-end counts at tt, ss and ff and over 40 samples, the standby_wake bench at tt, ss and ff, and the short_replica fault beside the swapped_wwl and halved_read_buffer_weights faults). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), with an empty HOME, on 2026-12-25. Other simulations ran on the other six cores at the same time.
+The time below is that of `bash .ci/run` on a fresh clone of main at a723c2c, with the change that sizes the cell on the kit's grid (the engine's `size` characterising on demand the sizes that the fitted tables lack, tests/test_ondemand.py and tests/test_accuracy.py). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), with an empty HOME, on 2026-12-25. Other work ran on the other six cores at the same time.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 2799 s |
+| Wall time of .ci/run | 2771 s |
 | Cores | 2 |
-| pytest | 252 s, 552 passed, 5 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2092 s |
-| faults check of `signoff run` (8 faults) | 422 s |
+| `make all`, of which `size` from an empty on-demand cache took about 130 s | about 140 s |
+| pytest | 383 s, 658 passed, 5 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 1891 s |
+| faults check of `signoff run` (8 faults) | 363 s |
 
-The run ended with SIGNOFF OPEN and exit 0. Every bench deck now sets one ngspice thread in its control section, because signoff starts ngspice without a .spiceinit and this ngspice otherwise runs two OpenMP threads, so two runs at once had used four threads on the two cores. Two earlier runs of the same change with two threads a run took 3124 s and 3237 s (spec 2304 s and 2436 s). A pattern run at tt on one thread gave the same figures as on two.
+The run ended with SIGNOFF OPEN and exit 0. The on-demand decks of `size` and the sizing that tests/test_predict.py runs again from the cache add about 2 minutes to `make` and 2 minutes to pytest. tests/test_ondemand.py took 49 s alone on two cores. The spec and fault checks ran 201 s and 59 s faster than in the run before, with the same benches and no change to them, so that difference is the machine's load and not the change.
 
-The run before the replica window took 1895 s (pytest 283 s, spec 1387 s, faults 191 s). The front-end counts more than double a pattern run, which adds about 12 minutes to the spec check, and the faults check now runs the pattern bench at three corners for each of three faults. The total is 47 minutes against the 60 minutes that CI may take. The linearity bench of the budget table is still to come, about 36 minutes on two cores at 43 runs of about 100 s, so the total would pass 60 minutes unless the pattern and front-end reads move into the column's deck, as the budget table plans, and the linearity run comes near its budget (pending row euclase:budget:ci_time).
+The run before this change took 2799 s (pytest 252 s, spec 2092 s, faults 422 s), and the run before the replica window 1895 s. The total is 46 minutes against the 60 minutes that CI may take. The linearity bench of the budget table is still to come, about 36 minutes on two cores at 43 runs of about 100 s, so the total would pass 60 minutes unless the pattern and front-end reads move into the column's deck, as the budget table plans, and the linearity run comes near its budget (pending row euclase:budget:ci_time).
 
 ## 1 Array benches
 
-Each array bench was timed in the CI run above from the files of each run, two runs of one thread at once on two cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
+Each array bench was timed in the CI run of the replica window change (2799 s) from the files of each run, two runs of one thread at once on two cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
 
 | Bench | tt | ss | ff | 40 samples at tt | Simulated time at tt |
 |---|---|---|---|---|---|
@@ -34,7 +35,7 @@ Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --cor
 | converter (counts 16, 8, 0) | 18.9 s | 19.2 s | 24.3 s | 141, 150, 127 |
 | counter (128 bench clocks) | 26.5 s | 23.4 s | 32.6 s | |
 
-The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget. In the CI run above, two runs at once on two cores, the converter took 21, 19 and 26 s and the counter 27, 22 and 31 s at tt, ss and ff.
+The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget. In the CI run of the replica window change, two runs at once on two cores, the converter took 21, 19 and 26 s and the counter 27, 22 and 31 s at tt, ss and ff.
 
 ## 3 Seconds per ring cycle and the linearity run
 
@@ -44,4 +45,4 @@ With the pedestal p counted as the preset less the code of count 16 (start-up cy
 
 ## 4 Other items
 
-A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run above a cell_static run took 8 to 42 s (mean 14 s over the 40 samples) and a half_select run 6 to 8 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest, and the engine's sizing 31 s. The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) and the array's corner, crossing, spread, time-step and mismatch-draw runs (make array-corners, array-spread, replica-steps and inl-draw) run outside CI.
+A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run of the replica window change a cell_static run took 8 to 42 s (mean 14 s over the 40 samples) and a half_select run 6 to 8 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest. One on-demand deck takes about 4 s a corner, nearly all of it the model load, and the engine's sizing took 143 s from an empty cache with one ngspice run at a time (results/characterisation.md, section 6). The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) and the array's corner, crossing, spread, time-step and mismatch-draw runs (make array-corners, array-spread, replica-steps and inl-draw) run outside CI.

@@ -2,7 +2,7 @@
 
 cim_array is the storage and read front end of the compute-in-memory column. It holds 16 rows of bitcell9t between two dummy rows, the write path, the RBL precharge and load, one RWL switch for each row fed from the shared WIN buffer, and the FTRR and FTRW footer drivers with STANDBY. The WIN buffer and the window latch that drives it belong to cim_replica (results/cim_replica.md), which the benches of this report include, so every window below is timed by the replica. The converter is a separate cell. The netlist cells/cim_array.spice is typed out by cells/cim_array.tcl and holds only nfet_01v8 and pfet_01v8 of the kit. It has no layout yet.
 
-Every figure below comes from runs of 2026-12-24 and 2026-12-25 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S and one thread for each ngspice run. The runs are listed in the following table.
+Every figure below comes from runs of 2026-12-24 and 2026-12-25 on the schematic at 0.4 V and 27 C, with gmin at 1e-15 S and one thread for each ngspice run. The bitcell of these runs is the one sized on the fitted grid (pull-downs 0.84/0.22 um, write devices 3.00/1.00 um). The cell was re-sized on the kit's grid on 2026-12-25, and the figures of its signoff run are in the README and in signoff/pending. The runs are listed in the following table.
 
 | Run | Command |
 |---|---|

@@ -2,7 +2,7 @@
 
 cim_replica times the evaluation window of the column, so that the charge that the array takes from RBL for each count follows the read current of the cell. Four copies of the cell's read stack discharge a replica bitline RRBL through the same switches as the rows, a detector senses when RRBL has fallen by a set amount, and a window latch that START sets ends the window at that point. The cell also holds the WIN buffer that drives every RWL switch of the column. The netlist cells/cim_replica.spice is typed out by cells/cim_replica.tcl, which takes the switch and the read-stack size from the generator of cim_array and the sizes file, and holds only nfet_01v8 and pfet_01v8 of the kit. It has no layout yet.
 
-Every figure below comes from runs on the schematic at 0.4 V and 27 C (the crossings of run C excepted), with gmin at 1e-15 S, runs A, D and G of 2026-12-24 and runs B, C, E and F of 2026-12-25. The runs are listed in the following table.
+Every figure below comes from runs on the schematic at 0.4 V and 27 C (the crossings of run C excepted), with gmin at 1e-15 S, runs A, D and G of 2026-12-24 and runs B, C, E and F of 2026-12-25. The bitcell of these runs is the one sized on the fitted grid (pull-downs 0.84/0.22 um, write devices 3.00/1.00 um). The cell was re-sized on the kit's grid on 2026-12-25, and the figures of its signoff run are in the README and in signoff/pending. The runs are listed in the following table.
 
 | Run | Command |
 |---|---|
