@@ -7,14 +7,15 @@
 * it takes one off, down to 0 and round to 127 again.
 *
 * Trapezoidal integration with the default chgtol of 1e-14 C, far
-* above the charge of a 2 fF node at 0.4 V, read 97 of the 129 codes
-* wrong at ff on a counter that counts correctly, and lifts flip-flop
-* outputs over the supply. Gear with chgtol at 1e-18 C reads every
-* code right at tt, ss and ff, with delays within 15% of a run at a
-* twentieth of the step and reltol 1e-4.
+* above the charge of a 2 fF node at 0.4 V, reads up to 113 of the 129
+* codes wrong on a counter that counts correctly, because this bench's
+* step of 3 us spans the ripple through a bit. Slower CK edges do not
+* help, and the largest step of the converter bench, a twentieth of the
+* ring period, reads every code right. Gear with chgtol at 1e-18 C reads
+* every code right at tt, ss and ff with this bench's step.
 
 .param vdd=0.4
-* half a period is 1.5 times the 19.9 us ripple from CK to D6 at ss
+* half a period is 1.3 times the 23 us ripple from CK to D6 at ss
 .param period=60u
 .param edge=50n
 .param preset=10u
