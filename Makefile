@@ -10,6 +10,7 @@ MAGIC_RC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CONFIG    := signoff/cim_column.toml
+COLUMN    := signoff/column.toml
 
 export PDK_ROOT
 
@@ -17,7 +18,8 @@ ENGINE    := tclsh sizing/euclase.tcl
 JOBS      ?= 2
 
 .PHONY: all sizes netlist array layout test pytest signoff pending characterisation predictions accuracy accuracy-sizings \
-	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread replica-steps inl-draw clean
+	butterfly drv-knobs crossings converter-corners converter-linearity converter-spread array-corners array-spread replica-steps inl-draw \
+	column-corners column-spread column-reference clean
 
 all: sizes netlist array layout
 
@@ -150,6 +152,22 @@ replica-steps:
 inl-draw:
 	tclsh benches/inl_draw.tcl 0.0774 2000
 	tclsh benches/inl_draw.tcl 0.0774 2000 tests/cases/front_steps_tt.txt
+
+# ----------------------------- column -----------------------------
+
+# Outside CI: the column deck at the locked corners and over 40 samples
+# at tt (results/cim_column.md). A run takes about 20 minutes.
+column-corners:
+	$(SIGNOFF) sim $(COLUMN) linearity --corner tt,ss,ff --samples 0 -j $(JOBS) --out build/signoff/column_corners
+
+column-spread:
+	$(SIGNOFF) sim $(COLUMN) linearity --corner tt --samples 40 -j $(JOBS) --out build/signoff/column_spread
+
+# Outside CI: every bench that converts, with gear integration, chgtol
+# at 1e-18 C and a tenth of its step, against the runs above
+column-reference:
+	$(SIGNOFF) sim $(COLUMN) linearity converter counter --corner tt,ss,ff --samples 0 --at reference=1 \
+		-j $(JOBS) --out build/signoff/column_reference
 
 # ------------------------------ test ------------------------------
 

@@ -59,6 +59,7 @@ namespace eval decks {
     variable reads {}
     variable now 0.0
     variable last_write -1e9
+    variable clock pace
 }
 
 proc decks::span {name} {
@@ -68,7 +69,7 @@ proc decks::span {name} {
 
 # ----------------------------- schedule ---------------------------
 
-proc decks::reset {names} {
+proc decks::reset {names {extra RAMP}} {
     variable signals
     variable levels
     variable reads
@@ -79,7 +80,7 @@ proc decks::reset {names} {
     set reads {}
     set now 1.0
     set last_write -1e9
-    foreach name [concat $names RAMP] {
+    foreach name [concat $names $extra] {
         set level [expr {$name eq "PRE"}]
         dict set signals $name [list 0 $level]
         dict set levels $name $level
@@ -256,8 +257,13 @@ proc decks::banner {file words} {
 }
 
 # A time of the schedule (us at tt) as a control-script vector named
-# 'name', in seconds on the deck's pace
+# 'name', in seconds on the deck's pace, or for the column deck the
+# moment at which its clock passes that time
 proc decks::timed {name t} {
+    variable clock
+    if {$clock eq "tau"} {
+        return "meas tran $name when v(tau)=[format %.3f $t] rise=1"
+    }
     return "let $name = [format %.3f $t]e-6 * \$pace"
 }
 
@@ -333,7 +339,7 @@ proc decks::skew_measures {name} {
 # loop from the fall of DET at half the supply to the fall of RWL.
 # The loop is taken a second time between other levels (DET at 0.3 V,
 # RWL at 0.1 V), as a check of the first.
-proc decks::loop_measures {file prefix} {
+proc decks::loop_measures {file prefix {replica xrep}} {
     variable reads
     set lines {}
     foreach read $reads {
@@ -342,11 +348,11 @@ proc decks::loop_measures {file prefix} {
             continue
         }
         lappend lines [timed at_start [lindex $read 2]]
-        lappend lines "meas tran rep_rise_$name when v(xrep.rwlr1)=\$&half rise=1 td=\$&at_start"
-        lappend lines "meas tran rep_fall_$name when v(xrep.rwlr1)=\$&half fall=1 td=\$&at_start"
-        lappend lines "meas tran det_fall_$name when v(xrep.det)=\$&half fall=1 td=\$&at_start"
-        lappend lines "meas tran rep_low_$name when v(xrep.rwlr1)=0.1 fall=1 td=\$&at_start"
-        lappend lines "meas tran det_high_$name when v(xrep.det)=0.3 fall=1 td=\$&at_start"
+        lappend lines "meas tran rep_rise_$name when v($replica.rwlr1)=\$&half rise=1 td=\$&at_start"
+        lappend lines "meas tran rep_fall_$name when v($replica.rwlr1)=\$&half fall=1 td=\$&at_start"
+        lappend lines "meas tran det_fall_$name when v($replica.det)=\$&half fall=1 td=\$&at_start"
+        lappend lines "meas tran rep_low_$name when v($replica.rwlr1)=0.1 fall=1 td=\$&at_start"
+        lappend lines "meas tran det_high_$name when v($replica.det)=0.3 fall=1 td=\$&at_start"
         lappend lines "let window_$name = rep_fall_$name - rep_rise_$name"
         lappend lines "let loop_$name = rep_fall_$name - det_fall_$name"
         lappend lines "let loop_other_$name = rep_low_$name - det_high_$name"
@@ -645,6 +651,334 @@ proc decks::standby_deck {largest_step} {
     return [join $deck \n]\n
 }
 
+# ------------------------------ column ----------------------------
+
+# The column deck runs on a clock of its own, tau, which the bench
+# integrates at one us a us divided by the pace, and which stands still
+# from WAIT until DONE while a conversion runs. A conversion then takes
+# what it needs at every corner and sample, and the schedule resumes
+# when it ends. The sources are functions of tau, which sets no
+# breakpoints, so their edges last at most one time step.
+namespace eval decks {
+    # DONE leads the read of the code by ripple (us of tau), so that the
+    # counter's last ripple (7.9 us at tt and 19.9 us at ss) has ended
+    variable ripple 30
+    variable conversions {}
+}
+
+# A read of the column that converts
+proc decks::convert {name inmask} {
+    variable now
+    variable last_write
+    variable reads
+    variable conversions
+    variable ripple
+    set earliest [expr {$last_write + [span write_wait]}]
+    if {$now < $earliest} {
+        set now $earliest
+    }
+    set start $now
+    set i 0
+    foreach bit [bits $inmask] {
+        set_level IN$i $start $bit
+        incr i
+    }
+    set_level PRE [expr {$start + [span precharge]}] 0
+    set window [expr {$start + [span start_at]}]
+    set_level START $window 1
+    set_level START [expr {$window + [span start_width]}] 0
+    set sample [expr {$start + [span sample]}]
+    set_level WAIT $sample 1
+    set rise [expr {$sample + $ripple}]
+    set_level WAIT [expr {$rise - 0.5}] 0
+    set_level PRE $rise 1
+    lappend reads [list $name $sample $window "" ""]
+    lappend conversions [list $name $window [expr {$rise - 1}] $rise]
+    set now [expr {$rise - [span sample] + [span read_period] + [span ramp_precharge]}]
+}
+
+proc decks::column_schedule {} {
+    variable rows
+    variable conversions
+    reset [port_names] WAIT
+    set conversions {}
+    set all [expr {(1 << $rows) - 1}]
+
+    # rows alone, every weight one, held drops only
+    write 1 $all
+    wait [span settle_wait]
+    sense ref 0
+    for {set i 0} {$i < $rows} {incr i} {
+        sense row_$i [expr {1 << $i}]
+    }
+    sense full $all
+
+    # Counts 0 to 16, every weight one, each converted. Count 0 is the
+    # reference of the others and is read just before them.
+    for {set k 0} {$k <= $rows} {incr k} {
+        convert fe_$k [expr {(1 << $k) - 1}]
+    }
+
+    # zeros written over ones, then a count 0 with every input one and
+    # the count 0 with every input zero that serves it
+    write 0 $all
+    convert zero_all $all
+    convert offset_zero 0
+
+    # bit planes of the row number and their complements, held drops
+    set index 0
+    for {set plane 0} {$plane < 4} {incr plane} {
+        set word 0
+        for {set i 0} {$i < $rows} {incr i} {
+            if {($i >> $plane) & 1} {
+                set word [expr {$word | (1 << $i)}]
+            }
+        }
+        foreach weights [list $word [expr {$all ^ $word}]] {
+            write 1 $weights
+            write 0 [expr {$all ^ $weights}]
+            if {$index == 0} {
+                sense pattern_idle 0
+            }
+            set ones [llength [lsearch -all [bits $weights] 1]]
+            sense set_$index $weights $ones $weights
+            sense clear_$index [expr {$all ^ $weights}] 0 0
+            incr index
+        }
+    }
+}
+
+# A signal as a function of tau, levels 0 and 1 scaled to vdd
+proc decks::tau_source {name} {
+    variable signals
+    set points {}
+    foreach {t level} [dict get $signals $name] {
+        lappend points [format %.3f $t] $level
+    }
+    lappend points 1e9 [lindex $points end]
+    set lines [list "b[string tolower $name] [string tolower $name] 0 v = {vdd} * pwl(v(tau),"]
+    set pairs {}
+    foreach {t level} $points {
+        lappend pairs "$t, $level"
+    }
+    for {set i 0} {$i < [llength $pairs]} {incr i 6} {
+        set chunk [join [lrange $pairs $i [expr {$i + 5}]] ", "]
+        set last [expr {$i + 6 >= [llength $pairs]}]
+        lappend lines "+ $chunk[expr {$last ? ")" : ","}]"
+    }
+    return [join $lines \n]
+}
+
+# The held drop of every read is taken as CONV starts to rise, before
+# the ramp turns on, and the code of a conversion just before its
+# precharge
+proc decks::column_measures {} {
+    variable reads
+    variable conversions
+    set lines {}
+    lappend lines "echo \"* held RBL drops, V\" > pattern.txt"
+    lappend lines "echo \"preset = 127\" > linearity.txt"
+    lappend lines "let precharge_error_mv = 0"
+    foreach read $reads {
+        lassign $read name sample window expected mask
+        lappend lines [timed at_start $window]
+        lappend lines "meas tran start_$name find v(xdut.rbl) at=\$&at_start"
+        lappend lines "let error = (supply - start_$name) * 1000"
+        lappend lines "if error > precharge_error_mv" "  let precharge_error_mv = error" "end"
+        lappend lines "meas tran conv_$name when v(xdut.conv)=\$&low rise=1 td=\$&at_start"
+        lappend lines "meas tran level_$name find v(xdut.rbl) at=\$&conv_$name"
+        lappend lines "let drop_$name = supply - level_$name"
+        lappend lines "echo \"drop_$name = \$&drop_$name\" >> pattern.txt"
+        if {$expected ne ""} {
+            lappend lines "echo \"expect_$name = $expected\" >> pattern.txt"
+            lappend lines "echo \"mask_$name = $mask\" >> pattern.txt"
+        }
+    }
+    lappend lines "* Count 0 of the sweep and the count 0 with weights zero also serve" \
+        "* as the pattern deck's offset and idle reads." \
+        "echo \"drop_offset_one = \$&drop_fe_0\" >> pattern.txt" \
+        "echo \"drop_zero_idle = \$&drop_offset_zero\" >> pattern.txt" \
+        "print precharge_error_mv"
+
+    lappend lines "" "* ring period over ten cycles of count 0" \
+        "meas tran ring_from when v(xdut.ck)=\$&half fall=3 td=\$&conv_fe_0" \
+        "meas tran ring_to when v(xdut.ck)=\$&half fall=13 td=\$&conv_fe_0" \
+        "let ring_us = (ring_to - ring_from) / 10 * 1e6" \
+        "echo \"ring_us = \$&ring_us\" >> linearity.txt"
+
+    lappend lines "" "* codes, trips and DONE of every conversion"
+    foreach conversion $conversions {
+        lassign $conversion name window read rise
+        lappend lines [timed at_start $window] [timed at_read $read]
+        lappend lines "meas tran trip_$name when v(xdut.trip)=\$&half rise=1 td=\$&at_start"
+        lappend lines "meas tran done_$name when v(done)=\$&half rise=1 td=\$&at_start"
+        lappend lines "let code = 0" "let weight = 1"
+        lappend lines "foreach bit d0 d1 d2 d3 d4 d5 d6" \
+            "  meas tran level_\$bit find v(\$bit) at=\$&at_read" \
+            "  let code = code + weight * (level_\$bit gt half)" \
+            "  let weight = weight * 2" "end"
+        lappend lines "meas tran done_level find v(done) at=\$&at_read"
+        lappend lines "let conversion_us = (trip_$name - conv_$name) * 1e6"
+        lappend lines "let done_margin_us = (at_read - done_$name) * 1e6"
+        foreach {key value} [list code_$name code conversion_us_$name conversion_us \
+                done_margin_us_$name done_margin_us done_level_$name done_level] {
+            lappend lines "echo \"$key = \$&$value\" >> linearity.txt"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Front end from the ramp of count 0, which passes the held level of
+# every other count. The charge uses the current of a bench copy of the
+# ramp, whose devices carry mismatch of their own in a sample.
+proc decks::column_front {} {
+    variable rows
+    set lines {}
+    lappend lines "meas tran copy_current avg i(vcopy) from=1u to=2u"
+    lappend lines "let ramp_amps = -copy_current"
+    lappend lines "echo \"ramp_amps = \$&ramp_amps\" >> pattern.txt"
+    lappend lines "echo \"count_charge = \$&count_charge\" >> pattern.txt"
+    for {set k 1} {$k <= $rows} {incr k} {
+        lappend lines "meas tran cross_fe_$k when v(xdut.rbl)=\$&level_fe_$k fall=1 td=\$&conv_fe_0"
+        lappend lines "let ramp_fe_$k = cross_fe_$k - conv_fe_0"
+        lappend lines "echo \"ramp_fe_$k = \$&ramp_fe_$k\" >> pattern.txt"
+    }
+    foreach {name read} {offset_one fe_0 offset_zero offset_zero} {
+        lappend lines "let ramp_$name = trip_$read - conv_$read"
+        lappend lines "echo \"ramp_$name = \$&ramp_$name\" >> pattern.txt"
+    }
+    return [join $lines \n]
+}
+
+# Supply energy of one operation at count 8, from the precharge that
+# ends count 7 to three ring periods after DONE
+proc decks::column_energy {} {
+    variable conversions
+    foreach conversion $conversions {
+        lassign $conversion name window read rise
+        if {$name eq "fe_7"} {
+            set from $rise
+        }
+    }
+    return [join [list \
+        [timed energy_from $from] \
+        "let energy_to = done_fe_8 + 3 * ring_us * 1e-6" \
+        "meas tran supply_charge integ i(vvdd) from=\$&energy_from to=\$&energy_to" \
+        "let energy_fj = -supply_charge * supply * 1e15" \
+        "echo \"energy_fj = \$&energy_fj\" >> linearity.txt"] \n]
+}
+
+proc decks::column_deck {largest_step} {
+    variable now
+    variable rows
+    variable pace_na
+    variable clock
+    variable conversions
+    column_schedule
+    set clock tau
+    set nets [lmap name [port_names] {string tolower $name}]
+    set initial {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend initial ".ic v(xdut.xarray.q$i)={vdd} v(xdut.xarray.qb$i)=0"
+    }
+    set copy {}
+    foreach string {a b c} {
+        set top copy
+        for {set i 1} {$i <= 8} {incr i} {
+            set bottom [expr {$i == 8 ? 0 : "copy$string$i"}]
+            lappend copy "xcopy$string$i $top $bottom vdd vdd 0 cim_unit"
+            set top copy$string$i
+        }
+    }
+    set sources {}
+    foreach name [concat [port_names] WAIT] {
+        lappend sources [tau_source $name]
+    }
+    set deck [list \
+        "* linearity testbench" \
+        [banner linearity.sp "pattern reads and counts 0 to 16 of cim_column"] \
+        "" \
+        ".param vdd=0.4" \
+        ".param count_charge=22.9f" \
+        ".param largest_step=$largest_step" \
+        "" \
+        "* reference=1 runs the integration reference: gear, chgtol at 1e-18 C" \
+        "* and a tenth of the largest step." \
+        ".param reference=0" \
+        ".csparam supply={vdd} count_charge={count_charge} largest_step={largest_step}" \
+        ".csparam reference={reference}" \
+        "" \
+        "* ----------------------------- clock ------------------------------" \
+        "" \
+        "* A unit stack of the bench sets the pace, the larger of one and" \
+        "* $pace_na nA over its current." \
+        "vunit unit_top 0 {vdd}" \
+        {*}[unit_stack] \
+        "bpace pace 0 v = max(1, [format %.3f $pace_na]e-9 / max(-i(vunit), 1e-12))" \
+        "bhold hold 0 v = max(0, min(1, v(wait) / {vdd} * (1 - v(done) / {vdd})))" \
+        "btau 0 tau i = (time > 0) * 1e-6 * (1 - v(hold)) / v(pace)" \
+        "ctau tau 0 1p" \
+        "rtau tau 0 1e15" \
+        "" \
+        "* ---------------------------- sources -----------------------------" \
+        "" \
+        "vvdd vdd 0 {vdd}" \
+        {*}$sources \
+        "" \
+        "* ------------------------------ cells -----------------------------" \
+        "" \
+        "xdut [join $nets] d0 d1 d2 d3 d4 d5 d6 done vdd 0 cim_column" \
+        {*}$initial \
+        "" \
+        "* A copy of the ramp at 0.3 V gives the current that the front-end" \
+        "* charges use." \
+        "vcopy copy 0 0.3" \
+        {*}$copy \
+        "" \
+        "* ---------------------------- analysis ----------------------------" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set noaskquit" \
+        "let half = supply / 2" \
+        "let low = supply / 10" \
+        "* The stop bounds a run whose conversion never ends, at 1600 ring" \
+        "* periods of half again the period that the unit stack predicts." \
+        "op" \
+        "let unit_na = -i(vunit) * 1e9" \
+        "let pace_value = v(pace)" \
+        "let ring_bound = 1.5 * 18.6e-15 / (unit_na * 1e-9)" \
+        "let stop_time = [format %.3f $now]e-6 * pace_value + 1600 * ring_bound" \
+        "print unit_na pace_value stop_time" \
+        "let step = largest_step" \
+        "if reference > 0.5" \
+        "  option method=gear chgtol=1e-18" \
+        "  let step = largest_step / 10" \
+        "end" \
+        "stop when v(tau) > [format %.3f $now]" \
+        "tran 0.1u \$&stop_time 0 \$&step" \
+        "let tau_last = v(tau)\[length(v(tau)) - 1\]" \
+        "let schedule_done = tau_last ge [format %.3f $now]" \
+        "print tau_last schedule_done" \
+        "" \
+        "* held drops and codes" \
+        [column_measures] \
+        "echo \"schedule_done = \$&schedule_done\" >> linearity.txt" \
+        "" \
+        "* window and loop of the counts" \
+        [loop_measures pattern.txt fe_ xdut.xreplica] \
+        "" \
+        "* front end from the ramp of count 0" \
+        [column_front] \
+        "" \
+        [column_energy] \
+        ".endc" \
+        "" \
+        ".end"]
+    set clock pace
+    return [join $deck \n]\n
+}
+
 # ------------------------------- main -----------------------------
 
 set folder [file dirname [file normalize [info script]]]
@@ -661,4 +995,7 @@ puts -nonewline $channel [decks::pattern_deck $step]
 close $channel
 set channel [open [file join $folder standby_wake.sp] w]
 puts -nonewline $channel [decks::standby_deck $step]
+close $channel
+set channel [open [file join $folder linearity.sp] w]
+puts -nonewline $channel [decks::column_deck $step]
 close $channel

@@ -9,7 +9,11 @@
 
 * Counts 0, 8 and 16 in CI; count_stride=1 converts all 17 counts.
 .param count_stride=8
+
+* reference=1 runs gear with chgtol at 1e-18 C and a tenth of the step.
+.param reference=0
 .csparam supply={vdd} rbl_cap={crbl} count_step={count_step} count_stride={count_stride}
+.csparam reference={reference}
 
 * ---------------------------- supplies ----------------------------
 
@@ -55,6 +59,9 @@ set num_threads=1
 * are kept in variables, since every transient starts a plot of its own.
 let half = supply / 2
 let launch = 20.5u
+if reference > 0.5
+  option method=gear chgtol=1e-18
+end
 echo "preset = 127" > converter.txt
 
 let count = 16
@@ -69,6 +76,9 @@ while count >= 0
   else
     let stop = first_trip + 1.25 * (16 - count) * count_step / slope + 40u
     let largest_step = first_period / 20
+  end
+  if reference > 0.5
+    let largest_step = largest_step / 10
   end
   tran 0.1u $&stop 0 $&largest_step
 

@@ -6,13 +6,11 @@
 * few nA of pull-up. START presets 127, and each falling CK edge after
 * it takes one off, down to 0 and round to 127 again.
 *
-* Trapezoidal integration with the default chgtol of 1e-14 C, far
-* above the charge of a 2 fF node at 0.4 V, reads up to 113 of the 129
-* codes wrong on a counter that counts correctly, because this bench's
-* step of 3 us spans the ripple through a bit. Slower CK edges do not
-* help, and the largest step of the converter bench, a twentieth of the
-* ring period, reads every code right. Gear with chgtol at 1e-18 C reads
-* every code right at tt, ss and ff with this bench's step.
+* The bench runs with the integration of the column deck, ngspice's
+* default with a largest step of 0.5 us. With this bench's earlier
+* step of 3 us, which spans the ripple through a bit, the default read
+* up to 113 of the 129 codes wrong on a counter that counts correctly.
+* reference=1 runs gear with chgtol at 1e-18 C and a tenth of the step.
 
 .param vdd=0.4
 * half a period is 1.3 times the 23 us ripple from CK to D6 at ss
@@ -21,9 +19,9 @@
 .param preset=10u
 .csparam stop={preset + period / 2 + 128 * period}
 .csparam grid={period / 40}
-.csparam largest={period / 20}
-
-.option method=gear chgtol=1e-18
+.param largest_step=0.5u
+.param reference=0
+.csparam largest={largest_step} reference={reference}
 
 * ---------------------------- sources -----------------------------
 
@@ -44,7 +42,12 @@ set wr_vecnames
 
 * --------------------------- transient ----------------------------
 
-tran $&grid $&stop 0 $&largest
+let step = largest
+if reference > 0.5
+  option method=gear chgtol=1e-18
+  let step = largest / 10
+end
+tran $&grid $&stop 0 $&step
 
 * ----------------------------- traces -----------------------------
 * on the grid of the tran step, so that time always rises in the file

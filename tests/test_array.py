@@ -26,7 +26,7 @@ def test_committed_netlist_is_current(tmp_path):
 def test_committed_decks_are_current(tmp_path):
     result = tclsh(ROOT / "benches" / "array_decks.tcl", tmp_path)
     assert result.returncode == 0, result.stderr
-    for deck in ("pattern.sp", "standby_wake.sp"):
+    for deck in ("pattern.sp", "standby_wake.sp", "linearity.sp"):
         assert (tmp_path / deck).read_text() == (ROOT / "benches" / deck).read_text(), deck
 
 

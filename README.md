@@ -42,7 +42,7 @@ The commands are given in the following table.
 
 | Command | Action |
 |---|---|
-| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl (characterising on demand the sizes that results/fits lacks), then writes the bitcell netlist, the cim_array and cim_replica netlists and the decks of their benches, and the bitcell GDS (build/gds) |
+| `make` | runs the engine's sizing into cells/bitcell9t.sizes.tcl (characterising on demand the sizes that results/fits lacks), then writes the bitcell netlist, the cim_array and cim_replica netlists and the decks of the pattern, standby_wake and column benches, and the bitcell GDS (build/gds) |
 | `make test` | builds, runs the pytest suite and `signoff run signoff/cim_column.toml`, then prints signoff/pending |
 | `make characterisation` | outside CI: sweeps and fits of tt, ss, ff, sf and fs, the benchmark against one run per point, and the report (JOBS sets the ngspice runs at once) |
 | `make predictions` | outside CI: the sizing report, with its trade table and the DRV of each row from cell_static at tt, and the predictions with their sources |
@@ -57,6 +57,9 @@ The commands are given in the following table.
 | `make array-spread` | outside CI: the pattern bench over 40 samples at tt |
 | `make replica-steps` | outside CI: the pattern bench at tt, ss and ff with its largest time step halved (results/cim_replica.md) |
 | `make inl-draw` | outside CI: the mismatch draw of the worst front-end INL of 40 samples, without and with the measured bow |
+| `make column-corners` | outside CI: the column deck (benches/linearity.sp) at tt, ss and ff (signoff/column.toml) |
+| `make column-spread` | outside CI: the column deck over 40 samples at tt |
+| `make column-reference` | outside CI: the column deck, the converter and the counter benches with gear integration, chgtol at 1e-18 C and a tenth of their step |
 | `make crossings` | outside CI: cell_static and the n and p strength of the extracted cell at the crossing corners of signoff/crossings.toml, with `signoff sim` only |
 | `make wiring-bounds` | outside CI: cell_static with the extracted wiring removed at ss and doubled at ff, which stands in for the R and C crossings |
 
