@@ -950,10 +950,16 @@ proc decks::column_deck {largest_step} {
         "let ring_bound = 1.5 * 18.6e-15 / (unit_na * 1e-9)" \
         "let stop_time = [format %.3f $now]e-6 * pace_value + 1600 * ring_bound" \
         "print unit_na pace_value stop_time" \
+        "* The window at ff is half that at tt, and a largest step of 0.5 us" \
+        "* there scattered the held drops by 20% from count to count, so a" \
+        "* unit stack above 2.5 nA halves the step." \
         "let step = largest_step" \
+        "if unit_na > 2.5" \
+        "  let step = largest_step / 2" \
+        "end" \
         "if reference > 0.5" \
         "  option method=gear chgtol=1e-18" \
-        "  let step = largest_step / 10" \
+        "  let step = step / 10" \
         "end" \
         "stop when v(tau) > [format %.3f $now]" \
         "tran 0.1u \$&stop_time 0 \$&step" \

@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The findings below come from six rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R), the review of the column plan (CR), the review of the converter plan (CV) and the review of the replica and column work (RW). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
+The findings below come from six rounds: the first review of the plan (DR), a second reading of the plan (SR), the reviews of the bitcell and the engine after they landed (R), the review of the column plan (CR), the review of the converter plan (CV), the review of the replica and column work (RW) and the reviews of the column deck (LN). The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet also stands in signoff/pending. Severity is high where the block would miss a row of the specification or its CI budget, medium where a check or fault would pass without proving anything, and low for the project's own housekeeping.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,31 @@ The findings below come from six rounds: the first review of the plan (DR), a se
      - medium
      - The charge per count is now read from the charge above each held level, and the pattern bench keeps 0.5 us. Halving it to 0.25 us moves the charge per count by 0.40% at tt and 0.24% at ss, but by 0.92% at ff, past the 0.5% of the plan. A largest step of 0.25 us over the whole deck made a run at tt 30% longer, and a grid of time points every 0.25 us inside the front-end windows 110% longer, more than the CI budget holds, so the miss stands in signoff/pending (euclase:bench:window_step).
      - make replica-steps, results/cim_replica.md, section 8.
+   * - LN-1
+     - The counter costs ten times the rest of the converter in simulation, so a column deck of about 800 ring cycles would not fit CI.
+     - high
+     - Bits 1 to 6 of the counter are clocked inverters clocked by the bit below, bits 0 and 1 have nfets of 1.00 um on their latch nodes, and the comparator pfet is 1.68/0.15 um, which brings the pedestal to 16, 23 and 7 codes at tt, ss and ff. The counter takes 24% fewer Newton iterations a ring cycle and has 148 devices. In the column the array and the replica put about 4800 equations in the matrix, and one Newton iteration costs about six times that of the converter alone, so the column deck still takes 1170 s at tt and 1711 s at ff on one core (six runs at once). Even without a counter, and with device bypass, the column took 0.135 s a ring cycle. The column deck therefore runs outside CI (signoff/column.toml), and its rows stand in signoff/pending with its figures.
+     - results/cim_converter.md, section 11 (counters tried); results/ci-time.md, section 3; make column-corners and column-spread.
+   * - LN-2
+     - Codes depend on the integration settings. The counter bench read 97 of 129 codes wrong with trapezoidal integration at the default chgtol.
+     - high
+     - The column deck runs ngspice's default integration with a largest step of 0.5 us, and the counter bench now runs with the same integration and step and reads every code right at tt, ss and ff. The counter bench's earlier step of 3 us read 113, 0 and 33 codes wrong with the default integration. The converter, counter and column benches take reference=1, which runs gear integration with chgtol at 1e-18 C and a tenth of the step. The converter bench gives the codes of its reference at tt and ss, and at ff count 0 reads 55 against 54, because the default integration runs the ring 0.5 to 0.6% slow at every corner. The counter bench reads every code right both ways. The column deck's reference did not finish within 30 minutes at tt and was not run to its end, so the miss stands in signoff/pending (euclase:bench:integration_reference).
+     - make column-reference; results/cim_converter.md, section 9; results/cim_column.md.
+   * - LN-3
+     - halved_read_buffer cannot break a 1 LSB INL, because one weak row moves the end-point fit by at most its own deficit.
+     - medium
+     - The entry is written with its own patch (row 0's read stack at 0.63/1.00 um), and fails spec:inl. The row reads the column deck, which runs outside CI, so the entry stands in signoff/pending. On a patched copy the column deck reads inl_lsb 0.458, 0.458 and 0.333 at tt, ss and ff, with row 0 at 0.56 to 0.67 of the mean row, so the fault survives the 1 LSB of the specification. halved_read_buffer_weights catches the same patch on weight_spread in CI, and the design is not made worse.
+     - The patch run on a copy of the project with the column deck (results/cim_column.md); the fault halved_read_buffer_weights in CI.
+   * - LN-4
+     - A column deck that meets 70 s on the schematic grows by a fifth with extraction, so its 43 runs would take about 61 minutes of CI on two cores. At ff a ring cycle cost 0.164 s against 0.109 s at tt.
+     - high
+     - The column-deck run at tt is held to 56 s on the schematic in the plan. It took 1170 s at tt and 1711 s at ff on one core, six runs at once on the machine, 20 and 30 times its share, so it does not enter CI. The array is not drawn yet, so no extracted run was timed.
+     - results/ci-time.md, section 3; the corner runs of make column-corners.
+   * - LN-5
+     - The front-end figures were placed on the pattern deck, so 43 pattern runs would stay in CI beside the column deck.
+     - high
+     - The column deck reads the held drop of every read as CONV starts to rise and prints front_inl_counts, the charge per count, the loop share and the pattern figures. Because the column deck runs outside CI, the 40-sample rows of the pattern and the front end stay on the pattern bench in CI, and the column deck's 40 samples carry them outside it.
+     - make column-spread; the pattern bench in CI.
 
 2 Listed test misses
 ====================

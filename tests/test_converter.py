@@ -231,7 +231,7 @@ def test_bad_file_fails(case, message):
 #
 # with count_step and crbl read from the deck, and the ramp current and
 # ring period that the run measured apart from its codes. At the design
-# point this is 15 mV * 1.5 pF / (0.627 nA * 9.66 us) = 3.71 codes per
+# point this is 15 mV * 1.5 pF / (0.627 nA * 9.65 us) = 3.72 codes per
 # count. A factor of two or a reversed sense lies far outside 10%.
 
 

@@ -1,48 +1,49 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main at a723c2c, with the change that sizes the cell on the kit's grid (the engine's `size` characterising on demand the sizes that the fitted tables lack, tests/test_ondemand.py and tests/test_accuracy.py). The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), with an empty HOME, on 2026-12-25. Other work ran on the other six cores at the same time.
+The time below is that of `bash .ci/run` on a fresh clone of main at cc1fe1c, with the column schematic, the column deck outside CI and the counter of clocked inverters. The run was held to two cores with `taskset -c 4,5` (`nproc` read 8), with an empty HOME, on 2026-12-25. Six runs of the column deck (make column-corners and column-spread, about 700 MB each) ran on the other six cores for the whole of it.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 2771 s |
+| Wall time of .ci/run | 3704 s |
 | Cores | 2 |
-| `make all`, of which `size` from an empty on-demand cache took about 130 s | about 140 s |
-| pytest | 383 s, 658 passed, 5 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 1891 s |
-| faults check of `signoff run` (8 faults) | 363 s |
+| pytest | 455 s, 735 passed, 5 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2592 s |
+| faults check of `signoff run` (9 faults) | 462 s |
 
-The run ended with SIGNOFF OPEN and exit 0. The on-demand decks of `size` and the sizing that tests/test_predict.py runs again from the cache add about 2 minutes to `make` and 2 minutes to pytest. tests/test_ondemand.py took 49 s alone on two cores. The spec and fault checks ran 201 s and 59 s faster than in the run before, with the same benches and no change to them, so that difference is the machine's load and not the change.
+The run ended with SIGNOFF OPEN and exit 0, but it took 61.7 minutes, past the 60 minutes that CI may take. The benches in CI are those of the run before, apart from the counter bench, whose runs now take a largest step of 0.5 us (33, 31 and 55 s at tt, ss and ff against 26.5, 23.4 and 32.6 s). The 43 pattern runs took 4036 s of the 5129 s of bench time, 94 s a run against 73 s in the run before, when lighter work shared the machine. With the pattern runs at their earlier 73 s, the spec check would take about 2140 s and the whole run about 3060 s. No run of CI on an otherwise idle machine was made after this change, because the 43 runs of the column deck held six cores until the end of the session. The pending row euclase:budget:ci_time stands.
 
-The run before this change took 2799 s (pytest 252 s, spec 2092 s, faults 422 s), and the run before the replica window 1895 s. The total is 46 minutes against the 60 minutes that CI may take. The linearity bench of the budget table is still to come, about 36 minutes on two cores at 43 runs of about 100 s, so the total would pass 60 minutes unless the pattern and front-end reads move into the column's deck, as the budget table plans, and the linearity run comes near its budget (pending row euclase:budget:ci_time).
+The run before this change took 2771 s (pytest 383 s, spec 1891 s, faults 363 s).
 
 ## 1 Array benches
 
-Each array bench was timed in the CI run of the replica window change (2799 s) from the files of each run, two runs of one thread at once on two cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
+Each array bench was timed in the CI run of this change from the files of each run, two runs of one thread at once on two cores, with six column-deck runs on the other cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
 
 | Bench | tt | ss | ff | 40 samples at tt | Simulated time at tt |
 |---|---|---|---|---|---|
-| pattern (18 writes, 37 reads, 17 front-end windows and ramps) | 62 s | 82 s | 69 s | 63 to 84 s, mean 73 s | 4.3 ms |
-| standby_wake (4 writes, 3 reads, 200 us of standby) | 9 s | 12 s | 9 s | | 0.7 ms |
+| pattern (18 writes, 37 reads, 17 front-end windows and ramps) | 91 s | 139 s | 108 s | total of 43 runs 4036 s | 4.3 ms |
+| standby_wake (4 writes, 3 reads, 200 us of standby) | 9 s | 13 s | 10 s | | 0.7 ms |
 
-The pattern run is 3.1 to 4.2 times its budget, and its 43 runs take about 26 minutes of CI on two cores. Before the replica window a pattern run took 35.7, 42.6 and 41.8 s at tt, ss and ff on one core with six such runs at once. The largest time step is 0.5 us. Halving it makes a run at tt about 30% longer and moves the charge per count by up to 0.92% at ff (results/cim_replica.md, section 8).
+In the CI run of the replica window change, with lighter work beside it, a pattern run took 62, 82 and 69 s at tt, ss and ff and 63 to 84 s over the samples. Alone on one core (`signoff sim signoff/cim_column.toml pattern --corner tt --samples 0 -j 1`, 2026-12-25) a tt run took 73 s, of which ngspice reported 80 s of analysis in a second run with `rusage`: 11879 time points, 46416 Newton iterations and 3463 equations. 667 distinct times of its piecewise-linear sources each set a breakpoint, after which ngspice restarts at a tenth of the step.
 
 ## 2 Converter and counter benches
 
-Each bench was timed alone with `signoff sim signoff/cim_column.toml BENCH --corner C --samples 0 -j 1`, one corner a core, on 2026-12-24. The times include the model load of about 3.5 s and the post script. The budget table allows 20 s a run for both benches.
+In the CI run of this change the converter took 25, 15 and 18 s and the counter 33, 31 and 55 s at tt, ss and ff. Alone on one core with the earlier counter (2026-12-24) the converter took 18.9, 19.2 and 24.3 s and the counter 26.5, 23.4 and 32.6 s. The counters tried and their cost a ring cycle are in results/cim_converter.md, section 11.
 
-| Bench | tt | ss | ff | Ring cycles converted |
-|---|---|---|---|---|
-| converter (counts 16, 8, 0) | 18.9 s | 19.2 s | 24.3 s | 141, 150, 127 |
-| counter (128 bench clocks) | 26.5 s | 23.4 s | 32.6 s | |
+## 3 Column deck
 
-The converter bench runs count 16 first for a fixed 600 us, and each later count stops 40 us after the trip that the ramp slope and ring period of count 16 predict, with 25% margin. In direct ngspice runs at tt on one core this form took 22.0 s, against 22.4 to 24.2 s for one transient long enough for count 0 at ss, so the time at rest was not what made the run long. The counter bench keeps gear integration with chgtol at 1e-18 C, which its sharp CK edges need (results/cim_converter.md, section 9), and runs 17 to 63% over its budget. In the CI run of the replica window change, two runs at once on two cores, the converter took 21, 19 and 26 s and the counter 27, 22 and 31 s at tt, ss and ff.
+The column deck (benches/linearity.sp) writes, reads the pattern, converts counts 0 to 16 and two counts 0 with weights zero, in one transient of about 13 ms at tt. Its runs were timed from the files of each run of `make column-corners` and `make column-spread`, six runs of one thread at once on six cores of the eight, on 2026-12-25. The times include the model load and the post script.
 
-## 3 Seconds per ring cycle and the linearity run
+| Run | Earlier counter, alone or three at once | Chosen counter, six at once |
+|---|---|---|
+| tt | 1115 s | 1170 s |
+| ss | 1428 s | 1115 s |
+| ff | more than 1800 s (stopped at the 30 minute time-out) | 1711 s, and 910 s with the step of 0.25 us that the deck now takes at ff, on one core beside six other column-deck runs |
+| 40 samples at tt | | 731 to 1382 s, mean 993 s |
 
-The converter bench with its counter on the schematic runs at (18.9 - 3.5) / 141 = 0.109 s a ring cycle at tt, 0.105 s at ss and 0.164 s at ff, with the largest step a twentieth of the ring period. The counter's 154 devices are most of the work. The same bench without the counter ran in 5.1 s against 23.1 s, at 3.3 Newton iterations a time point against 9.6.
+A column-deck run at tt is 20 times the 56 s that the plan holds it to, and its 43 runs would take about 7 hours of CI on two cores, so the column deck runs outside CI (signoff/column.toml). The cost comes from the array and not from the counter alone. Probes of the column at tt on one core (2026-12-25, ngspice with `rusage` on a deck of counts 0 and 16) gave 3.4 ms of analysis a Newton iteration with 4825 equations in the matrix and 10.6 Newton iterations a time point with the earlier counter, against about 0.5 ms an iteration for the converter bench (0.132 s and 279 iterations a ring cycle, results/cim_converter.md, section 11). The same column without its counter, and with device bypass, still took 0.135 s a ring cycle, against 0.011 s for the converter alone without a counter, so a counter that cost nothing would leave more than 130 s of conversion in a run. Device bypass (`option bypass=1`) made the deck 1.6 times faster, but it moved the held drop of a row by up to 1.8 mV and the gain from 3.81 to 4.13 codes per count at tt, so the deck does not use it. A trace of only the needed vectors and the sparse solver gave no gain. The subcircuit and parameter expansion of the column takes 11 to 21 s of each run.
 
-With the pedestal p counted as the preset less the code of count 16 (start-up cycles included), a linearity run of 17 counts takes 17 p + 136 g ring cycles. At the design point (p = 19, g = 3.5 at tt, and p = 11, g = 3.875 at ff) that is 799 cycles at tt and 714 at ff, about 88 s and 117 s of analysis, plus the model load and 17 windows. The run does not fit the 70 s of the budget table. The levers tried were gear integration, trtol = 2, vntol at 1e-5 V and abstol at 1e-11 A, none of which ran faster than the default, and the stop of each count from the measured ring, which saved under 10%. Levers left are a pedestal nearer its least safe value (the ff corner and the comparator's spread of 16.1 mV set it now), a gain nearer 2.5, which the ring's 9.8% spread over 40 samples leaves little room for, and fewer counter devices. At 43 linearity runs of about 100 s the two-core total would be about 36 minutes for that row alone, against its 25 minutes.
+The levers left are fewer ring cycles (a gain nearer 2.5, whose least sample leaves little room, and a pedestal nearer two codes), a smaller matrix during the conversions, and a column deck that converts in CI only at the corners, which the locked 40-sample rows inl_mc and monotonic_mc do not allow.
 
 ## 4 Other items
 
-A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run of the replica window change a cell_static run took 8 to 42 s (mean 14 s over the 40 samples) and a half_select run 6 to 8 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest. One on-demand deck takes about 4 s a corner, nearly all of it the model load, and the engine's sizing took 143 s from an empty cache with one ngspice run at a time (results/characterisation.md, section 6). The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds and the converter's corners, crossings, full-count and spread runs (make converter-corners, converter-linearity and converter-spread) and the array's corner, crossing, spread, time-step and mismatch-draw runs (make array-corners, array-spread, replica-steps and inl-draw) run outside CI.
+A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run of this change a cell_static run took 10 to 21 s and a half_select run 7 to 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest. One on-demand deck takes about 4 s a corner, nearly all of it the model load, and the engine's sizing took 143 s from an empty cache with one ngspice run at a time (results/characterisation.md, section 6). The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds, the converter's corners, crossings, full-count and spread runs, the array's corner, crossing, spread, time-step and mismatch-draw runs, and the column deck's corners, spread and reference runs run outside CI.

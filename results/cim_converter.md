@@ -19,6 +19,7 @@ Every figure below comes from runs of 2026-12-25 on the schematic at 0.4 V and 2
 | K | ngspice probes of the counters alone on a CK source with 2.8 us edges, of the converter bench with `rusage` after each transient, and of the ring's edges, the later ones (every figure of section 11's table) with the `.spiceinit` that signoff writes |
 | L | run D's command on the counter of clocked inverters in every bit (section 11), and ngspice re-runs of the decks of its failing samples with other counters |
 | M | run A's command at tt and ff for the earlier and the chosen counter, again one at a time on core 4 with core 5 idle, at a lower load of the machine |
+| N | run F's command with the default integration and a largest step of 0.5 us, the setting of the column deck |
 
 ## 1 Ports
 
@@ -171,13 +172,15 @@ The crossings that the specification allows hold. The skewed sections and the de
 
 The converter bench uses ngspice's default trapezoidal integration, with the largest step at 0.4 us for count 16 and a twentieth of the ring period measured there for the other counts. A run with gear integration, chgtol at 1e-18 C, reltol at 1e-4 and a step ten times smaller gave the same codes at tt (on the converter with one ramp string and an RBL of 450 fF) and codes within one at ff, and ring periods 0.56% (tt) and 0.54% (ff) below those of the bench (run E, with the earlier counter). Gear with chgtol at 1e-18 C alone gave ring periods 0.5% longer than trapezoidal integration and ran 7% (tt) and 20% (ff) slower.
 
-The counter bench keeps gear integration with chgtol at 1e-18 C. With the default integration and chgtol (run I), the counter reads 113, 0 and 33 codes wrong at tt, ss and ff with the bench's largest step of 3 us, a twentieth of its 60 us period, and every code right at all three corners with the largest step of the converter bench. CK edges of 2.3 us, as slow as the ring's, do not help (65 and 105 codes wrong at tt and ff), so the wrong codes do not come from the bench's 50 ns edges. The earlier counter reads 0, 0 and 49 codes wrong with the bench's step (run I). A step of 3 us is longer than the ripple through a bit, and the default chgtol of 1e-14 C lies far above the charge of a counter node of a few fF at 0.4 V, so no truncation error shortens that step. Every deck that converts with the default integration must keep its largest step near a twentieth of the ring period, as benches/converter.sp does.
+With the default integration and chgtol (run I), the counter reads 113, 0 and 33 codes wrong at tt, ss and ff with the counter bench's earlier largest step of 3 us, a twentieth of its 60 us period, and every code right at all three corners with the largest step of the converter bench. CK edges of 2.3 us, as slow as the ring's, do not help (65 and 105 codes wrong at tt and ff), so the wrong codes do not come from the bench's 50 ns edges. The earlier counter reads 0, 0 and 49 codes wrong with that step (run I). A step of 3 us is longer than the ripple through a bit, and the default chgtol of 1e-14 C lies far above the charge of a counter node of a few fF at 0.4 V, so no truncation error shortens that step. Every deck that converts with the default integration must therefore keep its largest step near a twentieth of the ring period or below.
+
+The column deck runs with the default integration and a largest step of 0.5 us, a nineteenth of the ring period at tt and a tenth at ff. The counter bench therefore runs with the same integration and step, and it reads every code right at tt, ss and ff (run N, `signoff sim signoff/cim_column.toml counter --corner tt,ss,ff --samples 0 -j 2` on 2026-12-25, first on a copy with that step and then on the committed bench). Its earlier setting, gear with chgtol at 1e-18 C, is now the reference of the next paragraph. The converter, counter and column benches take reference=1, which runs gear integration with chgtol at 1e-18 C and a tenth of the bench's largest step (`make column-reference`).
 
 ## 10 Open points
 
-When RUN falls in the short span in which the first ring stage is already falling, the NAND is stopped in the middle of an edge and can send a short pulse on CK. In a probe of the earlier counter that dropped CONV while the ring ran, the last CK pulse of about 0.55 us was counted at ff and not at tt. No code of runs A, C, D and F was wrong or out of order, but a pulse of a length between those two could leave bit 0 half-toggled. Latching RUN on the low phase of CK would stop the ring only on a whole cycle. The linearity bench over 40 samples will show whether it is needed.
+When RUN falls in the short span in which the first ring stage is already falling, the NAND is stopped in the middle of an edge and can send a short pulse on CK. In a probe of the earlier counter that dropped CONV while the ring ran, the last CK pulse of about 0.55 us was counted at ff and not at tt. No code of runs A, C, D and F was wrong or out of order, but a pulse of a length between those two could leave bit 0 half-toggled. Latching RUN on the low phase of CK would stop the ring only on a whole cycle. In the 40 samples of the column deck at tt (results/cim_column.md, section 6) every code of the 760 conversions is in order and every step between counts lies between 2 and 5 codes, so no such pulse left a wrong code there. Samples at ss and ff were not run, and the latch was not added.
 
-The counter still sets most of the cost of a conversion, and with the default integration it needs the step of benches/converter.sp (sections 9 and 11).
+The counter still sets most of the cost of a conversion, and with the default integration it needs a largest step near a twentieth of the ring period (sections 9 and 11).
 
 ## 11 Counter simulation cost
 
