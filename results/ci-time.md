@@ -1,22 +1,20 @@
 # CI time
 
-The time below is that of `bash .ci/run` on a fresh clone of main at cc1fe1c, with the column schematic, the column deck outside CI and the counter of clocked inverters. The run was held to two cores with `taskset -c 4,5` (`nproc` read 8), with an empty HOME, on 2026-12-25. Six runs of the column deck (make column-corners and column-spread, about 700 MB each) ran on the other six cores for the whole of it.
+The time below is that of `bash .ci/run` on a fresh clone of main at 7a5dbd5, with the column schematic, the column deck outside CI and the counter of clocked inverters. The run was held to two cores with `taskset -c 0,1` (`nproc` read 8), with an empty HOME, on 2026-12-25, with no other run on the machine.
 
 | Item | Value |
 |---|---|
-| Wall time of .ci/run | 3704 s |
+| Wall time of .ci/run | 3118 s |
 | Cores | 2 |
-| pytest | 455 s, 735 passed, 5 listed misses and 1 listed miss that passed |
-| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2592 s |
-| faults check of `signoff run` (9 faults) | 462 s |
+| pytest | 438 s, 735 passed, 5 listed misses and 1 listed miss that passed |
+| spec check of `signoff run` (43 cell_static, 43 half_select, 43 pattern, 3 standby_wake, 3 converter and 3 counter runs) | 2095 s |
+| faults check of `signoff run` (9 faults) | 421 s |
 
-The run ended with SIGNOFF OPEN and exit 0, but it took 61.7 minutes, past the 60 minutes that CI may take. The benches in CI are those of the run before, apart from the counter bench, whose runs now take a largest step of 0.5 us (33, 31 and 55 s at tt, ss and ff against 26.5, 23.4 and 32.6 s). The 43 pattern runs took 4036 s of the 5129 s of bench time, 94 s a run against 73 s in the run before, when lighter work shared the machine. With the pattern runs at their earlier 73 s, the spec check would take about 2140 s and the whole run about 3060 s. No run of CI on an otherwise idle machine was made after this change, because the 43 runs of the column deck held six cores until the end of the session. The pending row euclase:budget:ci_time stands.
-
-The run before this change took 2771 s (pytest 383 s, spec 1891 s, faults 363 s).
+The run ended with SIGNOFF OPEN and exit 0, in 52 of the 60 minutes that CI may take. A run of the same benches at cc1fe1c took 3704 s on two cores while six column-deck runs (about 700 MB each) held the other six cores, with the pattern runs at 94 s against 73 s, so the load of the machine moves this figure by a sixth. The counter bench now takes a largest step of 0.5 us (33, 31 and 55 s at tt, ss and ff in that run, against 26.5, 23.4 and 32.6 s before). The run before this change took 2771 s (pytest 383 s, spec 1891 s, faults 363 s).
 
 ## 1 Array benches
 
-Each array bench was timed in the CI run of this change from the files of each run, two runs of one thread at once on two cores, with six column-deck runs on the other cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
+Each array bench was timed in the CI run at cc1fe1c from the files of each run, two runs of one thread at once on two cores, with six column-deck runs on the other cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
 
 | Bench | tt | ss | ff | 40 samples at tt | Simulated time at tt |
 |---|---|---|---|---|---|
@@ -27,7 +25,7 @@ In the CI run of the replica window change, with lighter work beside it, a patte
 
 ## 2 Converter and counter benches
 
-In the CI run of this change the converter took 25, 15 and 18 s and the counter 33, 31 and 55 s at tt, ss and ff. Alone on one core with the earlier counter (2026-12-24) the converter took 18.9, 19.2 and 24.3 s and the counter 26.5, 23.4 and 32.6 s. The counters tried and their cost a ring cycle are in results/cim_converter.md, section 11.
+In the CI run at cc1fe1c the converter took 25, 15 and 18 s and the counter 33, 31 and 55 s at tt, ss and ff. Alone on one core with the earlier counter (2026-12-24) the converter took 18.9, 19.2 and 24.3 s and the counter 26.5, 23.4 and 32.6 s. The counters tried and their cost a ring cycle are in results/cim_converter.md, section 11.
 
 ## 3 Column deck
 
@@ -46,4 +44,4 @@ The levers left are fewer ring cycles (a gain nearer 2.5, whose least sample lea
 
 ## 4 Other items
 
-A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run of this change a cell_static run took 10 to 21 s and a half_select run 7 to 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest. One on-demand deck takes about 4 s a corner, nearly all of it the model load, and the engine's sizing took 143 s from an empty cache with one ngspice run at a time (results/characterisation.md, section 6). The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds, the converter's corners, crossings, full-count and spread runs, the array's corner, crossing, spread, time-step and mismatch-draw runs, and the column deck's corners, spread and reference runs run outside CI.
+A cell_static run of the extracted cell at tt took 15.9 and 18.5 s on one core when it was last timed alone, against 8 s in the budget table, and a half_select run about 10 s. In the CI run at cc1fe1c a cell_static run took 10 to 21 s and a half_select run 7 to 10 s. The characterisation of one corner took 66 s at tt on one core and runs once in pytest. One on-demand deck takes about 4 s a corner, nearly all of it the model load, and the engine's sizing took 143 s from an empty cache with one ngspice run at a time (results/characterisation.md, section 6). The accuracy comparison, the characterisation, the DRV knobs, the crossings, the wiring bounds, the converter's corners, crossings, full-count and spread runs, the array's corner, crossing, spread, time-step and mismatch-draw runs, and the column deck's corners, spread and reference runs run outside CI.
