@@ -250,6 +250,11 @@ The findings below come from six rounds: the first review of the plan (DR), a se
      - high
      - The column deck reads the held drop of every read as CONV starts to rise and prints front_inl_counts, the charge per count, the loop share and the pattern figures. Because the column deck runs outside CI, the 40-sample rows of the pattern and the front end stay on the pattern bench in CI, and the column deck's 40 samples carry them outside it.
      - make column-spread; the pattern bench in CI.
+   * - LN-6
+     - A count-0 reference converted first after power-up, standby or idle reads low against later reads.
+     - medium
+     - None in the circuit; the cim_column report, section 2, states it.
+     - None; the column deck converts each count after another read.
 
 2 Listed test misses
 ====================

@@ -12,7 +12,7 @@ The array holds 16 rows of the cell between two dummy rows, with a write driver 
 
 The replica window (cim_replica) discharges a replica bitline through four copies of the read stack behind copies of the rows' RWL switch. A detector of 16 read stacks against one mirrored stack ends the window through a latch and the WIN buffer, so the charge that the array takes for each count follows the cell. On the schematic the window is 14.8, 28.0 and 7.9 us at tt, ss and ff, the loop from the detector to the fall of RWL takes under a tenth of it, and the charge per count, 23.0 fC at tt, is 1.078 and 0.922 of the design's 22.9 fC at ss and ff against a threefold spread of the cell current. The end-point INL of the front-end charge is at most 0.17 count at the corners and 0.145 to 0.728 count over 40 samples at tt, so one sample misses the 0.65 count of front_inl_mc (`signoff run` of 2026-12-25 with the cell sized on the kit's grid). The INL budget adds to 0.97 to 1.00 count with the worst of 40 samples of the earlier cell, which leaves no room (results/cim_replica.md, whose runs were made with the earlier cell). That miss, the time step of the front end at ff (0.92% against 0.5%) and the misses of the array and replica at the designer's crossings sf, fs, ss_cold and ff_hot are listed in signoff/pending.
 
-The column (cim_column) joins the array, the replica window and the converter with a conversion control that starts the ramp and the ring once the window has ended and START has fallen, and raises DONE when the comparator trips. Its ports are given in results/cim_column.md. The column deck (benches/linearity.sp) writes and reads the patterns of the pattern bench through the column's ports and then converts counts 0 to 16 and two counts 0 with weights zero in one transient, on a bench clock that stands still while a conversion runs. On the schematic the INL is 0.197, 0.333 and 0.393 LSB at tt, ss and ff and at most 0.615 LSB over 40 samples at tt, every count raises the code by at least two codes, the gain lies between 2.875 and 4.5 codes per count and the pedestal is at least 9 codes (make column-corners and column-spread on 2026-12-25, results/cim_column.md). A run takes 12 to 23 minutes at tt on one core, 20 times its share of CI, because the array puts about 4800 equations in every Newton iteration of the conversions, so the column deck runs outside CI (signoff/column.toml) and its rows stand in signoff/pending with these figures. The brief's fault halved_read_buffer leaves the INL at 0.458 LSB at most and is listed there too.
+The column (cim_column) joins the array, the replica window and the converter with a conversion control that starts the ramp and the ring once the window has ended and START has fallen, and raises DONE when the comparator trips. Its ports are given in results/cim_column.md. The column deck (benches/linearity.sp) writes and reads the patterns of the pattern bench through the column's ports and then converts counts 0 to 16 and two counts 0 with weights zero in one transient, on a bench clock that stands still while a conversion runs. On the schematic, with each count converted shortly after another read, as in the column deck, the INL is 0.197, 0.333 and 0.393 LSB at tt, ss and ff and at most 0.615 LSB over 40 samples at tt, every count raises the code by at least two codes, the gain lies between 2.875 and 4.5 codes per count and the pedestal is at least 9 codes (make column-corners and column-spread on 2026-12-25, results/cim_column.md). A run takes 12 to 23 minutes at tt on one core, 20 times its share of CI, because the array puts about 4800 equations in every Newton iteration of the conversions, so the column deck runs outside CI (signoff/column.toml) and its rows stand in signoff/pending with these figures. The brief's fault halved_read_buffer leaves the INL at 0.458 LSB at most and is listed there too.
 
 The converter discharges RBL through a ramp of three strings of eight read-stack copies in series after the window, and counts the cycles of a ring starved by read-stack copies until a pfet comparator trips. A static seven-bit counter counts down from 127, so the code rises with the count. Bit 0 is a flip-flop of transmission gates, and bits 1 to 6 are flip-flops of clocked inverters, each clocked by the bit below, which cost 24% fewer Newton iterations a ring cycle than transmission gates in every bit. Its bench converts the held levels of counts 0, 8 and 16 on a 1.5 pF capacitor that stands in for RBL, and a second bench clocks the counter through all 128 states. On the schematic the gain is 3.750, 3.4375 and 4.0625 codes per count at tt, ss and ff and the pedestal 16, 23 and 7 codes, with the ring at 9.65, 18.50 and 5.06 us (results/cim_converter.md, from `make converter-corners` on 2026-12-25). The converter misses at the skewed sections sf and fs and at the designer's extremes of temperature, a miss listed in signoff/pending.
 

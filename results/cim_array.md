@@ -90,7 +90,7 @@ The figures of both benches at the locked corners (run A) are given in the follo
 | Highest RWL of row 0 in standby (mV) | 64.3 | 64.0 | 62.5 |
 | Highest WINBUF in standby (mV) | 13.1 | 11.4 | 11.9 |
 
-The footer level is read in the middle of the window of row 15 during the full read, after the Y nodes have discharged and while RBL is still above 0.25 V, and it stays below the 2 mV bound at every corner. The first read after wake differs from the read before standby by at most 0.061 count, so the first read after the stated wake time needs no discard. In standby the bench gives START with every input one. The latch refuses it, WINBUF stays below 14 mV and RWL below the threshold of M8, and with FTRR at VDD no read stack draws current.
+The footer level is read in the middle of the window of row 15 during the full read, after the Y nodes have discharged and while RBL is still above 0.25 V, and it stays below the 2 mV bound at every corner. The first read after wake differs from the read before standby by at most 0.061 count, so the array's held drop needs no discard on the first read after the stated wake time. The column's code of that read also depends on the time since the previous conversion (cim_column report, section 2). In standby the bench gives START with every input one. The latch refuses it, WINBUF stays below 14 mV and RWL below the threshold of M8, and with FTRR at VDD no read stack draws current.
 
 ## 6 Mismatch and the RWL edges
 
@@ -144,7 +144,7 @@ With every weight one, node Y of each row is joined to RBL through M9, but on a 
 
 ## 8 Reads soon after a write
 
-For about 500 us after a write, every read takes more charge than later ones. In a first version of the pattern bench, which read the rows alone 60 us after writing every weight one, the drop fell by 3.5% at ss and 2.0% at tt from the first read to the sixteenth, 450 us later. Reading the rows in the reverse order gave the same drops in the same order of time, so the excess belongs to the time after the write and not to a row. A likely cause, not probed further, is node Y of every row just written one, which charges from RBL through M9 whose gate drive falls as Y rises, so that its current dies away slowly. The pattern bench therefore reads the rows alone 400 us after the write. The spread of the weights at the corners, 0.016 to 0.035 count without the wait, is 0.006 to 0.007 count as built (run A). The column's count-0 reference must be taken at the same time after a write as the counts that it serves (pending row euclase:bench:read_after_write). With the replica window, a read of row 0 about 0.61 ms after the write and one about 1.35 ms after it differ by at most 1.9% at tt, ss and ff (read_drift, run A).
+For about 500 us after a write, every read takes more charge than later ones. In a first version of the pattern bench, which read the rows alone 60 us after writing every weight one, the drop fell by 3.5% at ss and 2.0% at tt from the first read to the sixteenth, 450 us later. Reading the rows in the reverse order gave the same drops in the same order of time, so the excess belongs to the time after the write and not to a row. A likely cause, not probed further, is node Y of every row just written one, which charges from RBL through M9 whose gate drive falls as Y rises, so that its current dies away slowly. The pattern bench therefore reads the rows alone 400 us after the write. The spread of the weights at the corners, 0.016 to 0.035 count without the wait, is 0.006 to 0.007 count as built (run A). The column's count-0 reference must be taken at the same time after a write as the counts that it serves (cim_column report, section 2). With the replica window, a read of row 0 about 0.61 ms after the write and one about 1.35 ms after it differ by at most 1.9% at tt, ss and ff (read_drift, run A).
 
 ## 9 Faults
 

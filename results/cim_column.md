@@ -15,15 +15,17 @@ The ports of cim_column are given in the following table.
 | PRE | input | high precharges RBL and clears the conversion |
 | START | input | high starts the window and holds the counter at its preset of 127 |
 | STANDBY | input | high raises both footers to VDD and refuses writes and START |
-| D0 to D6 | output | code, D0 least significant, valid once DONE is high and the counter's ripple has ended |
-| DONE | output | high from the comparator's trip to the next precharge |
+| D0 to D6 | output | code, D0 least significant, valid once DONE is high and the counter's ripple has ended. These are the counter's own nodes, with no output buffer. Each drives one small logic input placed at the column, such as an inverter of nfet 1.0/0.30 um and pfet 1.0/0.15 um. A larger load slows the counter's ripple past the two ring periods after DONE and can make it lose counts. The code figures were taken with these outputs unloaded |
+| DONE | output | high from the comparator's trip to the next precharge. It is the output of an inverter of the control (nfet 1.00/0.30 um, pfet 0.42/0.15 um), with no output buffer, and drives one small logic input placed at the column, such as an inverter of nfet 1.0/0.30 um and pfet 1.0/0.15 um. The code figures were taken with DONE unloaded |
 | VDD, VSS | supply | 0.4 V and ground |
 
 ## 2 Operation
 
-A read starts with PRE low and the inputs static. START opens the window through the replica's latch, and every RWL whose input is one follows WINBUF. The replica ends the window. The conversion control raises CONV once the window has ended and START has fallen, because START holds the counter at its preset and a window at ff (7.9 us) can end before a START of the stated width falls. CONV turns on the ramp and lets the ring run, and the counter counts down from 127 until the comparator trips. DONE then rises. The last ripple of the counter can still run for up to 7.9 us at tt and 19.9 us at ss after DONE rises, so the code is read at least two ring periods after DONE. PRE clears the control, stops the ramp and precharges RBL for the next read.
+A read starts with PRE low and the inputs static. START opens the window through the replica's latch, and every RWL whose input is one follows WINBUF. The replica ends the window. The conversion control raises CONV once the window has ended and START has fallen, because START holds the counter at its preset and a window at ff (7.9 us) can end before a START of the stated width falls. CONV turns on the ramp and lets the ring run, and the counter counts down from 127 until the comparator trips. DONE then rises. The last ripple of the counter, which can pass through all seven bits, can still run after DONE rises, so the code is read at least two ring periods after DONE. PRE clears the control, stops the ramp and precharges RBL for the next read.
 
 The code of a count is relative to the code of count 0 with the same weights, read with every input zero at the same time after the write, because node Y of every row with weight one follows RBL and adds an offset that depends on the weights and not on the count (weight_offset_counts).
+
+The code also depends on the time since the previous conversion. The first conversion after power-up or standby reads lower than conversions that follow one another, and one after a long idle with PRE high lies between them. The reference must therefore be converted with the same history as the reads that it serves.
 
 The converter's unit stacks return through FTRR with the rows and the replica, so standby turns them off with the footers.
 
@@ -80,7 +82,7 @@ The figures of the column deck at each corner are given in the following table, 
 | pattern_errors, weight_spread (count) | 0, 0.004 | 0, 0.008 | 0, 0.003 |
 | energy_fj at count 8 | 1785 | 1758 | 2353 |
 
-Every row of the column holds at the corners: the INL is at most 0.39 LSB, every count raises the code by at least three codes, the gain lies between 2.5 and 5 and the pedestal is at least 14 codes. The two readings of the gain agree within 1.8%, about one code in 16 counts. The energy of an operation at count 8 is mostly the static current of the ring's mirrors, the comparator and the replica's detector over the conversion, and the precharge of RBL from near VSS, since the ramp runs on until the precharge.
+Every row of the column holds at the corners, with each count converted shortly after another read, as in the column deck: the INL is at most 0.39 LSB, every count raises the code by at least three codes, the gain lies between 2.5 and 5 and the pedestal is at least 14 codes. The two readings of the gain agree within 1.8%, about one code in 16 counts. The energy of an operation at count 8 is mostly the static current of the ring's mirrors, the comparator and the replica's detector over the conversion, and the precharge of RBL from near VSS, since the ramp runs on until the precharge.
 
 With a largest step of 0.5 us at ff (run A), a tenth of the ring period and a sixteenth of the 7.9 us window, the held drops of the counts scattered by about 20% from count to count (10.5 mV for count 8 against a mean of 13.2 mV), and the codes followed them: inl_lsb 0.600, dnl_lsb 0.467, min_step 2, front_inl_counts 0.488 and weight_spread 0.043 count, against 0.166 and 0.010 on the pattern bench at ff. With 0.25 us (run F) the drops are regular and every figure is that of the table. The deck therefore halves its largest step when the bench's unit stack carries more than 2.5 nA, which happens at ff (3.06 nA) and in no tt sample (at most 2.08 nA in run A). The corner and sample runs at tt and ss are those of the committed deck.
 

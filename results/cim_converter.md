@@ -33,7 +33,7 @@ The ports of cim_converter are given in the following table.
 | CONV | input | high turns the ramp on and lets the ring run |
 | CK | output | ring output and counter clock, a port so that a bench can clock the counter while CONV is low |
 | TRIP | output | comparator output, high once RBL is below the threshold |
-| D0 to D6 | output | counter bits, D0 least significant |
+| D0 to D6 | output | counter bits, D0 least significant. These are the counter's own nodes, with no output buffer. Each drives one small logic input placed at the column, such as an inverter of nfet 1.0/0.30 um and pfet 1.0/0.15 um. A larger load slows the counter's ripple past the two ring periods after the trip (DONE in the column) at which the code is read, and can make it lose counts. The code figures were taken with these outputs unloaded |
 | VDD, VSS | supply | 0.4 V and ground |
 
 ## 2 Circuit

@@ -145,7 +145,7 @@ The move is under 0.5% at tt and ss and 0.92% at ff, where the window is shortes
 
 Node Y of every row with weight one is joined to RBL through M9 whenever its RWL is low, so it holds charge above the comparator's threshold that a count 0 with every weight zero does not. The pattern bench reads count 0 with every weight one, sampled about 0.49 ms after writing them, and count 0 with every weight zero, at the same time after writing zeros over them. After each, the 20 nA ramp pulls RBL down to 0.085 V, the comparator's threshold at tt. The difference of the two ramp times, times 20 nA, over the charge per count is weight_offset_counts: 0.188, 0.109 and 0.260 count at tt, ss and ff (run A). The held levels of the two reads differ by less than 0.02 mV, so the offset appears only in conversion, as the column review expected.
 
-The column's code of a count is therefore taken relative to a count-0 reference with the same weights: after each write, the column reads count 0 with every input zero, and every later code is that code less the reference. The reference is taken at the same time after the write as the counts that it serves, or more than 1 ms after the write, where the front end reads its counts. The read with every input zero takes no read current, and read_drift between a read about 0.61 ms after the write and one about 1.35 ms after it stays within 1.9% (section 5). The linearity bench of the column must take its reference in this way (pending row euclase:bench:read_after_write).
+The column's code of a count is therefore taken relative to a count-0 reference with the same weights: after each write, the column reads count 0 with every input zero, and every later code is that code less the reference. The reference is taken at the same time after the write as the counts that it serves, or more than 1 ms after the write, where the front end reads its counts, and with the same time since the previous conversion (cim_column report, section 2). The read with every input zero takes no read current, and read_drift between a read about 0.61 ms after the write and one about 1.35 ms after it stays within 1.9% (section 5). The column deck takes its reference in this way, as count 0 just before count 1 (cim_column report, section 3).
 
 ## 10 INL budget
 
