@@ -12,6 +12,8 @@ The time below is that of `bash .ci/run` on a fresh clone of main at 7a5dbd5, wi
 
 The run ended with SIGNOFF OPEN and exit 0, in 52 of the 60 minutes that CI may take. A run of the same benches at cc1fe1c took 3704 s on two cores while six column-deck runs (about 700 MB each) held the other six cores, with the pattern runs at 94 s against 73 s, so the load of the machine moves this figure by a sixth. The counter bench now takes a largest step of 0.5 us (33, 31 and 55 s at tt, ss and ff in that run, against 26.5, 23.4 and 32.6 s before). The run before this change took 2771 s (pytest 383 s, spec 1891 s, faults 363 s).
 
+The same benches at 2842eea, which changed documents alone, took 6156 s in the same way on the machine of a later session of 2026-12-25 (pytest 620 s, spec 4387 s, faults 899 s, SIGNOFF OPEN and exit 0), 43 minutes past the 60 of CI. On that machine a pattern run at tt took 146 s alone on one core (`taskset -c 4 signoff sim signoff/cim_column.toml pattern --corner tt --samples 0 -j 1`) against 73 s before, so it ran ngspice at half the speed. The landing check of d704500 reported 1351 s. The time of CI therefore depends on the machine by a factor of more than four, and only the run of the first paragraph was made on an idle machine of known speed.
+
 ## 1 Array benches
 
 Each array bench was timed in the CI run at cc1fe1c from the files of each run, two runs of one thread at once on two cores, with six column-deck runs on the other cores. The times include the model load and the post script. The budget table allows 20 s a pattern run and 30 s a standby_wake run.
